@@ -1,0 +1,56 @@
+# Cadris: builds, checks and demonstrations
+
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CADRIS := $(PYTHON) -m cadris.cli
+
+.PHONY: all install netlist schematic layout signoff demo test unit clean
+
+all: netlist layout
+
+# Python packages in a virtual environment of the build
+install: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# Netlist of the comparator, written from its sizes file into build/ (signoff compares it with cells/)
+netlist: build/netlist/comparator.spice
+
+build/netlist/comparator.spice: cells/comparator.sizes.json cadris/comparator.py $(VENV)/installed
+	$(CADRIS) schematic comparator --out build/netlist
+
+# Rewrite the committed schematic and netlist after a change of sizes
+schematic: install
+	$(CADRIS) schematic comparator --out cells
+
+layout: build/gds/comparator.gds
+
+build/gds/comparator.gds: layout/comparator.tcl cells/comparator.sizes.json
+	rm -rf build/magic && mkdir -p build/magic build/gds
+	cd build/magic && COMPARATOR_GDS=$(CURDIR)/build/gds/comparator.gds \
+		magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/comparator.tcl > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	@test -s build/gds/comparator.gds || { echo "layout: magic wrote no GDS; see build/magic/magic.log"; exit 1; }
+	@echo "layout: wrote build/gds/comparator.gds"
+
+signoff: netlist layout
+	signoff run signoff/sar_core.toml
+
+unit: install
+	$(PYTHON) -m pytest -q tests
+
+demo: netlist layout
+	signoff sim signoff/sar_core.toml tdec --corner tt
+
+test:
+	@tools/timed "netlist and layout" $(MAKE) --no-print-directory netlist layout
+	@tools/timed "unit tests" $(MAKE) --no-print-directory unit
+	@tools/timed "signoff run" $(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,58 @@
+* Decision time of the comparator at 1 mV, both ends of the common-mode window
+.include ../cells/comparator.spice
+.include cm_window.spice
+
+.param vdd = 1.8
+.param upper = 0
+.param vcm = {(upper > 0.5 ? cm_high : cm_low) * vdd}
+.param vid = 1m
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vclk clk 0 pulse(0 {vdd} 0.5n 20p 20p 8n 16n)
+Vclkb clkb 0 pulse({vdd} 0 0.5n 20p 20p 8n 16n)
+Vinp inp 0 {vcm + vid / 2}
+Vinn inn 0 {vcm - vid / 2}
+Xdut inp inn clk clkb outp outn vdd vss comparator
+
+* Load of a logic gate and its wire on each output
+Cloadp outp vss 10f
+Cloadn outn vss 10f
+
+.control
+let worst = 0
+let count = 0
+foreach end 0 1
+  foreach sign 1 -1
+    alterparam upper = $end
+    alterparam vid = {$sign}m
+    reset
+    tran 5p 8n
+    let half = v(vdd)[0] / 2
+    meas tran tclk when v(clk) = $&half rise = 1
+    * A positive input pulls OUTN low, a negative one OUTP; the other output must stay high.
+    if $sign > 0
+      meas tran tout when v(outn) = $&half fall = 1
+      meas tran vkept find v(outp) at = 8n
+    else
+      meas tran tout when v(outp) = $&half fall = 1
+      meas tran vkept find v(outn) at = 8n
+    end
+    if vkept < half
+      echo "tdec: both outputs fell, upper end $end, input sign $sign"
+      let tout = -1
+    end
+    let delay = (tout - tclk) * 1e9
+    echo "tdec: upper end $end, input sign $sign, $&delay ns"
+    if delay > worst
+      let worst = delay
+    end
+    let count = count + 1
+  end
+end
+if count = 4
+  let tdec_ns = worst
+  print tdec_ns
+end
+.endc
+.end

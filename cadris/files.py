@@ -1,0 +1,32 @@
+"""Input files and atomic output"""
+
+import json
+import os
+from pathlib import Path
+
+
+class InputError(Exception):
+    """Bad input: the message names the file, key or value at fault."""
+
+
+def read_json(path, what="file"):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise InputError(f"{path}: no such {what}") from None
+    except OSError as error:
+        raise InputError(f"{path}: can't read it ({error.strerror})") from None
+    try:
+        return json.loads(text)
+    except json.JSONDecodeError as error:
+        raise InputError(f"{path}: not JSON at line {error.lineno}, column {error.colno} ({error.msg})") from None
+
+
+def write_atomic(path, text):
+    """Write under a temporary name and rename, so a failed run leaves no partial file."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.part")
+    temporary.write_text(text)
+    os.replace(temporary, path)

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it. Each finding below
+gives the failing case, its severity, the fix, and the test or run that holds it. Where the part is
+not built yet, the step of the plan that builds it is named and the item stays in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Held by
+   * - R1
+     - Monotonic groups switched to VREF after sampling raise the top plates by VREF x C_mono / (2 C_T),
+       about 0.26 V for the 10-bit set with two split groups. The comparator then works from 0.90 V to
+       1.16 V, and benches at 0.90 V and 0.64 V, fixed in volts, miss the upper end.
+     - high
+     - The window is kept as fractions of VDD (0.500 and 0.644 from the hand estimate, in
+       ``benches/cm_window.spice``) and every bench scales both ends by ``{vdd}``. ``cadris swing``
+       will trace it from the post-sampling level and rewrite that file.
+     - The tdec bench runs at both ends of the window at every corner (``signoff run``, row
+       decision_time). The swing test against a hand-worked 3-decision case comes with step 3.
+   * - R2
+     - Dropping the decoder's offset shifts every code by R/2 = 40 LSB. With code edges searched over
+       +-VREF, codes 1 to 1022 keep 1 LSB widths and the fault is never caught.
+     - high
+     - DNL and INL are taken inside the nominal input window, and a code with no width there counts as
+       DNL = -1 LSB.
+     - Step 2 (unit test of the loop with the offset dropped) and step 6 (the decoder fault held to
+       spec:dnl). Not built yet.
+   * - R3
+     - Lone edges at binary carry codes give no code width, and for a non-binary set the binary carries
+       lie about 8 LSB from the inputs where decision 3 flips.
+     - high
+     - The carry bench takes its transitions from the weights file and finds T(k-1), T(k) and T(k+1)
+       for each.
+     - Step 8, the carry bench against the behavioural loop at decision 1. Not built yet.
+   * - R4
+     - 42 or more transistor-level conversions overrun sign-off's 30-minute run limit and the CI
+       budget.
+     - high
+     - One conversion is timed first. CI runs the short form (decision 1, three edges), the rest runs
+       outside CI.
+     - Step 8, the carry bench's minutes in the CI log. Not built yet.
+   * - R5
+     - ``.noise`` has no operating point on the extracted double tail: with CLK high the integration
+       nodes fall to 0 V, with CLK low the tail is off. trnoise does not repeat between runs.
+     - high
+     - CLKB is a port, so the static case can hold the latch tail off (CLKB at VDD) with CLK at the DC
+       level that puts the integration nodes at VDD/2. Gating benches use trrandom.
+     - CLKB is a port of ``cells/comparator.spice`` and of the layout (LVS in ``signoff run``). The
+       noise bench and the 10 % and 30 % checks come with step 4.
+   * - R6
+     - A latch whose NMOS intermediate stage holds its nodes at VSS in reset cannot have outputs that
+       reset high without inverters. A falling-output measure would find no crossing.
+     - high
+     - The latch nodes reset low and drive output inverters, so OUTP and OUTN reset high and a decision
+       pulls one low.
+     - The tdec bench measures the falling output, and checks that the other stays high, at both ends
+       of the window at every corner (row decision_time). The Verilog-A check comes with step 9.
+   * - R7
+     - The half-width input device raises the offset sigma only about 1.22 times, so a sigma row alone
+       cannot catch it, and a mean +- 3 sigma row fails compliant designs.
+     - high
+     - Row 1 keeps its sigma, and its systematic part is the row offset_mean (mean within +-2 mV). The
+       half-width fault is held to offset_mean and cm_shift.
+     - The offset bench and the half-width fault come with the next step (issue 3). Not built yet.
+   * - R8
+     - The plan budgeted 45 minutes on 8 cores. On 2 cores the offset runs, six array extractions and
+       the fault phase do not fit 60 minutes.
+     - medium
+     - Every step is budgeted on 2 cores and measured with ``taskset -c 0,1 bash .ci/run``.
+     - ``.ci/run`` prints each step's minutes; the 2-core time is recorded in the README.
+   * - R9
+     - Step 7 held at least 2.5 hours of flow runs.
+     - medium
+     - Split into step 7 (sar_core, kickback, energy) and step 8 (drivers, logic, carry).
+     - The order of work.
+   * - R10
+     - A sampled row runs only at the typical corner, so the offset rows are never judged at ss_hot or
+       ff_cold.
+     - medium
+     - The offset bench's long form runs at ss_hot and ff_cold outside CI, and a miss there is listed.
+     - Step 10, the corner-crossing run recorded in the datasheet. Not built yet.
+   * - --
+     - One MSB unit removed from a group of about 125 changes its capacitance by 0.8 %, inside LVS's 1 %
+       size tolerance.
+     - rejected
+     - None. The sign-off command compares an array of equal units by count, so one missing unit fails
+       LVS.
+     - Step 5, the removed-unit fault held to lvs and spec:dnl. Not built yet.

@@ -1,0 +1,64 @@
+# Cadris
+
+Cadris sizes and compiles the core of a redundant SAR converter on SKY130 1.8 V devices. The first
+product is the core of a 10-bit SAR ADC at 1.8 V: a double-tail dynamic comparator and a non-binary
+capacitor DAC, drawn, signed off over corners and mismatch, and characterised after extraction.
+
+The comparator is built now. Its schematic is written from one sizes file, its layout is a Magic
+script that places the PDK's device generators, and its decision time is simulated on the extracted
+netlist at five corners. The capacitor array, the study commands and the other benches follow in
+later steps; signoff/pending lists what is not built or not met yet.
+
+## Getting started
+
+You need a machine with the SKY130 PDK under `$PDK_ROOT` and the tools below on `PATH`. Two
+commands do everything else, including the Python packages (in `build/venv`).
+
+| command | what it does |
+|---|---|
+| `make demo` | builds the comparator's netlist and layout, then simulates its decision time on the extracted cell at the typical corner |
+| `make test` | builds every layout and netlist from source, runs the unit tests, then `signoff run signoff/sar_core.toml` |
+
+The tools that the project calls:
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and every bench at every corner |
+| Magic | the comparator's layout (`layout/comparator.tcl`) |
+| xschem | netlisting the comparator's schematic |
+| ngspice, netgen, KLayout | run by `signoff` |
+| tcllib | the JSON reader that the Magic script uses |
+
+`signoff` is a tested sign-off command that comes with the machine, and the project does not wrap or
+change it. Its last line is the verdict. Only a last line of `SIGNOFF PASS` means signed off.
+`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `cadris/` | the Python package and the `cadris` command |
+| `cells/` | the comparator's sizes file, its xschem schematic and SPICE netlist (both written by `make schematic` from the sizes file) |
+| `layout/` | `comparator.tcl`, the Magic script that draws the comparator |
+| `benches/` | ngspice testbenches that `signoff` runs on the extracted netlists |
+| `signoff/` | the sign-off configuration, the locked specification and the pending list |
+| `tests/` | unit tests; `tests/cases/` holds inputs the project wrote, `tests/fixtures/` files taken from elsewhere |
+| `docs/`, `doc/` | the user documentation and the design-review table |
+
+After you change `cells/comparator.sizes.json`, run `make schematic` to rewrite the committed
+schematic and netlist. The layout script reads the same file, so LVS stays clean. The sign-off
+check `rebuilt` fails when the committed netlist differs from the one built from the sizes file.
+
+## Continuous integration
+
+`.ci/run` checks the tools, installs the Python packages, runs `make test` and prints the minutes of
+each step and then `signoff/pending`. It fails when `signoff run` fails. Sign-off takes its core
+count from the affinity mask, so the budget is measured on two cores:
+
+    taskset -c 0,1 bash .ci/run
+
+| step | budget on 2 cores | measured |
+|---|---|---|
+| whole of `.ci/run` | 45 min | see below |
+
+The packages that the plan names are all served by PyPI (numpy, scipy, gdstk, jinja2, matplotlib).
