@@ -1,0 +1,102 @@
+# Double-tail comparator
+
+The comparator is the double-tail dynamic comparator of the paper's Section III.3 ("11-bit 160-MS/s
+SAR ADC with a non-binary DAC and partially monotonic switching"), with an output inverter on each
+latch node. It decides once per rising edge of CLK and resets while CLK is low.
+
+## Circuit
+
+The first stage is an NMOS input pair (Min1, Min2) whose tail (Mtail) is switched by CLK. While CLK
+is low, the precharge devices (Mpre1, Mpre2) hold the integration nodes fp and fn at VDD. When CLK
+rises, the pair discharges fp and fn at rates set by INP and INN, so a positive input makes fp fall
+first.
+
+The integration nodes drive the NMOS intermediate stage (Mmid1, Mmid2), which holds the latch nodes
+latn and latp at VSS during reset. The cross-coupled latch (Mlatn1, Mlatn2, Mlatp1, Mlatp2) has a
+PMOS tail (Mltail) switched by CLKB. As fp falls, Mmid1 releases latn first, latn regenerates to VDD
+and latp to VSS. Each latch node drives an output inverter, so both outputs reset high and a decision
+pulls one of them low.
+
+| input | OUTP | OUTN |
+|---|---|---|
+| reset (CLK low) | high | high |
+| INP > INN after CLK rises | high | low |
+| INP < INN after CLK rises | low | high |
+
+A decision is valid when OUTP NAND OUTN is high. CLKB must be the complement of CLK in normal use.
+It is a port so that the noise testbench can hold the latch tail off.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| INP, INN | input | differential input, common mode from 0.500 to 0.644 of VDD |
+| CLK | input | rising edge starts a decision, low resets |
+| CLKB | input | complement of CLK, switches the latch tail |
+| OUTP, OUTN | output | decision, both high in reset |
+| VDD, VSS | supply | 1.8 V supply and ground |
+
+## Sizes
+
+The sizes are in `cells/comparator.sizes.json`, which both the schematic and the layout script read.
+They were chosen by hand with schematic simulations. The input pair's area sets the offset. The
+intermediate stage and the latch's PMOS devices are made large and slow enough that the first stage
+integrates to a large gain before the latch fires, because the latch PMOS mismatch otherwise moves
+the trip point across the common-mode window. The tail current is set by a long-channel device and
+traded against the decision time at the slow corner.
+
+| device | role | W (um) | L (um) | fingers |
+|---|---|---|---|---|
+| Min1, Min2 | input pair | 24 | 0.5 | 4 |
+| Mtail | first-stage tail | 2.5 | 1.0 | 1 |
+| Mpre1, Mpre2 | precharge | 6 | 0.15 | 1 |
+| Mmid1, Mmid2 | intermediate stage | 6 | 0.5 | 2 |
+| Mlatn1, Mlatn2 | latch NMOS | 1 | 0.15 | 1 |
+| Mlatp1, Mlatp2 | latch PMOS | 4 | 0.5 | 2 |
+| Mltail | latch tail | 3 | 0.15 | 1 |
+| Minvn1, Minvn2 | output inverter NMOS | 0.5 | 0.15 | 1 |
+| Minvp1, Minvp2 | output inverter PMOS | 1 | 0.15 | 1 |
+
+W is the total width of all fingers.
+
+## Layout
+
+`layout/comparator.tcl` places the PDK's device generators in five rows, mirrored about a vertical
+axis, with path 1 (INP, fp, latn, OUTN) on the left. The NMOS rows sit inside a substrate tap ring
+and the PMOS rows inside an n-well with its own tap ring. The input pair is four two-finger units in
+the common-centroid order A B B A, with a dummy at each end. Each row's source and drain strips run
+down on metal1 to horizontal metal2 tracks, gates run up, and metal3 risers join the tracks.
+
+The integration nodes fp and fn each run between a tail track and a grounded shield track, the drains
+of Min1 are extended to the same depth as those of Min2, and fp's riser is extended over fn's track,
+so that both nodes see the same wiring. After these changes the extracted wiring capacitance of fp
+and fn differs by about 0.1 fF.
+
+| port | layer | place |
+|---|---|---|
+| INP | metal2 | left edge |
+| INN | metal2 | right edge |
+| CLKB | metal2 | left edge |
+| CLK | metal3 | centre riser, top |
+| OUTN, OUTP | metal3 | risers left and right |
+| VDD | metal1 | n-well tap ring, top |
+| VSS | metal1 | substrate tap ring, bottom |
+
+## Figures
+
+Decision time at 1 mV, the worst of both input signs at both ends of the common-mode window, with a
+10 fF load on each output. Run: `signoff sim signoff/sar_core.toml tdec --corner CORNER`, with
+`--schematic` for the schematic column, at commit 2c07124.
+
+| corner | schematic (ns) | extracted (ns) | limit (ns) |
+|---|---|---|---|
+| tt | 1.78 | 2.40 | 4 |
+| ss_hot | 2.79 | 3.75 | 4 |
+| ff_cold | 1.14 | 1.54 | 4 |
+| sf | 1.67 | 2.29 | 4 |
+| fs | 1.91 | 2.54 | 4 |
+
+The cell is 650 um2 with 107 fF of extracted wiring capacitance (`signoff run signoff/sar_core.toml`,
+commit 2c07124). Row 4 is met at every corner, but the margin at ss_hot is 6 %, short of the aim of a
+decision time well under 4 ns. Extraction adds about 15 fF to each integration node and 12 fF to each
+latch node, which slows the slow corner by a third.
