@@ -21,7 +21,7 @@ Cloadn outn vss 10f
 
 .control
 let worst = 0
-let count = 0
+let valid = 1
 foreach end 0 1
   foreach sign 1 -1
     alterparam upper = $end
@@ -30,27 +30,37 @@ foreach end 0 1
     tran 5p 8n
     let half = v(vdd)[0] / 2
     meas tran tclk when v(clk) = $&half rise = 1
-    * A positive input pulls OUTN low, a negative one OUTP; the other output must stay high.
+    * A positive input pulls OUTN low and a negative one OUTP; the other output must stay high.
     if $sign > 0
-      meas tran tout when v(outn) = $&half fall = 1
-      meas tran vkept find v(outp) at = 8n
+      meas tran vfell find v(outn) at = 7.9n
+      meas tran vkept find v(outp) at = 7.9n
     else
-      meas tran tout when v(outp) = $&half fall = 1
-      meas tran vkept find v(outn) at = 8n
+      meas tran vfell find v(outp) at = 7.9n
+      meas tran vkept find v(outn) at = 7.9n
     end
-    if vkept < half
-      echo "tdec: both outputs fell, upper end $end, input sign $sign"
-      let tout = -1
+    if vfell < half
+      if vkept > half
+        if $sign > 0
+          meas tran tout when v(outn) = $&half fall = 1
+        else
+          meas tran tout when v(outp) = $&half fall = 1
+        end
+        let delay = (tout - tclk) * 1e9
+        echo "tdec: upper end $end, input sign $sign, $&delay ns"
+        if delay > worst
+          let worst = delay
+        end
+      else
+        echo "tdec: both outputs fell, upper end $end, input sign $sign"
+        let valid = 0
+      end
+    else
+      echo "tdec: the expected output did not fall, upper end $end, input sign $sign"
+      let valid = 0
     end
-    let delay = (tout - tclk) * 1e9
-    echo "tdec: upper end $end, input sign $sign, $&delay ns"
-    if delay > worst
-      let worst = delay
-    end
-    let count = count + 1
   end
 end
-if count = 4
+if valid = 1
   let tdec_ns = worst
   print tdec_ns
 end

@@ -26,6 +26,9 @@ def main(argv=None):
     except InputError as error:
         print(f"cadris {args.command}: {error}", file=sys.stderr)
         return 2
+    except OSError as error:
+        print(f"cadris {args.command}: {error.filename or ''}: {error.strerror}", file=sys.stderr)
+        return 2
     return 0
 
 

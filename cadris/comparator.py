@@ -52,8 +52,10 @@ def load_sizes(path):
     sizes = {}
     for name, (model, *_rest) in TOPOLOGY.items():
         entry = devices.get(name)
-        if not isinstance(entry, dict):
+        if entry is None:
             raise InputError(f"{path}: devices.{name} is missing")
+        if not isinstance(entry, dict):
+            raise InputError(f"{path}: devices.{name} is not a table of w, l and nf")
         for key in ("w", "l", "nf"):
             value = entry.get(key)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -116,7 +118,10 @@ def _xschem_netlist(sch, out):
     with tempfile.TemporaryDirectory() as folder:
         command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile), "--tcl", "set top_is_subckt 1; set undo_type memory",
                    "-o", folder, "-N", "netlist.spice", str(sch)]
-        done = subprocess.run(command, capture_output=True, text=True, timeout=120)
+        try:
+            done = subprocess.run(command, capture_output=True, text=True, timeout=120)
+        except subprocess.TimeoutExpired:
+            raise InputError(f"{sch}: xschem did not finish within 120 s") from None
         netlist = Path(folder, "netlist.spice")
         if done.returncode != 0 or not netlist.exists():
             raise InputError(f"{sch}: xschem wrote no netlist ({(done.stderr or done.stdout).strip()[-200:]})")
