@@ -59,6 +59,13 @@ count from the affinity mask, so the budget is measured on two cores:
 
 | step | budget on 2 cores | measured |
 |---|---|---|
-| whole of `.ci/run` | 45 min | see below |
+| install (Python packages) | 6 min, with the unit tests and the builds | 0.9 min |
+| netlist and layout | | 0.0 min |
+| unit tests | | 0.1 min |
+| `signoff run` (DRC, LVS and extraction of the comparator, tdec at five corners) | 12 min for the checks of three cells, 8 min for the benches | 0.2 min |
+| whole of `.ci/run` | 45 min | 1.2 min |
+
+The times were measured on a clean clone of commit 7c5a61d with `taskset -c 0,1 bash .ci/run` and an
+empty home folder. The step lines of the log give them as `== step: NAME took M min`.
 
 The packages that the plan names are all served by PyPI (numpy, scipy, gdstk, jinja2, matplotlib).
