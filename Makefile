@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CADRIS := $(PYTHON) -m cadris.cli
 
-.PHONY: all install netlist schematic layout signoff demo test unit clean
+.PHONY: all install netlist schematic layout signoff demo test unit cross-check offset-plot clean
 
 all: netlist layout
 
@@ -44,12 +44,22 @@ signoff: netlist layout
 unit: install
 	$(PYTHON) -m pytest -q tests
 
+# The offset bench's bisection against a slow input ramp, on one mismatch sample of the extracted cell
+cross-check: netlist layout
+	signoff extract signoff/sar_core.toml comparator
+	$(PYTHON) tools/offset_ramp.py --seed 1
+
+# Histogram of the last sign-off run's offset samples, for the comparator's guide
+offset-plot: install
+	$(PYTHON) tools/offset_plot.py --title "40 mismatch samples at tt, extracted comparator (signoff run signoff/sar_core.toml)"
+
 demo: netlist layout
 	signoff sim signoff/sar_core.toml tdec --corner tt
 
 test:
 	@tools/timed "netlist and layout" $(MAKE) --no-print-directory netlist layout
 	@tools/timed "unit tests" $(MAKE) --no-print-directory unit
+	@tools/timed "offset cross-check" $(MAKE) --no-print-directory cross-check
 	@tools/timed "signoff run" $(MAKE) --no-print-directory signoff
 
 clean:

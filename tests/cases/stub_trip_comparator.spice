@@ -1,0 +1,30 @@
+* Behavioural stand-in comparator with a set trip point
+* The trip point and the fault are chosen per end of the window. Fault 0 decides, 1 leaves both
+* outputs high, 2 pulls both low. A fault applies only while the input lies between stub_fault_from
+* and stub_fault_to, so one probe can be singled out.
+.param stub_split = 0.572
+.param stub_trip_low = 0
+.param stub_trip_high = 0
+.param stub_fault_low = 0
+.param stub_fault_high = 0
+.param stub_fault_from = -1
+.param stub_fault_to = 1
+
+.subckt comparator INP INN CLK CLKB OUTP OUTN VDD VSS
+* End of the window and fault in force
+Bhigh high VSS V = (v(inp) + v(inn)) / 2 > {stub_split} * v(vdd) ? 1 : 0
+Bfault fault VSS V = (v(inp) - v(inn) >= {stub_fault_from} && v(inp) - v(inn) <= {stub_fault_to}) ? (v(high) > 0.5 ? {stub_fault_high} : {stub_fault_low}) : 0
+
+* Decision against the trip point of this end
+* Compare in the expression itself, because a node carrying a trip of a few microvolts would sit
+* below the solver's voltage tolerance.
+Bpos pos VSS V = v(inp) - v(inn) > (v(high) > 0.5 ? {stub_trip_high} : {stub_trip_low}) ? 1 : 0
+
+* Outputs that fall
+Bfalln falln VSS V = v(fault) > 1.5 ? 1 : (v(fault) > 0.5 ? 0 : v(pos))
+Bfallp fallp VSS V = v(fault) > 1.5 ? 1 : (v(fault) > 0.5 ? 0 : 1 - v(pos))
+
+* Ramps from VDD to 0 in 20 ps from 1 ns
+Boutn OUTN VSS V = v(vdd) * (1 - v(falln) * min(max((time - 1n) / 20p, 0), 1))
+Boutp OUTP VSS V = v(vdd) * (1 - v(fallp) * min(max((time - 1n) / 20p, 0), 1))
+.ends

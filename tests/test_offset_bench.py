@@ -1,0 +1,164 @@
+"""Offset testbench against a stub comparator"""
+
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from benchlib import run_deck
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+STUB = Path(__file__).resolve().parent / "cases" / "stub_trip_comparator.spice"
+
+# The search spans 128 mV in 11 halvings. The stub's ideal comparison adds next to nothing.
+RESOLUTION_MV = 128 / 2**11
+MARGIN_MV = 0.005
+
+TRIP_LINE = re.compile(r"^offset: upper end (\d), trip point (\S+) V$", re.MULTILINE)
+
+
+def window_split():
+    text = (BENCHES / "cm_window.spice").read_text()
+    ends = {name: float(value) for name, value in re.findall(r"(?m)^\.param\s+(cm_low|cm_high)\s*=\s*([-+.\deE]+)", text)}
+    assert ends["cm_low"] < ends["cm_high"], f"cm_window.spice: window {ends} is empty"
+    return (ends["cm_low"] + ends["cm_high"]) / 2
+
+
+def stub_text(trip_low_mv, trip_high_mv, fault_low=0, fault_high=0, fault_from_mv=-1000, fault_to_mv=1000):
+    parameters = {
+        "stub_split": f"{window_split():.6g}",
+        "stub_trip_low": f"{trip_low_mv * 1e-3:.9g}",
+        "stub_trip_high": f"{trip_high_mv * 1e-3:.9g}",
+        "stub_fault_low": str(fault_low),
+        "stub_fault_high": str(fault_high),
+        "stub_fault_from": f"{fault_from_mv * 1e-3:.9g}",
+        "stub_fault_to": f"{fault_to_mv * 1e-3:.9g}",
+    }
+    text = STUB.read_text()
+    for name, value in parameters.items():
+        text, count = re.subn(rf"(?m)^\.param {name} = .*$", f".param {name} = {value}", text)
+        assert count == 1, f"{STUB}: no single .param {name}"
+    return text
+
+
+def trip_points(output):
+    """Trip points in mV echoed by the deck, keyed by end of the window."""
+    return {int(end): float(trip) * 1e3 for end, trip in TRIP_LINE.findall(output)}
+
+
+@pytest.fixture
+def bench(tmp_path):
+    """Lay out benches/ and cells/ under tmp_path and run the deck there with the stub."""
+    def run(trip_low_mv, trip_high_mv, window=True, **faults):
+        (tmp_path / "benches").mkdir()
+        (tmp_path / "cells").mkdir()
+        shutil.copy(BENCHES / "offset.sp", tmp_path / "benches" / "offset.sp")
+        if window:
+            shutil.copy(BENCHES / "cm_window.spice", tmp_path / "benches" / "cm_window.spice")
+        (tmp_path / "cells" / "comparator.spice").write_text(stub_text(trip_low_mv, trip_high_mv, **faults))
+        result = run_deck(tmp_path / "benches" / "offset.sp")
+        print(f"offset: stub trips {trip_low_mv} / {trip_high_mv} mV, ngspice exit {result.returncode}, "
+              f"vos_mv {result.figure('vos_mv')}, cm_shift_mv {result.figure('cm_shift_mv')}, "
+              f"echoed {trip_points(result.output)}, errors {result.errors}")
+        return result
+    return run
+
+
+@pytest.mark.parametrize("trip_low_mv, trip_high_mv", [
+    (0, 0),
+    (-5, -3),
+    (-1, -3),
+    (12.5, -20),
+    (-30, 41.3),
+    (0, -7.2),
+    (17.77, 0),
+    (-0.3, 0.4),
+])
+def test_trip_points_are_recovered(bench, trip_low_mv, trip_high_mv):
+    result = bench(trip_low_mv, trip_high_mv)
+
+    vos = result.figure("vos_mv")
+    shift = result.figure("cm_shift_mv")
+    assert vos is not None and shift is not None, result.output[-2000:]
+    assert vos == pytest.approx(trip_low_mv, abs=RESOLUTION_MV + MARGIN_MV)
+    assert shift == pytest.approx(abs(trip_high_mv - trip_low_mv), abs=2 * RESOLUTION_MV + MARGIN_MV)
+    assert shift >= 0
+
+    # Check each end found its own trip point
+    echoed = trip_points(result.output)
+    assert echoed == pytest.approx({0: trip_low_mv, 1: trip_high_mv}, abs=RESOLUTION_MV + MARGIN_MV)
+
+
+def test_shift_is_reported_as_magnitude(bench):
+    result = bench(3, 1)
+
+    shift = result.figure("cm_shift_mv")
+    assert shift is not None, result.output[-2000:]
+    assert shift == pytest.approx(2, abs=2 * RESOLUTION_MV + MARGIN_MV), f"cm_shift_mv = {shift} for a signed shift of -2 mV"
+
+
+@pytest.mark.parametrize("upper", [0, 1], ids=["lower end", "upper end"])
+@pytest.mark.parametrize("trip_mv", [63.8, -63.8])
+def test_trip_just_inside_range_is_reported(bench, upper, trip_mv):
+    trips = [0, 0]
+    trips[upper] = trip_mv
+
+    result = bench(*trips)
+
+    vos = result.figure("vos_mv")
+    shift = result.figure("cm_shift_mv")
+    assert vos is not None and shift is not None, result.output[-2000:]
+    assert vos == pytest.approx(trips[0], abs=RESOLUTION_MV + MARGIN_MV)
+    assert shift == pytest.approx(abs(trip_mv), abs=2 * RESOLUTION_MV + MARGIN_MV)
+
+
+@pytest.mark.parametrize("upper", [0, 1], ids=["lower end", "upper end"])
+@pytest.mark.parametrize("trip_mv", [64.2, -64.2])
+def test_trip_outside_range_gives_no_figure(bench, upper, trip_mv):
+    trips = [0, 0]
+    trips[upper] = trip_mv
+
+    result = bench(*trips)
+
+    assert result.figure("vos_mv") is None, f"vos_mv = {result.values.get('vos_mv')} with a trip of {trip_mv} mV"
+    assert result.figure("cm_shift_mv") is None, f"cm_shift_mv = {result.values.get('cm_shift_mv')} with a trip of {trip_mv} mV"
+
+
+# The 11th probe of a search for 10.03 mV lies at 10.0625 mV, and no earlier probe falls between 10.05 and 10.07 mV.
+FAULT_SCOPES = {
+    "every probe": {"fault_low": None, "fault_high": None},
+    "upper end": {"fault_high": None},
+    "last probe at lower end": {"fault_low": None, "fault_from_mv": 10.05, "fault_to_mv": 10.07},
+}
+
+
+@pytest.mark.parametrize("scope", FAULT_SCOPES)
+@pytest.mark.parametrize("fault", [1, 2], ids=["no decision", "double decision"])
+def test_faulty_decision_gives_no_figure(bench, scope, fault):
+    faults = {name: fault if value is None else value for name, value in FAULT_SCOPES[scope].items()}
+
+    result = bench(10.03, -4, **faults)
+
+    assert result.returncode == 0 and not result.errors, result.output[-2000:]
+    message = "no decision" if fault == 1 else "both outputs fell"
+    assert message in result.output, result.output[-2000:]
+    assert result.figure("vos_mv") is None, f"vos_mv = {result.values.get('vos_mv')} with fault {fault} in {scope}"
+    assert result.figure("cm_shift_mv") is None, f"cm_shift_mv = {result.values.get('cm_shift_mv')} with fault {fault} in {scope}"
+
+
+def test_single_fault_window_hits_one_probe(bench):
+    result = bench(10.03, -4, fault_low=1, fault_from_mv=10.05, fault_to_mv=10.07)
+
+    # Check the fault catches exactly the last probe, so the test above covers a lone bad probe
+    misses = re.findall(r"^offset: no decision at upper end (\d), input (\S+) V$", result.output, re.MULTILINE)
+    assert [(end, float(vin) * 1e3) for end, vin in misses] == [("0", pytest.approx(10.0625, abs=1e-6))], result.output[-2000:]
+
+
+def test_missing_window_gives_no_figure(bench):
+    result = bench(1, 2, window=False)
+
+    assert result.errors, result.output[-2000:]
+    assert result.figure("vos_mv") is None
+    assert result.figure("cm_shift_mv") is None
