@@ -22,8 +22,9 @@ not built yet, the step of the plan that builds it is named and the item stays i
      - The window is kept as fractions of VDD (0.500 and 0.644 from the hand estimate, in
        ``benches/cm_window.spice``) and every bench scales both ends by ``{vdd}``. ``cadris swing``
        will trace it from the post-sampling level and rewrite that file.
-     - The tdec bench runs at both ends of the window at every corner (``signoff run``, row
-       decision_time). The swing test against a hand-worked 3-decision case comes with step 3.
+     - The tdec bench runs at both ends of the window at every corner (row decision_time), and the
+       offset bench at both ends at tt (rows offset_sigma, offset_mean, cm_shift), both in
+       ``signoff run``. The swing test against a hand-worked 3-decision case comes with step 3.
    * - R2
      - Dropping the decoder's offset shifts every code by R/2 = 40 LSB. With code edges searched over
        +-VREF, codes 1 to 1022 keep 1 LSB widths and the fault is never caught.
@@ -68,7 +69,9 @@ not built yet, the step of the plan that builds it is named and the item stays i
      - high
      - Row 1 keeps its sigma, and its systematic part is the row offset_mean (mean within +-2 mV). The
        half-width fault is held to offset_mean and cm_shift.
-     - The offset bench and the half-width fault come with the next step (issue 3). Not built yet.
+     - The half-width fault (``tests/faults/input_half_width.patch``) has two entries in
+       ``signoff/sar_core.toml``, and every ``signoff run`` holds it to both rows: the mean becomes
+       48 mV and the largest shift 10.9 mV. That offset_sigma alone may not fail is written here.
    * - R8
      - The plan budgeted 45 minutes on 8 cores. On 2 cores the offset runs, six array extractions and
        the fault phase do not fit 60 minutes.
@@ -93,3 +96,54 @@ not built yet, the step of the plan that builds it is named and the item stays i
      - None. The sign-off command compares an array of equal units by count, so one missing unit fails
        LVS.
      - Step 5, the removed-unit fault held to lvs and spec:dnl. Not built yet.
+
+Second review
+-------------
+
+A second reading of the plan and the specification gave four more cases. Each was checked with the
+shortest simulation that shows it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Held by
+   * - C1
+     - A systematic comparator offset of 2 mV (0.6 LSB) puts all three carry edges past the
+       +-0.5 LSB bracket. Every search then ends at the bracket's edge, and the bench reports the
+       behavioural loop's own widths, so DNL reads near 0.
+     - high
+     - Before it bisects, the carry bench converts at both ends of the bracket and requires the codes
+       to straddle the edge; otherwise it fails. The offset bench already applies this rule: a bound
+       that no probe moved is simulated and must decide on its own side.
+     - The offset bench's range tests (``tests/test_offset_bench.py``, trip points at +-64.2 mV give no
+       figure). The carry bench is step 8, not built yet; the rule stands in the reason of
+       ``sar_core:spec:dnl*`` in ``signoff/pending``.
+   * - C2
+     - P and N units share one array, so a P bottom plate also couples to TOPN. MSB units at the
+       outside and LSB units at the centre see different neighbours. A cross-coupling 0.012 fF per
+       unit higher for the MSB group costs w_1 about 0.67 LSB, which rows dnl and inl would never see.
+     - high
+     - The ``.ac`` run measures each group's capacitance to both top plates, and the behavioural loop
+       weights the group by own-side minus opposite-side capacitance.
+     - The linearity bench is step 6, not built yet; the rule stands in the reasons of
+       ``sar_core:spec:dnl*`` and ``sar_core:spec:inl*``.
+   * - C3
+     - The static noise case holds the latch tail off, so the latch adds nothing to ``.noise``. A first
+       stage at 0.60 mV and a latch at 0.60 mV input-referred give 0.85 mV, yet the row reads 0.60 mV.
+     - high
+     - The noise bench adds the latch's noise as an rms sum, simulated with the latch biased at the
+       start of regeneration and divided by the first stage's gain measured at that corner.
+     - The noise bench is step 4, not built yet; the rule stands in the reason of
+       ``sar_core:spec:noise*``.
+   * - C4
+     - The shift is a signed difference and the row has only a maximum, so a shift of -2 mV passes a
+       1 mV limit.
+     - high
+     - The offset bench prints cm_shift_mv as the absolute difference of the two trip points.
+     - ``tests/test_offset_bench.py`` with shifts of both signs, among them a signed -2 mV that the deck
+       reports as +2.06 mV.

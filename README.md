@@ -5,8 +5,8 @@ product is the core of a 10-bit SAR ADC at 1.8 V: a double-tail dynamic comparat
 capacitor DAC, drawn, signed off over corners and mismatch, and characterised after extraction.
 
 The comparator is built now. Its schematic is written from one sizes file, its layout is a Magic
-script that places the PDK's device generators, and its decision time is simulated on the extracted
-netlist at five corners. The capacitor array, the study commands and the other benches follow in
+script that places the PDK's device generators, and its decision time (five corners) and offset (40
+mismatch samples) are simulated on the extracted netlist. docs/comparator.md is its user guide. The capacitor array, the study commands and the other benches follow in
 later steps; signoff/pending lists what is not built or not met yet.
 
 ## Getting started
@@ -59,13 +59,17 @@ count from the affinity mask, so the budget is measured on two cores:
 
 | step | budget on 2 cores | measured |
 |---|---|---|
-| install (Python packages) | 6 min, with the unit tests and the builds | 0.9 min |
+| install (Python packages) | 6 min, with the unit tests and the builds | 0.8 min |
 | netlist and layout | | 0.0 min |
-| unit tests | | 0.1 min |
-| `signoff run` (DRC, LVS and extraction of the comparator, tdec at five corners) | 12 min for the checks of three cells, 8 min for the benches | 0.2 min |
-| whole of `.ci/run` | 45 min | 1.2 min |
+| unit tests | | 0.3 min |
+| offset cross-check (`make cross-check`) | | 1.4 min |
+| `signoff run`: DRC, LVS and extraction of the comparator | 12 min for three cells | 0.2 min |
+| `signoff run`: spec (tdec at five corners, offset with 40 samples at tt) | 8 min and 5 min | 2.9 min |
+| `signoff run`: faults (two half-width offset re-runs) | 13 min | 5.0 min |
+| whole of `.ci/run` | 45 min | 10.4 min |
 
-The times were measured on a clean clone of commit 7c5a61d with `taskset -c 0,1 bash .ci/run` and an
-empty home folder. The step lines of the log give them as `== step: NAME took M min`.
+The times were measured on a clean clone of commit 5901c2a with `taskset -c 0,1 bash .ci/run` and an
+empty home folder. The log gives each step as `== step: NAME took M min`, and `signoff run` gives the
+seconds of each of its checks.
 
 The packages that the plan names are all served by PyPI (numpy, scipy, gdstk, jinja2, matplotlib).

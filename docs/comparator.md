@@ -84,6 +84,48 @@ and fn differs by about 0.1 fF.
 
 ## Figures
 
+### Offset
+
+The offset bench finds the trip point of each of 40 fixed-seed mismatch samples at tt, on the
+extracted cell, at both ends of the common-mode window. It bisects the input over +-64 mV in 11
+one-cycle transients (0.0625 mV resolution) and reports the trip point at VDD/2 (vos_mv) and the
+size of its move to the upper end of the window (cm_shift_mv, an absolute value). A trip point
+outside the range, or a cycle with no clear decision, gives no figure. Run: `signoff run
+signoff/sar_core.toml` at commit 5901c2a.
+
+| figure | value | limit |
+|---|---|---|
+| offset sigma (row offset_sigma) | 1.85 mV | at most 4 mV |
+| offset mean (row offset_mean) | 0.11 mV | within +-2 mV |
+| largest shift across the window (row cm_shift) | 0.75 mV | at most 1 mV in every sample |
+
+![Offsets and shifts of the 40 samples](offset_histogram.png)
+
+The plot is drawn by `make offset-plot` (tools/offset_plot.py) from the sign-off run's sample logs.
+The shift is the tightest of the three rows. It comes mostly from the latch PMOS mismatch, whose
+weight on the input doubles at the upper end of the window, because the input pair leaves saturation
+earlier there.
+
+The half-width fault draws Min1 at 12 um in the sizes file, so the schematic and the layout agree and
+LVS passes. Both of its entries are caught in the same run: the mean offset becomes 48.0 mV (row
+offset_mean) and the largest shift 10.9 mV (row cm_shift).
+
+The bisection was compared with a second method on sample 1: a slow input ramp over 164 clock cycles
+(64 cycles over +-32 mV, then 100 cycles over 2 mV around the first flip) in one transient with no
+reset. Run: `make cross-check` (tools/offset_ramp.py --seed 1) at commit 5901c2a.
+
+| method | trip point at VDD/2 |
+|---|---|
+| bisection (offset bench) | 1.344 mV |
+| slow ramp | 1.294 mV |
+| difference | -0.050 mV, within the 0.1 mV tolerance |
+
+The bisection's sample 1 equals the sign-off run's sample 1, and the ramp runs without `reset`, so
+the agreement also shows that the mismatch draw stays fixed across the bench's `alterparam` and
+`reset` steps.
+
+### Decision time
+
 Decision time at 1 mV, the worst of both input signs at both ends of the common-mode window, with a
 10 fF load on each output. Run: `signoff sim signoff/sar_core.toml tdec --corner CORNER`, with
 `--schematic` for the schematic column, at commit 2c07124.
