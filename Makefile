@@ -53,7 +53,12 @@ cross-check: netlist layout
 offset-plot: install
 	$(PYTHON) tools/offset_plot.py --title "40 mismatch samples at tt, extracted comparator (signoff run signoff/sar_core.toml)"
 
-demo: netlist layout
+# The 10-bit weight set, which every later step of the array reads
+build/w10.json: cadris/weights.py $(VENV)/installed
+	$(CADRIS) weights --bits 10 --split-msbs 2 -o $@
+
+demo: netlist layout build/w10.json
+	$(CADRIS) settle build/w10.json --binary
 	signoff sim signoff/sar_core.toml tdec --corner tt
 
 test:

@@ -3,17 +3,37 @@
 import argparse
 import sys
 
+from cadris import study
 from cadris.files import InputError
 
 
+class Parser(argparse.ArgumentParser):
+    """Argument errors as one line, like every other bad input."""
+
+    def error(self, message):
+        print(f"{self.prog}: {message}", file=sys.stderr)
+        sys.exit(2)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="cadris", description="Sizing and array compiler for redundant SAR converters on SKY130.")
-    commands = parser.add_subparsers(dest="command", metavar="COMMAND")
+    parser = Parser(prog="cadris", description="Sizing and array compiler for redundant SAR converters on SKY130.")
+    commands = parser.add_subparsers(dest="command", metavar="COMMAND", parser_class=Parser)
 
     schematic = commands.add_parser("schematic", help="write a cell's xschem schematic and SPICE netlist from its sizes file")
     schematic.add_argument("cell", choices=["comparator"])
     schematic.add_argument("--sizes", default="cells/comparator.sizes.json")
     schematic.add_argument("--out", default="cells", help="folder for CELL.sch and CELL.spice")
+
+    weights = commands.add_parser("weights", help="derive a non-binary weight set and write its weights file")
+    weights.add_argument("--bits", type=int, help="resolution N, 4 to 14")
+    weights.add_argument("--split-msbs", type=int, default=2, help="groups switched as split halves, 0 to N - 2")
+    weights.add_argument("--binary", action="store_true", help="the binary set of the same resolution")
+    weights.add_argument("--paper", action="store_true", help="rebuild the paper's 11-bit set and compare it with the published figures")
+    weights.add_argument("-o", "--output", help="weights file to write")
+
+    settle = commands.add_parser("settle", help="settling requirement of each step of a weight set")
+    settle.add_argument("weights", help="weights file")
+    settle.add_argument("--binary", action="store_true", help="also the binary set of the same resolution")
 
     args = parser.parse_args(argv)
     if args.command is None:
@@ -23,9 +43,15 @@ def main(argv=None):
         if args.command == "schematic":
             from cadris import comparator
             comparator.build(args.sizes, args.out)
+        elif args.command == "weights":
+            return study.weights_command(args)
+        elif args.command == "settle":
+            return study.settle_command(args)
     except InputError as error:
         print(f"cadris {args.command}: {error}", file=sys.stderr)
         return 2
+    except BrokenPipeError:
+        return 1
     except OSError as error:
         print(f"cadris {args.command}: {error.filename or ''}: {error.strerror}", file=sys.stderr)
         return 2
