@@ -31,8 +31,10 @@ not built yet, the step of the plan that builds it is named and the item stays i
      - high
      - DNL and INL are taken inside the nominal input window, and a code with no width there counts as
        DNL = -1 LSB.
-     - Step 2 (unit test of the loop with the offset dropped) and step 6 (the decoder fault held to
-       spec:dnl). Not built yet.
+     - ``cadris/convert.py`` takes edges inside the window only. ``tests/test_convert.py`` applies
+       ``tests/faults/decoder_offset.patch`` to a copy of the package, and the loop reports codes 0 to
+       R/2 - 1 (0 to 33) missing on the 10-bit set. The fault's entry held to spec:dnl comes with the
+       linearity bench (step 6).
    * - R3
      - Lone edges at binary carry codes give no code width, and for a non-binary set the binary carries
        lie about 8 LSB from the inputs where decision 3 flips.

@@ -16,7 +16,7 @@ commands do everything else, including the Python packages (in `build/venv`).
 
 | command | what it does |
 |---|---|
-| `make demo` | builds the comparator's netlist and layout, then simulates its decision time on the extracted cell at the typical corner |
+| `make demo` | derives the 10-bit weight set and its settling requirement, builds the comparator's netlist and layout, then simulates its decision time on the extracted cell at the typical corner |
 | `make test` | builds every layout and netlist from source, runs the unit tests, then `signoff run signoff/sar_core.toml` |
 
 The tools that the project calls:
@@ -33,11 +33,33 @@ The tools that the project calls:
 change it. Its last line is the verdict. Only a last line of `SIGNOFF PASS` means signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
 
+## The weight set
+
+`make demo` writes the 10-bit weight set and prints its settling requirement beside the binary
+array's. docs/study.md explains both. The lines below are part of the output of
+`cadris weights --bits 10 --split-msbs 2 -o build/w10.json` and `cadris settle build/w10.json --binary`
+at commit 70ca13a:
+
+    10-bit non-binary set, 11 decisions, 2 split groups
+      groups (units of 1 LSB): 256 136 72 38 20 11 6 3 2 1, termination 1
+      C_T = 546 units = 546 LSB, R = 68 LSB, decoder offset 34 LSB
+      weights (LSB): 512 272 144 76 40 22 12 6 4 2 1
+      redundancy (LSB): 68 36 20 12 8 4 2 2 0 0 0
+      nominal input window: +-0.9377 VREF (+-1.6879 V at 1.8 V)
+    ...
+      largest 2.08 tau (decision 9), synchronous total 20.8 tau (10 cycles), asynchronous total 16.8 tau
+    binary: 10-bit binary set, 10 decisions
+    ...
+      largest 6.93 tau (decision 1), synchronous total 62.4 tau (9 cycles), asynchronous total 37.4 tau
+
+`cadris weights --paper` rebuilds the paper's 11-bit set and fails if one of its published figures
+(64 and 34 units, 4 units of redundancy between them, 160 LSB at the MSB) differs.
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `cadris/` | the Python package and the `cadris` command |
+| `cadris/` | the Python package and the `cadris` command (schematic, weights, settle, the decoder and the behavioural loop) |
 | `cells/` | the comparator's sizes file, its xschem schematic and SPICE netlist (both written by `make schematic` from the sizes file) |
 | `layout/` | `comparator.tcl`, the Magic script that draws the comparator |
 | `benches/` | ngspice testbenches that `signoff` runs on the extracted netlists |

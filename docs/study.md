@@ -1,0 +1,117 @@
+# Weight sets and settling
+
+The capacitor DAC is a non-binary array: each group is a little more than half the group above, so
+every decision leaves some redundancy that absorbs a settling error or a comparator error in an
+earlier step. This guide describes how `cadris weights` derives the groups, how `cadris settle`
+turns them into a settling requirement, and how the decoder and the behavioural loop use them.
+
+## The weight set
+
+After decision k (k < M) one group of C_k units switches on each side, and each side holds
+C_T = sum(C_k) + C_0 units, where the termination C_0 never switches. One unit is one LSB of
+differential input, VREF / C_T. The quantities below follow from the groups.
+
+| quantity | definition |
+|---|---|
+| weight of decision k | w_k = 2 C_k (LSB) for k < M, and w_M = 1 |
+| redundancy of decision k | q_k = sum(w_j for j > k) - w_k + 1 LSB, never negative |
+| total redundancy | R = 2 C_T - 2^N |
+| decoder | D = sum(d_k w_k) - R/2, clipped to 0 .. 2^N - 1 |
+| nominal input window | +-2^N / (2 C_T) of VREF, the datasheet's full scale |
+
+`cadris weights --bits N --split-msbs S -o FILE` derives the groups by the paper's rule (Section II
+of "11-bit 160-MS/s SAR ADC with a non-binary DAC and partially monotonic switching"). The first
+group is 2^(N-2) LSB. Each next group is the one above divided by 32/17, the ratio of the paper's
+first two groups (64 and 34 units), and rounded to whole units, so each group is at most twice the
+next one and the difference is that step's redundancy. The first S groups are split into halves and
+rounded to even numbers. The groups stop at one unit. Where a unit is more than one LSB, as in the
+paper, the groups below one unit halve down to one LSB, as the paper's resistor string does.
+`--binary` writes the binary set of the same resolution.
+
+The weights file is the one source of the array. The later steps read it and never restate a weight.
+`cadris settle` and the behavioural loop refuse a file whose weights, redundancy or offset do not
+follow from its groups, a split group that is odd, and any negative redundancy.
+
+## The 10-bit set
+
+Run: `cadris weights --bits 10 --split-msbs 2 -o build/w10.json` at commit 70ca13a (the figures
+are exact, so any later commit with the same rule gives the same set).
+
+| decision | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| group C_k (units) | 256 | 136 | 72 | 38 | 20 | 11 | 6 | 3 | 2 | 1 | |
+| switching | split | split | mono | mono | mono | mono | mono | mono | mono | mono | |
+| weight w_k (LSB) | 512 | 272 | 144 | 76 | 40 | 22 | 12 | 6 | 4 | 2 | 1 |
+| redundancy q_k (LSB) | 68 | 36 | 20 | 12 | 8 | 4 | 2 | 2 | 0 | 0 | 0 |
+
+| figure | value |
+|---|---|
+| termination C_0 | 1 unit |
+| C_T | 546 units per side |
+| total redundancy R | 68 LSB |
+| decoder offset R/2 | 34 LSB |
+| monotonic units | 153 of 546 |
+| nominal input window | +-0.9377 VREF, +-1.688 V differential at 1.8 V |
+| unit capacitor | one cap_mim_m3_1 of 2.0 um by 2.0 um, 9.245 fF and 0.22 % mismatch sigma by the PDK's model |
+
+The plan's hand estimate of the set (552 units, 159 of them monotonic, R/2 = 40 LSB) came from a
+different rounding. The derived set has 546 units and 153 monotonic ones. The common-mode window
+that the comparator benches use still holds the hand estimate (0.500 to 0.644 of VDD) until
+`cadris swing` writes the traced one.
+
+## Settling
+
+`cadris settle FILE` gives the settling needed before each decision except the last, in time
+constants, t_k = ln(w_k / (q_k + 1/2)). The settling error of a step must stay inside the
+redundancy of the decision it serves, plus half an LSB. The paper's equations are not in the copy
+that the project holds, so this textbook model is used. The synchronous total is M - 1 cycles, each
+as long as the largest step. The asynchronous total is the sum of the steps. `--binary` adds the
+binary array of the same resolution.
+
+Run: `cadris settle build/w10.json --binary` at commit 70ca13a.
+
+| set | decisions | largest step | synchronous total | asynchronous total |
+|---|---|---|---|---|
+| 10-bit non-binary | 11 | 2.08 tau (decision 9) | 20.8 tau | 16.8 tau |
+| 10-bit binary | 10 | 6.93 tau (decision 1) | 62.4 tau | 37.4 tau |
+
+The non-binary set needs a third of the binary set's synchronous settling time. Its largest step
+moves to decision 9, the first step with no redundancy left below it.
+
+## The paper's set rebuilt
+
+`cadris weights --paper` rebuilds the paper's 11-bit set with units of 8 LSB and the same rule. It
+prints each rebuilt figure beside the published one and exits non-zero if one differs. Run:
+`cadris weights --paper -o build/paper.json` and `cadris settle build/paper.json --binary` at commit
+6c0d2f1.
+
+| figure | rebuilt | published |
+|---|---|---|
+| first group | 64 units | 64 units |
+| second group | 34 units | 34 units |
+| redundancy between them | 4 units | 4 units |
+| redundancy at the MSB | 160 LSB | 160 LSB |
+| largest settling step, non-binary | 4.16 tau | 4.16 tau |
+| synchronous total, non-binary | 45.75 tau | 45.8 tau |
+| largest settling step, binary | 7.62 tau | 7.62 tau |
+| synchronous total, binary | 76.25 tau | 76.2 tau |
+
+The rebuilt groups are 64, 34, 18, 10, 5, 3, 2 and 1 units, then 0.5, 0.25 and 0.125 units on the
+resistor string, with a termination of 0.125 units (one LSB), so C_T = 138 units and the decoder
+subtracts 80, as Section III.2 states. The settling figures are compared, not pass marks. The
+totals differ by 0.05 tau because the paper multiplies the rounded largest step by the cycle count
+(4.16 x 11 and 7.62 x 10).
+
+## The decoder and the behavioural loop
+
+`cadris/decoder.py` turns a conversion's decisions into the binary code. `cadris/convert.py` is the
+behavioural loop. It takes the capacitance of each group on each side (split groups as their two
+halves), the termination and the top-plate parasitic, samples a differential input on the bottom
+plates around VREF/2, switches the array after each decision as the array does, and decodes. It
+finds every code edge by bisection inside the nominal input window, with a fixed count of steps
+(N + 24). A code with no width inside the window is missing and counts as DNL = -1 LSB. INL uses
+the endpoint fit. With ideal capacitances of the 10-bit set, DNL and INL are below 1e-7 LSB.
+
+The decoder fault of the specification (tests/faults/decoder_offset.patch) drops the offset R/2.
+A unit test applies it to a copy of the package, and the loop then reports codes 0 to 33 missing
+on the 10-bit set. Its sign-off entry, held to spec:dnl, comes with the linearity bench.
