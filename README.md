@@ -81,16 +81,16 @@ count from the affinity mask, so the budget is measured on two cores:
 
 | step | budget on 2 cores | measured |
 |---|---|---|
-| install (Python packages) | 6 min, with the unit tests and the builds | 0.8 min |
+| install (Python packages) | 6 min, with the unit tests and the builds | 0.7 min |
 | netlist and layout | | 0.0 min |
 | unit tests | | 0.3 min |
 | offset cross-check (`make cross-check`) | | 1.4 min |
 | `signoff run`: DRC, LVS and extraction of the comparator | 12 min for three cells | 0.2 min |
-| `signoff run`: spec (tdec at five corners, offset with 40 samples at tt) | 8 min and 5 min | 2.9 min |
-| `signoff run`: faults (two half-width offset re-runs) | 13 min | 5.0 min |
-| whole of `.ci/run` | 45 min | 10.4 min |
+| `signoff run`: spec (tdec at five corners, offset with 40 samples at tt) | 8 min and 5 min | 2.8 min |
+| `signoff run`: faults (two half-width offset re-runs) | 13 min | 4.8 min |
+| whole of `.ci/run` | 45 min | 10.1 min |
 
-The times were measured on a clean clone of commit 5901c2a with `taskset -c 0,1 bash .ci/run` and an
+The times were measured on a clean clone of commit 8df598c with `taskset -c 0,1 bash .ci/run` and an
 empty home folder. The log gives each step as `== step: NAME took M min`, and `signoff run` gives the
 seconds of each of its checks.
 

@@ -83,7 +83,7 @@ moves to decision 9, the first step with no redundancy left below it.
 `cadris weights --paper` rebuilds the paper's 11-bit set with units of 8 LSB and the same rule. It
 prints each rebuilt figure beside the published one and exits non-zero if one differs. Run:
 `cadris weights --paper -o build/paper.json` and `cadris settle build/paper.json --binary` at commit
-6c0d2f1.
+70ca13a.
 
 | figure | rebuilt | published |
 |---|---|---|
