@@ -3,7 +3,7 @@
 # Run from an empty build folder with the kit's magicrc:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/comparator.tcl
 # Sizes come from cells/comparator.sizes.json, the file that the schematic is written from.
-# The script writes comparator.gds into the folder named by COMPARATOR_GDS (default ../gds).
+# The script writes the GDS file named by COMPARATOR_GDS (default ../gds/comparator.gds).
 
 package require json
 
@@ -169,25 +169,10 @@ proc width {made} {
     return [expr {$x2 - $x1}]
 }
 
-# Origin y that puts a cell's strips and pads just above (or below) the given level
+# Origin y that puts a cell's strips and pads just above the given level
 proc above {made level} {
     lassign [extent $made] x1 y1 x2 y2
     return [expr {$level - $y1}]
-}
-
-proc below {made level} {
-    lassign [extent $made] x1 y1 x2 y2
-    return [expr {$level - $y2}]
-}
-
-proc strip_x {dev index} {
-    lassign [lindex [dict get $dev strips] $index] x1 y1 x2 y2
-    return [expr {($x1 + $x2) / 2.0}]
-}
-
-proc gate_x {dev} {
-    set gates [dict get $dev gates]
-    return [expr {([lindex $gates 0 0] + [lindex $gates end 2]) / 2.0}]
 }
 
 # Tracks are named; each connection records its x so the track can be drawn to fit
@@ -557,7 +542,6 @@ touch inn [expr {$edge - 0.25}]
 touch inn [expr {-$pair_edge + 0.25}]
 touch clkb [expr {-$edge + 0.25}]
 draw_tracks
-if {[info exists ::env(COMPARATOR_DEBUG)]} { dict for {name y} $tracks { puts "TRACK $name $y [lsort -real [dict get $reach $name]]" } }
 
 # Ports, labelled on metal in this cell
 set h [expr {$track_w / 2.0}]
