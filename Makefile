@@ -44,10 +44,9 @@ signoff: netlist layout
 unit: install
 	$(PYTHON) -m pytest -q tests
 
-# The offset bench's bisection against a slow input ramp, on one mismatch sample of the extracted cell
-cross-check: netlist layout
-	signoff extract signoff/sar_core.toml comparator
-	$(PYTHON) tools/offset_ramp.py --seed 1
+# The sign-off run's offset figure of sample 1 against a slow input ramp on the same sample
+cross-check: install
+	$(PYTHON) tools/offset_ramp.py --sample build/signoff/sar_core/spec/offset/tt_sample_1
 
 # Histogram of the last sign-off run's offset samples, for the comparator's guide
 offset-plot: install
@@ -64,8 +63,8 @@ demo: netlist layout build/w10.json
 test:
 	@tools/timed "netlist and layout" $(MAKE) --no-print-directory netlist layout
 	@tools/timed "unit tests" $(MAKE) --no-print-directory unit
-	@tools/timed "offset cross-check" $(MAKE) --no-print-directory cross-check
 	@tools/timed "signoff run" $(MAKE) --no-print-directory signoff
+	@tools/timed "offset cross-check" $(MAKE) --no-print-directory cross-check
 
 clean:
 	rm -rf build

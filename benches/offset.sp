@@ -53,6 +53,19 @@ foreach end 0 1
       meas tran vn find v(outn) at = 7.9n
       let half = v(vdd)[0] / 2
       let decision = 0
+
+      * Check both outputs are still in reset at the clock edge
+      meas tran vresetp find v(outp) at = 0.5n
+      meas tran vresetn find v(outn) at = 0.5n
+      if vresetp < half
+        echo "offset: an output fell before the clock edge at upper end $end, input $&vin V"
+        let valid = 0
+      else
+        if vresetn < half
+          echo "offset: an output fell before the clock edge at upper end $end, input $&vin V"
+          let valid = 0
+        end
+      end
       if vn < half
         if vp > half
           let decision = 1

@@ -30,6 +30,22 @@ foreach end 0 1
     tran 5p 8n
     let half = v(vdd)[0] / 2
     meas tran tclk when v(clk) = $&half rise = 1
+
+    * Check both outputs are still in reset at the clock edge
+    meas tran vresetp find v(outp) at = $&tclk
+    meas tran vresetn find v(outn) at = $&tclk
+    let reset_held = 1
+    if vresetp < half
+      let reset_held = 0
+    end
+    if vresetn < half
+      let reset_held = 0
+    end
+    if reset_held = 0
+      echo "tdec: an output fell before the clock edge, upper end $end, input sign $sign"
+      let valid = 0
+    end
+
     * A positive input pulls OUTN low and a negative one OUTP; the other output must stay high.
     if $sign > 0
       meas tran vfell find v(outn) at = 7.9n
@@ -38,25 +54,32 @@ foreach end 0 1
       meas tran vfell find v(outp) at = 7.9n
       meas tran vkept find v(outn) at = 7.9n
     end
-    if vfell < half
-      if vkept > half
-        if $sign > 0
-          meas tran tout when v(outn) = $&half fall = 1
+    if reset_held = 1
+      if vfell < half
+        if vkept > half
+          * Time the fall from the clock edge, so an earlier crossing is never taken
+          if $sign > 0
+            meas tran tout when v(outn) = $&half fall = 1 from = $&tclk
+          else
+            meas tran tout when v(outp) = $&half fall = 1 from = $&tclk
+          end
+          let delay = (tout - tclk) * 1e9
+          echo "tdec: upper end $end, input sign $sign, $&delay ns"
+          if delay > worst
+            let worst = delay
+          end
+          if delay <= 0
+            echo "tdec: no delay after the clock edge, upper end $end, input sign $sign"
+            let valid = 0
+          end
         else
-          meas tran tout when v(outp) = $&half fall = 1
-        end
-        let delay = (tout - tclk) * 1e9
-        echo "tdec: upper end $end, input sign $sign, $&delay ns"
-        if delay > worst
-          let worst = delay
+          echo "tdec: both outputs fell, upper end $end, input sign $sign"
+          let valid = 0
         end
       else
-        echo "tdec: both outputs fell, upper end $end, input sign $sign"
+        echo "tdec: the expected output did not fall, upper end $end, input sign $sign"
         let valid = 0
       end
-    else
-      echo "tdec: the expected output did not fall, upper end $end, input sign $sign"
-      let valid = 0
     end
   end
 end

@@ -25,6 +25,8 @@ class Array:
     rng: np.random.Generator = field(init=False, repr=False)
 
     def __post_init__(self):
+        # Refuse a weight set that does not follow from its groups, as every command does
+        weightset.check(self.data, "weight set of the loop")
         groups = len(self.data["groups"])
         if len(self.p) != groups or len(self.n) != groups:
             raise ValueError(f"the array needs {groups} groups per side, has {len(self.p)} and {len(self.n)}")

@@ -13,8 +13,9 @@ def requirement(data):
     weights, redundancy = data["weights"], data["redundancy"]
     steps = []
     for index in range(len(weights) - 1):
-        steps.append({"decision": index + 1, "weight": weights[index], "redundancy": redundancy[index],
-                      "tau": math.log(weights[index] / (redundancy[index] + 0.5))})
+        # A step that fits inside its own redundancy needs no settling, so clamp at zero
+        tau = max(0.0, math.log(weights[index] / (redundancy[index] + 0.5)))
+        steps.append({"decision": index + 1, "weight": weights[index], "redundancy": redundancy[index], "tau": tau})
     largest = max(steps, key=lambda step: step["tau"])
     return {
         "steps": steps,

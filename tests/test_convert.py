@@ -12,6 +12,7 @@ import numpy as np
 import pytest
 
 from cadris import convert, weights as weightset
+from cadris.files import InputError
 
 ROOT = Path(__file__).resolve().parent.parent
 HAND = ROOT / "tests" / "cases" / "w4_hand.json"
@@ -77,6 +78,37 @@ def test_hand_codes_as_one_batch(hand):
     assert found == [case[2] for case in HAND_CODES]
 
 
+# Inconsistent weight set
+
+INCONSISTENT = {
+    "odd split group": ({"decoder_offset": 0, "weights": [8, 4, 2, 1, 1], "groups": [4, 3, 1, 1]}, "groups[1]"),
+    "weights only": ({"weights": [8, 4, 2, 1, 1]}, "weights"),
+    "offset only": ({"decoder_offset": 0}, "decoder_offset"),
+}
+
+
+@pytest.mark.parametrize("case", INCONSISTENT)
+def test_loop_refuses_inconsistent_set(tmp_path, case):
+    change, key = INCONSISTENT[case]
+    data = json.loads(HAND.read_text()) | change
+    path = tmp_path / "w4_inconsistent.json"
+    path.write_text(json.dumps(data))
+
+    # Loaded from its file, the set is refused with the file's name
+    with pytest.raises(InputError) as error:
+        convert.ideal(weightset.load(path))
+    print(f"loaded from file: {error.value}")
+    assert str(path) in str(error.value)
+
+    # Handed to the loop directly, it is refused with the key at fault
+    with pytest.raises(InputError) as error:
+        convert.linearity(convert.ideal(data))
+    print(f"handed to the loop: {error.value}")
+    message = str(error.value)
+    assert len(message.splitlines()) == 1
+    assert key in message
+
+
 # Ideal 10-bit array
 
 @pytest.mark.parametrize("parasitic", [0.0, 100.0, 546.0])
@@ -135,7 +167,10 @@ def test_decoder_fault_misses_low_codes(tmp_path):
     print(f"decoder without offset: {len(result['missing'])} missing codes, largest |DNL| {result['dnl_max']:.3f} LSB")
 
     assert Path(result["package"]).resolve().is_relative_to(tmp_path.resolve())
-    half = result["decoder_offset"]
-    assert half == 34
+    # Work R/2 out from the groups: C_T = sum of groups + termination, R = 2 C_T - 2^N
+    data = weightset.weight_set(10, 2)
+    total = sum(data["groups"]) * data["unit_lsb"] + data["termination"] * data["unit_lsb"]
+    half = (2 * total - 2 ** data["bits"]) // 2
+    assert result["decoder_offset"] == half
     assert result["missing"] == list(range(half))
     assert math.isclose(result["dnl_max"], 1.0, abs_tol=0.01)

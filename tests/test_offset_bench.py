@@ -26,8 +26,9 @@ def window_split():
     return (ends["cm_low"] + ends["cm_high"]) / 2
 
 
-def stub_text(trip_low_mv, trip_high_mv, fault_low=0, fault_high=0, fault_from_mv=-1000, fault_to_mv=1000):
+def stub_text(trip_low_mv, trip_high_mv, fault_low=0, fault_high=0, fault_from_mv=-1000, fault_to_mv=1000, fall_at_ns=1.0):
     parameters = {
+        "stub_fall_at": f"{fall_at_ns:g}n",
         "stub_split": f"{window_split():.6g}",
         "stub_trip_low": f"{trip_low_mv * 1e-3:.9g}",
         "stub_trip_high": f"{trip_high_mv * 1e-3:.9g}",
@@ -162,3 +163,12 @@ def test_missing_window_gives_no_figure(bench):
     assert result.errors, result.output[-2000:]
     assert result.figure("vos_mv") is None
     assert result.figure("cm_shift_mv") is None
+
+
+def test_fall_before_clock_gives_no_figure(bench):
+    result = bench(2.5, -1.5, fall_at_ns=0.2)
+
+    assert result.returncode == 0 and not result.errors, result.output[-2000:]
+    assert "an output fell before the clock edge" in result.output, result.output[-2000:]
+    assert result.figure("vos_mv") is None, f"vos_mv = {result.values.get('vos_mv')} with outputs falling at 0.2 ns"
+    assert result.figure("cm_shift_mv") is None, f"cm_shift_mv = {result.values.get('cm_shift_mv')} with outputs falling at 0.2 ns"

@@ -59,7 +59,7 @@ REDUNDANT_4 = {"bits": 4, "split_msbs": 0, "decisions": 5, "unit_lsb": 1, "group
 
 @pytest.mark.parametrize("data, decision, largest, steps", [
     (BINARY_4, 1, math.log(16), [math.log(16), math.log(8), math.log(4)]),
-    (REDUNDANT_4, 4, math.log(4), [math.log(3.2), math.log(1.6), math.log(0.8), math.log(4)]),
+    (REDUNDANT_4, 4, math.log(4), [math.log(3.2), math.log(1.6), 0.0, math.log(4)]),
 ], ids=["largest first", "largest last"])
 def test_largest_step(data, decision, largest, steps):
     weightset.check(data, "test set")
@@ -72,6 +72,37 @@ def test_largest_step(data, decision, largest, steps):
     assert result["largest"] == pytest.approx(largest, abs=1e-9)
     assert result["synchronous"] == pytest.approx(len(steps) * largest, abs=1e-9)
     assert result["asynchronous"] == pytest.approx(sum(steps), abs=1e-9)
+
+
+# Step inside its own redundancy
+
+@pytest.mark.parametrize("weight, expected", [
+    (2.5 + 1e-6, math.log((2.5 + 1e-6) / 2.5)),
+    (2.5, 0.0),
+    (2.5 - 1e-6, 0.0),
+    (2.0, 0.0),
+], ids=["just above q + 1/2", "at q + 1/2", "just below q + 1/2", "well below"])
+def test_step_inside_redundancy_needs_no_settling(weight, expected):
+    data = {"weights": [weight, 1.0], "redundancy": [2.0, 0.0]}
+
+    step = settle.requirement(data)["steps"][0]
+    print(f"w = {weight!r}, q = 2: {step['tau']:.3e} tau")
+
+    assert step["tau"] >= 0.0
+    assert step["tau"] == pytest.approx(expected, abs=1e-12)
+
+
+def test_hand_set_command_has_no_negative_step():
+    done = cadris("settle", HAND)
+    print(done.stdout)
+
+    assert done.returncode == 0, done.stderr
+    rows = re.findall(r"(?m)^\s+(\d+)\s+\d+\s+\d+\s+(-?\d+\.\d+)$", done.stdout)
+    assert [int(decision) for decision, _ in rows] == [1, 2, 3, 4]
+    assert float(rows[2][1]) == 0.0
+    assert all(float(tau) >= 0 for _, tau in rows)
+    total = math.log(3.2) + math.log(1.6) + math.log(4)
+    assert f"asynchronous total {total:.1f} tau" in done.stdout
 
 
 # Settle command

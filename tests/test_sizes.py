@@ -39,6 +39,7 @@ def schematic_command(sizes_path, out):
 
 def test_committed_sizes_load():
     loaded = load_sizes(SIZES)
+    print(f"committed sizes: {len(loaded)} devices, Min1 {loaded['Min1']}")
 
     assert len(loaded) == 16
     assert set(loaded) == set(TOPOLOGY)
@@ -56,6 +57,7 @@ def test_size_at_limit_passes(tmp_path, sizes, device, w, l, nf):
     sizes["devices"][device] = {"w": w, "l": l, "nf": nf}
 
     loaded = load_sizes(write(tmp_path, sizes))
+    print(f"{device} at w {w}, l {l}, nf {nf}: accepted")
 
     assert loaded[device] == (w, l, nf)
 
@@ -75,6 +77,7 @@ def test_size_past_limit_fails(tmp_path, sizes, device, key, value):
 
     with pytest.raises(InputError) as error:
         load_sizes(path)
+    print(f"{device}.{key} = {value!r}: {error.value}")
 
     assert str(path) in str(error.value)
     assert f"devices.{device}" in str(error.value)
@@ -86,6 +89,7 @@ def test_unit_other_than_um_fails(tmp_path, sizes):
 
     with pytest.raises(InputError) as error:
         load_sizes(path)
+    print(f"refused: {error.value}")
 
     assert str(path) in str(error.value)
     assert "unit" in str(error.value)
@@ -98,6 +102,7 @@ def test_missing_file_fails(tmp_path):
 
     with pytest.raises(InputError) as error:
         load_sizes(path)
+    print(f"refused: {error.value}")
 
     assert str(path) in str(error.value)
 
@@ -107,6 +112,7 @@ def test_garbled_file_fails(tmp_path):
 
     with pytest.raises(InputError) as error:
         load_sizes(path)
+    print(f"refused: {error.value}")
 
     assert str(path) in str(error.value)
     assert "line 1" in str(error.value)
@@ -117,6 +123,7 @@ def test_garbled_bytes_fail(tmp_path):
 
     with pytest.raises(InputError) as error:
         load_sizes(path)
+    print(f"refused: {error.value}")
 
     assert str(path) in str(error.value)
 
@@ -127,6 +134,7 @@ def test_devices_missing_fails(tmp_path, sizes):
 
     with pytest.raises(InputError) as error:
         load_sizes(path)
+    print(f"refused: {error.value}")
 
     assert str(path) in str(error.value)
     assert "devices" in str(error.value)
@@ -138,6 +146,7 @@ def test_instance_missing_fails(tmp_path, sizes):
 
     with pytest.raises(InputError) as error:
         load_sizes(path)
+    print(f"refused: {error.value}")
 
     assert str(path) in str(error.value)
     assert "devices.Mpre2" in str(error.value)
@@ -149,6 +158,7 @@ def test_unknown_instance_fails(tmp_path, sizes):
 
     with pytest.raises(InputError) as error:
         load_sizes(path)
+    print(f"refused: {error.value}")
 
     assert str(path) in str(error.value)
     assert "devices.Mextra" in str(error.value)

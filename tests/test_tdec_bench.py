@@ -108,3 +108,17 @@ def test_just_past_limit_is_reported(bench):
     assert figure is not None, result.output[-2000:]
     assert figure > 4
     assert figure == pytest.approx(4.05, abs=TOLERANCE_NS)
+
+
+# Stub outputs that fall at 0.2 ns, before the CLK edge at 0.51 ns
+EARLY_NS = (0.2e-9 - CLK_CROSSING + RAMP_HALF) * 1e9
+
+
+@pytest.mark.parametrize("early", [CASES, ["low_neg"]], ids=["every case", "low end at -1 mV"])
+def test_fall_before_clock_gives_no_figure(bench, early):
+    delays = {case: EARLY_NS if case in early else 1.5 for case in CASES}
+
+    result = bench(delays)
+
+    assert result.figure("tdec_ns") is None, f"tdec_ns = {result.values.get('tdec_ns')} with outputs falling at 0.2 ns in {early}"
+    assert "an output fell before the clock edge" in result.output, result.output[-2000:]

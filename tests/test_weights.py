@@ -34,8 +34,15 @@ def test_paper_figures_rebuilt():
     assert rebuilt["second group (units)"] == 34
     assert rebuilt["redundancy between them (units)"] == 4
     assert rebuilt["redundancy at the MSB (LSB)"] == 160
-    assert data["total_units"] == 138
-    assert data["decoder_offset"] == 80
+
+    # Work C_T and R/2 out from the set's own groups
+    total_units = sum(data["groups"]) + data["termination"]
+    total_lsb = total_units * data["unit_lsb"]
+    assert data["total_units"] == pytest.approx(total_units, abs=1e-9)
+    assert data["decoder_offset"] == pytest.approx((2 * total_lsb - 2 ** 11) / 2, abs=1e-9)
+
+    # The paper's decoder subtracts half its published 160 LSB of redundancy (Section III.2)
+    assert data["decoder_offset"] == 160 / 2
 
 
 def test_paper_command_prints_each_figure():

@@ -1,7 +1,6 @@
 """Offset by a slow input ramp, beside the offset bench's bisection"""
 
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -19,20 +18,44 @@ class CheckError(Exception):
     """The check could not reach a result."""
 
 
-def header(seed, temperature=27, vdd=1.8):
-    """Models of one mismatch sample at the typical corner, as the sign-off runs load them."""
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
-    if not library.exists():
-        raise CheckError(f"{library}: the PDK's model library is missing")
-    return f".lib {library} tt_mm\n.option seed={seed}\n.temp {temperature}\n.param vdd={vdd}\n"
+def signoff_sample(folder):
+    """Models, cells and vos_mv of one sample of the sign-off run's offset bench.
+    Returns (header lines, cells file, vos_mv); anything missing or garbled is an error."""
+    folder = Path(folder)
+    deck, log, cells = folder / "run.sp", folder / "run.log", folder / "cells.spice"
+    for path in (deck, log, cells):
+        if not path.is_file():
+            raise CheckError(f"{path}: missing (run `signoff run signoff/sar_core.toml` first)")
+
+    # Take the models, seed and temperature: every line after the title up to the cells
+    lines = deck.read_text(errors="replace").splitlines()
+    try:
+        end = lines.index(".include cells.spice")
+    except ValueError:
+        raise CheckError(f"{deck}: no line '.include cells.spice' ends the header") from None
+    header = lines[1:end]
+    if not any(line.startswith(".option seed=") for line in header):
+        raise CheckError(f"{deck}: the header sets no seed")
+
+    # Read the sample's own figure
+    found = re.findall(r"(?m)^vos_mv\s*=\s*(\S+)\s*$", log.read_text(errors="replace"))
+    if len(found) != 1:
+        raise CheckError(f"{log}: {len(found)} vos_mv lines, expected one")
+    try:
+        vos = float(found[0])
+    except ValueError:
+        raise CheckError(f"{log}: vos_mv = {found[0]!r} is not a number") from None
+    return header, cells, vos
 
 
-def ramp_deck(netlist, seed, start_mv, stop_mv, cycles):
+def ramp_deck(header, netlist, start_mv, stop_mv, cycles):
     """A deck that ramps the input from start to stop over the given cycles, one decision a cycle."""
     period = PERIOD_NS * 1e-9
     length = cycles * period
+    models = "\n".join(header)
     return f"""* Offset by a slow input ramp
-{header(seed)}.include {netlist}
+{models}
+.include {netlist}
 .include {ROOT / 'benches' / 'cm_window.spice'}
 .param vcm = {{cm_low * vdd}}
 Vdd vdd 0 {{vdd}}
@@ -112,42 +135,24 @@ def run(deck_text, folder, name):
     return done.stdout
 
 
-def bisection(netlist, seed, folder):
-    """vos_mv of the offset bench on the same sample."""
-    bench = (ROOT / "benches" / "offset.sp").read_text()
-    body = re.sub(r"(?m)^\.include .*$", "", bench.split("\n", 1)[1])
-    text = f"* Offset bench\n{header(seed)}.include {netlist}\n.include {ROOT / 'benches' / 'cm_window.spice'}\n{body}"
-    text = re.sub(r"(?m)^\.param vdd = .*$", "", text)
-    out = run(text, folder, "bisection")
-    found = re.findall(r"(?m)^vos_mv\s*=\s*(\S+)", out)
-    if len(found) != 1:
-        raise CheckError("the offset bench printed no vos_mv")
-    return float(found[0])
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--netlist", default="build/extracted/comparator.spice", help="comparator netlist (extracted)")
-    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--sample", default="build/signoff/sar_core/spec/offset/tt_sample_1",
+                        help="run folder of one sample of the sign-off run's offset bench")
     parser.add_argument("--out", default="build/offset_ramp")
     args = parser.parse_args(argv)
-    netlist = Path(args.netlist).resolve()
     folder = Path(args.out).resolve()
     try:
-        if not netlist.exists():
-            raise CheckError(f"{netlist}: no such netlist (run `signoff extract signoff/sar_core.toml comparator`)")
-
-        print(f"offset_ramp: bisection on sample {args.seed}", flush=True)
-        vos = bisection(netlist, args.seed, folder)
-        print(f"offset_ramp: bisection trip point {vos:.4f} mV", flush=True)
+        header, cells, vos = signoff_sample(args.sample)
+        print(f"offset_ramp: sign-off run's {Path(args.sample).name}, bisection trip point {vos:.4f} mV", flush=True)
 
         print(f"offset_ramp: coarse ramp {COARSE[0]:g} to {COARSE[1]:g} mV in {COARSE[2]} cycles", flush=True)
-        out = run(ramp_deck(netlist, args.seed, *COARSE) + decisions_text(COARSE[2]), folder, "coarse")
+        out = run(ramp_deck(header, cells.resolve(), *COARSE) + decisions_text(COARSE[2]), folder, "coarse")
         coarse = flip(read_cycles(out, COARSE[2]))
 
         start, stop = coarse - FINE_HALF_SPAN_MV, coarse + FINE_HALF_SPAN_MV
         print(f"offset_ramp: fine ramp {start:.3f} to {stop:.3f} mV in {FINE_CYCLES} cycles", flush=True)
-        out = run(ramp_deck(netlist, args.seed, start, stop, FINE_CYCLES) + decisions_text(FINE_CYCLES), folder, "fine")
+        out = run(ramp_deck(header, cells.resolve(), start, stop, FINE_CYCLES) + decisions_text(FINE_CYCLES), folder, "fine")
         ramp = flip(read_cycles(out, FINE_CYCLES))
     except CheckError as error:
         print(f"offset_ramp: {error}", file=sys.stderr)

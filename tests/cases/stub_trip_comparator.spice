@@ -1,7 +1,7 @@
 * Behavioural stand-in comparator with a set trip point
 * The trip point and the fault are chosen per end of the window. Fault 0 decides, 1 leaves both
 * outputs high, 2 pulls both low. A fault applies only while the input lies between stub_fault_from
-* and stub_fault_to, so one probe can be singled out.
+* and stub_fault_to, so one probe can be singled out. The outputs fall at stub_fall_at.
 .param stub_split = 0.572
 .param stub_trip_low = 0
 .param stub_trip_high = 0
@@ -9,6 +9,7 @@
 .param stub_fault_high = 0
 .param stub_fault_from = -1
 .param stub_fault_to = 1
+.param stub_fall_at = 1n
 
 .subckt comparator INP INN CLK CLKB OUTP OUTN VDD VSS
 * End of the window and fault in force
@@ -24,7 +25,7 @@ Bpos pos VSS V = v(inp) - v(inn) > (v(high) > 0.5 ? {stub_trip_high} : {stub_tri
 Bfalln falln VSS V = v(fault) > 1.5 ? 1 : (v(fault) > 0.5 ? 0 : v(pos))
 Bfallp fallp VSS V = v(fault) > 1.5 ? 1 : (v(fault) > 0.5 ? 0 : 1 - v(pos))
 
-* Ramps from VDD to 0 in 20 ps from 1 ns
-Boutn OUTN VSS V = v(vdd) * (1 - v(falln) * min(max((time - 1n) / 20p, 0), 1))
-Boutp OUTP VSS V = v(vdd) * (1 - v(fallp) * min(max((time - 1n) / 20p, 0), 1))
+* Ramps from VDD to 0 in 20 ps from stub_fall_at
+Boutn OUTN VSS V = v(vdd) * (1 - v(falln) * min(max((time - {stub_fall_at}) / 20p, 0), 1))
+Boutp OUTP VSS V = v(vdd) * (1 - v(fallp) * min(max((time - {stub_fall_at}) / 20p, 0), 1))
 .ends

@@ -64,7 +64,9 @@ that the comparator benches use still holds the hand estimate (0.500 to 0.644 of
 `cadris settle FILE` gives the settling needed before each decision except the last, in time
 constants, t_k = ln(w_k / (q_k + 1/2)). The settling error of a step must stay inside the
 redundancy of the decision it serves, plus half an LSB. The paper's equations are not in the copy
-that the project holds, so this textbook model is used. The synchronous total is M - 1 cycles, each
+that the project holds, so this textbook model is used. A step whose weight is at most its
+redundancy plus half an LSB already lands inside that redundancy, so it needs no settling and is
+given as 0 tau rather than as the negative logarithm. The synchronous total is M - 1 cycles, each
 as long as the largest step. The asynchronous total is the sum of the steps. `--binary` adds the
 binary array of the same resolution.
 
