@@ -26,7 +26,8 @@ not built yet, the step of the plan that builds it is named and the item stays i
        offset bench at both ends at tt (rows offset_sigma, offset_mean, cm_shift), both in
        ``signoff run``. The swing test against a hand-worked 3-decision case comes with step 3.
    * - R2
-     - Dropping the decoder's offset shifts every code by R/2 = 40 LSB. With code edges searched over
+     - Dropping the decoder's offset shifts every code by R/2 (34 LSB for the derived 10-bit set, 40 LSB
+       in the plan's hand estimate). With code edges searched over
        +-VREF, codes 1 to 1022 keep 1 LSB widths and the fault is never caught.
      - high
      - DNL and INL are taken inside the nominal input window, and a code with no width there counts as
@@ -63,8 +64,14 @@ not built yet, the step of the plan that builds it is named and the item stays i
      - high
      - The latch nodes reset low and drive output inverters, so OUTP and OUTN reset high and a decision
        pulls one low.
-     - The tdec bench measures the falling output, and checks that the other stays high, at both ends
-       of the window at every corner (row decision_time). The Verilog-A check comes with step 9.
+     - The tdec bench checks that both outputs are still high at the CLK edge, times the falling output
+       from that edge (``from``), gives no figure for a delay of zero or less, and checks that the
+       other output stays high, at both ends of the window at every corner (row decision_time).
+       ``tests/test_tdec_bench.py`` holds it with a stub whose outputs fall at 0.2 ns, before the
+       edge at 0.51 ns (``test_fall_before_clock_gives_no_figure``), and with stubs that pull the wrong
+       output or both low. The offset bench makes the same reset check on every probe
+       (``tests/test_offset_bench.py``, ``test_fall_before_clock_gives_no_figure``). The Verilog-A
+       check comes with step 9.
    * - R7
      - The half-width input device raises the offset sigma only about 1.22 times, so a sigma row alone
        cannot catch it, and a mean +- 3 sigma row fails compliant designs.
@@ -72,8 +79,10 @@ not built yet, the step of the plan that builds it is named and the item stays i
      - Row 1 keeps its sigma, and its systematic part is the row offset_mean (mean within +-2 mV). The
        half-width fault is held to offset_mean and cm_shift.
      - The half-width fault (``tests/faults/input_half_width.patch``) has two entries in
-       ``signoff/sar_core.toml``, and every ``signoff run`` holds it to both rows: the mean becomes
-       48 mV and the largest shift 10.9 mV. That offset_sigma alone may not fail is written here.
+       ``signoff/sar_core.toml``, and every ``signoff run`` holds it to both rows. In the run at
+       commit 965b487 the mean became 48.0 mV and the largest shift 10.9 mV, while the sigma rose
+       only 1.25 times (1.85 mV to 2.30 mV; 1.22 times by hand from Pelgrom's law). That
+       offset_sigma alone may not fail is written here.
    * - R8
      - The plan budgeted 45 minutes on 8 cores. On 2 cores the offset runs, six array extractions and
        the fault phase do not fit 60 minutes.

@@ -6,8 +6,10 @@ capacitor DAC, drawn, signed off over corners and mismatch, and characterised af
 
 The comparator is built now. Its schematic is written from one sizes file, its layout is a Magic
 script that places the PDK's device generators, and its decision time (five corners) and offset (40
-mismatch samples) are simulated on the extracted netlist. docs/comparator.md is its user guide. The capacitor array, the study commands and the other benches follow in
-later steps; signoff/pending lists what is not built or not met yet.
+mismatch samples) are simulated on the extracted netlist. docs/comparator.md is its user guide. The
+study commands `cadris weights` and `cadris settle`, the decoder and the behavioural conversion loop
+are built too, and docs/study.md describes them. The capacitor array and the other benches follow in
+later steps, and signoff/pending lists what is not built or not met yet.
 
 ## Getting started
 
@@ -60,11 +62,12 @@ at commit 70ca13a:
 | folder | contents |
 |---|---|
 | `cadris/` | the Python package and the `cadris` command (schematic, weights, settle, the decoder and the behavioural loop) |
+| `tools/` | the offset cross-check, the offset histogram and the wiring-capacitance reader |
 | `cells/` | the comparator's sizes file, its xschem schematic and SPICE netlist (both written by `make schematic` from the sizes file) |
 | `layout/` | `comparator.tcl`, the Magic script that draws the comparator |
 | `benches/` | ngspice testbenches that `signoff` runs on the extracted netlists |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
-| `tests/` | unit tests; `tests/cases/` holds inputs the project wrote, `tests/fixtures/` files taken from elsewhere |
+| `tests/` | unit tests; `tests/cases/` holds the inputs that the project wrote, and `tests/faults/` the deliberate test bugs |
 | `docs/`, `doc/` | the user documentation and the design-review table |
 
 After you change `cells/comparator.sizes.json`, run `make schematic` to rewrite the committed
@@ -81,16 +84,16 @@ count from the affinity mask, so the budget is measured on two cores:
 
 | step | budget on 2 cores | measured |
 |---|---|---|
-| install (Python packages) | 6 min, with the unit tests and the builds | 0.7 min |
+| install (Python packages) | 6 min, with the unit tests and the builds | 0.8 min |
 | netlist and layout | | 0.0 min |
 | unit tests | | 0.3 min |
-| offset cross-check (`make cross-check`) | | 1.4 min |
 | `signoff run`: DRC, LVS and extraction of the comparator | 12 min for three cells | 0.2 min |
-| `signoff run`: spec (tdec at five corners, offset with 40 samples at tt) | 8 min and 5 min | 2.8 min |
-| `signoff run`: faults (two half-width offset re-runs) | 13 min | 4.8 min |
-| whole of `.ci/run` | 45 min | 10.1 min |
+| `signoff run`: spec (tdec at five corners, offset with 40 samples at tt) | 8 min and 5 min | 2.6 min |
+| `signoff run`: faults (two half-width offset re-runs) | 13 min | 5.2 min |
+| offset cross-check (`make cross-check`, after `signoff run`) | | 0.7 min |
+| whole of `.ci/run` | 50 min | 9.7 min |
 
-The times were measured on a clean clone of commit 8df598c with `taskset -c 0,1 bash .ci/run` and an
+The times were measured on a clean clone of commit 965b487 with `taskset -c 0,1 bash .ci/run` and an
 empty home folder. The log gives each step as `== step: NAME took M min`, and `signoff run` gives the
 seconds of each of its checks.
 

@@ -69,8 +69,12 @@ down on metal1 to horizontal metal2 tracks, gates run up, and metal3 risers join
 
 The integration nodes fp and fn each run between a tail track and a grounded shield track, the drains
 of Min1 are extended to the same depth as those of Min2, and fp's riser is extended over fn's track,
-so that both nodes see the same wiring. After these changes the extracted wiring capacitance of fp
-and fn differs by about 0.1 fF.
+so that both nodes see the same wiring. The extracted wiring capacitance of fp and fn then differs
+by 0.08 fF (15.19 fF and 15.27 fF), and that of latn and latp by 0.08 fF (11.87 fF and 11.79 fF).
+Run: `signoff run signoff/sar_core.toml`, then `tools/wiring_caps.py
+build/signoff/sar_core/netlists/comparator.spice --nets fp fn latn latp --report
+build/signoff/sar_core/report.json`, at commit 965b487. The tool sums every extracted capacitor on a
+net, and its total over all nets (107.19 fF) equals the sign-off report's comparator.wiring_fF.
 
 | port | layer | place |
 |---|---|---|
@@ -90,8 +94,8 @@ The offset bench finds the trip point of each of 40 fixed-seed mismatch samples 
 extracted cell, at both ends of the common-mode window. It bisects the input over +-64 mV in 11
 one-cycle transients (0.0625 mV resolution) and reports the trip point at VDD/2 (vos_mv) and the
 size of its move to the upper end of the window (cm_shift_mv, an absolute value). A trip point
-outside the range, or a cycle with no clear decision, gives no figure. Run: `signoff run
-signoff/sar_core.toml` at commit 5901c2a.
+outside the range, a cycle with no clear decision, or an output that has fallen before the CLK edge
+gives no figure. Run: `signoff run signoff/sar_core.toml` at commit 965b487.
 
 | figure | value | limit |
 |---|---|---|
@@ -107,12 +111,19 @@ weight on the input doubles at the upper end of the window, because the input pa
 earlier there.
 
 The half-width fault draws Min1 at 12 um in the sizes file, so the schematic and the layout agree and
-LVS passes. Both of its entries are caught in the same run: the mean offset becomes 48.0 mV (row
-offset_mean) and the largest shift 10.9 mV (row cm_shift).
+LVS passes. Both of its entries are caught in the same run (`signoff run signoff/sar_core.toml` at
+commit 965b487): the mean offset becomes 48.0 mV (row offset_mean) and the largest shift 10.9 mV (row
+cm_shift). The sigma of the same 40 samples rises from 1.85 mV to 2.30 mV (`tools/offset_plot.py
+--runs build/signoff/sar_core/faults/input_half_width_mean/run/spec/offset` after that run), 1.25
+times. Pelgrom's law gives 1.22 times by hand, because the pair's variance goes from 2/A to
+1/A + 2/A when one device's area A is halved. A sigma row alone would therefore pass the fault.
 
-The bisection was compared with a second method on sample 1: a slow input ramp over 164 clock cycles
-(64 cycles over +-32 mV, then 100 cycles over 2 mV around the first flip) in one transient with no
-reset. Run: `make cross-check` (tools/offset_ramp.py --seed 1) at commit 5901c2a.
+The bisection is compared with a second method on sample 1 of the sign-off run. `make cross-check`
+(tools/offset_ramp.py) reads that sample's run folder, takes its models, seed and extracted cells
+and its vos_mv, and ramps the input slowly on the same sample: 164 clock cycles (64 cycles over
++-32 mV, then 100 cycles over 2 mV around the first flip) in one transient with no reset. It fails
+when the sample's figure is missing or garbled, or when the two differ by more than 0.1 mV. It runs
+in `make test` after `signoff run`. Run: `make test` at commit 965b487.
 
 | method | trip point at VDD/2 |
 |---|---|
@@ -120,15 +131,16 @@ reset. Run: `make cross-check` (tools/offset_ramp.py --seed 1) at commit 5901c2a
 | slow ramp | 1.294 mV |
 | difference | -0.050 mV, within the 0.1 mV tolerance |
 
-The bisection's sample 1 equals the sign-off run's sample 1, and the ramp runs without `reset`, so
-the agreement also shows that the mismatch draw stays fixed across the bench's `alterparam` and
-`reset` steps.
+Both methods run on the same models and seed, and the ramp runs without `reset`, so the agreement
+also shows that the mismatch draw stays fixed across the bench's `alterparam` and `reset` steps.
 
 ### Decision time
 
 Decision time at 1 mV, the worst of both input signs at both ends of the common-mode window, with a
-10 fF load on each output. Run: `signoff sim signoff/sar_core.toml tdec --corner CORNER`, with
-`--schematic` for the schematic column, at commit 2c07124.
+10 fF load on each output. The bench checks that both outputs are still high at the CLK edge and
+times the falling output from that edge, so an output that falls early gives no figure. Run:
+`signoff sim signoff/sar_core.toml tdec --corner CORNER`, with `--schematic` for the schematic
+column, at commit cc9b019. The extracted column equals the sign-off run at commit 965b487.
 
 | corner | schematic (ns) | extracted (ns) | limit (ns) |
 |---|---|---|---|
@@ -139,6 +151,7 @@ Decision time at 1 mV, the worst of both input signs at both ends of the common-
 | fs | 1.91 | 2.54 | 4 |
 
 The cell is 650 um2 with 107 fF of extracted wiring capacitance (`signoff run signoff/sar_core.toml`,
-commit 2c07124). Row 4 is met at every corner, but the margin at ss_hot is 6 %, short of the aim of a
-decision time well under 4 ns. Extraction adds about 15 fF to each integration node and 12 fF to each
-latch node, which slows the slow corner by a third.
+commit 965b487). Row 4 is met at every corner, but the margin at ss_hot is 6 % (3.75 ns against
+4 ns), short of the aim of a decision time well under 4 ns. Extraction adds 15.2 fF to each
+integration node and 11.8 fF to each latch node (the wiring run above), which slows the slow corner
+by a third.
