@@ -5,9 +5,9 @@ PYTHON := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CADRIS := $(PYTHON) -m cadris.cli
 
-.PHONY: all install netlist schematic layout signoff demo test unit cross-check offset-plot clean
+.PHONY: all install netlist schematic layout window window-update signoff demo test unit cross-check offset-plot clean
 
-all: netlist layout
+all: netlist layout window
 
 # Python packages in a virtual environment of the build
 install: $(VENV)/installed
@@ -56,12 +56,23 @@ offset-plot: install
 build/w10.json: cadris/weights.py $(VENV)/installed
 	$(CADRIS) weights --bits 10 --split-msbs 2 -o $@
 
+# Traced common-mode window of the 10-bit set (signoff compares it with benches/cm_window.spice)
+window: build/benches/cm_window.spice
+
+build/benches/cm_window.spice: build/w10.json cadris/swing.py cadris/convert.py cells/comparator.sizes.json
+	$(CADRIS) swing build/w10.json --window $@
+
+# Rewrite the committed window after a change of weights, sizes or trace
+window-update: build/w10.json
+	$(CADRIS) swing build/w10.json --window benches/cm_window.spice
+
 demo: netlist layout build/w10.json
 	$(CADRIS) settle build/w10.json --binary
+	$(CADRIS) swing build/w10.json
 	signoff sim signoff/sar_core.toml tdec --corner tt
 
 test:
-	@tools/timed "netlist and layout" $(MAKE) --no-print-directory netlist layout
+	@tools/timed "netlist, layout and window" $(MAKE) --no-print-directory netlist layout window
 	@tools/timed "unit tests" $(MAKE) --no-print-directory unit
 	@tools/timed "signoff run" $(MAKE) --no-print-directory signoff
 	@tools/timed "offset cross-check" $(MAKE) --no-print-directory cross-check

@@ -1,6 +1,7 @@
 * Common-mode window of the comparator, as fractions of VDD
-* Hand estimate of review finding R1, kept until cadris swing writes the traced window. It took 159
-* monotonic units of 552 and so put the upper end at 0.500 + 159 / (2 x 552) = 0.644 of VDD. The
-* derived 10-bit set has 153 of 546, which would give 0.640.
-.param cm_low = 0.500
-.param cm_high = 0.644
+* Written by `cadris swing build/w10.json` from the traced top-plate common mode. Do not edit.
+* cm_low and cm_high bound the window; cm_level(k) is the k-th distinct level of the worst path.
+.param cm_low = 0.499105
+.param cm_high = 0.635965
+.param cm_levels = 9
+.func cm_level(k) {k < 1.5 ? 0.635965 : k < 2.5 ? 0.571560 : k < 3.5 ? 0.537569 : k < 4.5 ? 0.519679 : k < 5.5 ? 0.509840 : k < 6.5 ? 0.504473 : k < 7.5 ? 0.501789 : k < 8.5 ? 0.500000 : 0.499105}

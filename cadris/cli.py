@@ -35,6 +35,14 @@ def main(argv=None):
     settle.add_argument("weights", help="weights file")
     settle.add_argument("--binary", action="store_true", help="also the binary set of the same resolution")
 
+    swing = commands.add_parser("swing", help="trace the top-plate common mode and the switching energy of a weight set")
+    swing.add_argument("weights", help="weights file")
+    swing.add_argument("-o", "--output", help="result file (default: WEIGHTS with .swing.json)")
+    swing.add_argument("--window", help="also write the comparator's common-mode window as a SPICE include")
+    swing.add_argument("--parasitic", type=float, help="top-plate parasitic of each side in fF (default: from the sizes file)")
+    swing.add_argument("--parasitic-n", type=float, help="TOPN's parasitic in fF, where it differs from TOPP's")
+    swing.add_argument("--sizes", default="cells/comparator.sizes.json", help="comparator sizes file for the default parasitic")
+
     args = parser.parse_args(argv)
     if args.command is None:
         parser.print_help()
@@ -47,6 +55,9 @@ def main(argv=None):
             return study.weights_command(args)
         elif args.command == "settle":
             return study.settle_command(args)
+        elif args.command == "swing":
+            from cadris import swing as swing_module
+            return swing_module.swing_command(args)
     except InputError as error:
         print(f"cadris {args.command}: {error}", file=sys.stderr)
         return 2

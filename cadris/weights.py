@@ -127,7 +127,9 @@ def check(data, where):
         raise InputError(f"{where}: groups must be a list of positive numbers")
     if not _is_number(data["termination"]) or data["termination"] <= 0:
         raise InputError(f"{where}: termination = {data['termination']!r} must be a positive number")
-    for index in range(min(split, len(groups))):
+    if split > len(groups):
+        raise InputError(f"{where}: split_msbs = {split} exceeds the {len(groups)} groups")
+    for index in range(split):
         if Fraction(groups[index]) % 2 != 0:
             raise InputError(f"{where}: groups[{index}] = {groups[index]} is a split group and must be even")
     unit_lsb = data.get("unit_lsb", 1)
