@@ -19,12 +19,17 @@ not built yet, the step of the plan that builds it is named and the item stays i
        about 0.26 V for the 10-bit set with two split groups. The comparator then works from 0.90 V to
        1.16 V, and benches at 0.90 V and 0.64 V, fixed in volts, miss the upper end.
      - high
-     - The window is kept as fractions of VDD (0.500 and 0.644 from the hand estimate, in
-       ``benches/cm_window.spice``) and every bench scales both ends by ``{vdd}``. ``cadris swing``
-       will trace it from the post-sampling level and rewrite that file.
-     - The tdec bench runs at both ends of the window at every corner (row decision_time), and the
-       offset bench at both ends at tt (rows offset_sigma, offset_mean, cm_shift), both in
-       ``signoff run``. The swing test against a hand-worked 3-decision case comes with step 3.
+     - ``cadris swing`` traces the common mode from the post-sampling level through every decision
+       path and writes the window as fractions of VDD to ``benches/cm_window.spice`` (0.4991 to 0.6360
+       of VDD for the 10-bit set with a 120 fF parasitic). Every bench scales the levels by ``{vdd}``.
+     - ``tests/test_swing.py`` holds the trace to the hand-worked case of
+       ``tests/cases/w4_swing_hand.md`` (levels 0.6, 0.6, 0.5 and 0.45 of VDD with the post-sampling
+       rise) within 1 %, and to the loop's own decisions on the 10-bit set. Sign-off's ``rebuilt``
+       check holds the committed window to the one traced in CI. The tdec bench runs at both ends of
+       the traced window at every corner (row decision_time), the offset bench at both ends at tt
+       (rows offset_sigma, offset_mean, cm_shift) and at ss_hot and ff_cold (row cm_shift_corners),
+       and the dynoffset bench at every level of the worst path (row dynamic_shift), all in
+       ``signoff run``.
    * - R2
      - Dropping the decoder's offset shifts every code by R/2 (34 LSB for the derived 10-bit set, 40 LSB
        in the plan's hand estimate). With code edges searched over
@@ -158,3 +163,60 @@ shortest simulation that shows it, where the part exists.
      - The offset bench prints cm_shift_mv as the absolute difference of the two trip points.
      - ``tests/test_offset_bench.py`` with shifts of both signs, among them a signed -2 mV that the deck
        reports as +2.06 mV.
+
+Review of steps 3 to 5
+----------------------
+
+The common-mode trace and its benches, the sizing tool with the noise bench, and the compiled array
+with its layout check were reviewed before they were built, against the plan and the locked limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Held by
+   * - D1
+     - A dynamic-offset bench on the nominal comparator reads about 0 at every corner, because the
+       extracted cell is symmetric and every corner moves both halves alike. A comparator with a
+       1.2 mV shift per sample at ss_hot passes a corner row built on it.
+     - high
+     - Row 2 at ss_hot and ff_cold is held by the project's row cm_shift_corners on 8 fixed-seed
+       mismatch samples each. The dynamic-offset bench runs with mismatch, 8 samples at tt in CI and
+       40 at tt, ss_hot and ff_cold outside CI.
+     - Rows cm_shift_corners (offset bench, 8 samples at ss_hot and at ff_cold) and dynamic_shift
+       (dynoffset bench, 8 samples at tt) in ``signoff run``. The 40-sample long form is recorded in
+       ``docs/comparator.md``.
+   * - D2
+     - Sized only to ``--sigma-os 4m``, the pair shrinks about 4.7 times, and the shift, which scales
+       with the same mismatch, reaches about 1.6 mV against a 1 mV limit. A 40-sample sigma also
+       scatters by about 11 %, so sizing to exactly 4 mV fails about half the draws.
+     - high
+     - The sizing tool reads the traced window, predicts the rms and largest shift, and sizes for a
+       largest shift of 0.8 mV and a sigma near 3 mV.
+     - Step 4, not built yet: the proof step after ``signoff run`` and rows offset_sigma and cm_shift.
+       ``cadris:study:size`` stays in ``signoff/pending``.
+   * - D3
+     - The tool predicted the clocked noise while row 3 is judged on the static case, which reads up
+       to 1.4 times higher, so an exact tool lands at the edge of the 30 % proof.
+     - high
+     - The tool predicts the static case as the noise bench measures it, and prints the clocked
+       estimate for information.
+     - Step 4, not built yet: row noise at five corners and the noise proof.
+   * - D4
+     - A 95 % shield-coverage threshold misses one removed edge strap (2.9 % of 34 columns), and any
+       strap when P and N share a column or on a 12-bit array.
+     - medium
+     - The layout check derives the shield straps that the array needs and fails on any missing or
+       broken one and on any unshielded strap length beyond listed exemptions. The coverage share is
+       printed only.
+     - Step 5, not built yet: the check's tests and the shield fault in ``signoff run``.
+   * - D5
+     - A 15 % agreement of Pelgrom coefficients with a 100-sample run is only 2.1 standard errors, so a
+       correct table fails in about one run in four, and the fixed seed freezes that.
+     - medium
+     - At least 400 instances per point in one deck, so 15 % is about four standard errors.
+     - Step 4, not built yet: ``cadris gmid``'s check when the tables are made.

@@ -30,7 +30,7 @@ It is a port so that the noise testbench can hold the latch tail off.
 
 | port | direction | function |
 |---|---|---|
-| INP, INN | input | differential input, common mode from 0.500 to 0.644 of VDD |
+| INP, INN | input | differential input, common mode from 0.499 to 0.636 of VDD (the traced window) |
 | CLK | input | rising edge starts a decision, low resets |
 | CLKB | input | complement of CLK, switches the latch tail |
 | OUTP, OUTN | output | decision, both high in reset |
@@ -92,8 +92,8 @@ net, and its total over all nets (107.19 fF) equals the sign-off report's compar
 
 The offset bench finds the trip point of each of 40 fixed-seed mismatch samples at tt, on the
 extracted cell, at both ends of the common-mode window. It bisects the input over +-64 mV in 11
-one-cycle transients (0.0625 mV resolution) and reports the trip point at VDD/2 (vos_mv) and the
-size of its move to the upper end of the window (cm_shift_mv, an absolute value). A trip point
+one-cycle transients (0.0625 mV resolution) and reports the trip point at the lower end of the
+window (vos_mv) and the size of its move to the upper end (cm_shift_mv, an absolute value). A trip point
 outside the range, a cycle with no clear decision, or an output that has fallen before the CLK edge
 gives no figure. Run: `signoff run signoff/sar_core.toml` at commit 965b487.
 
@@ -125,7 +125,7 @@ and its vos_mv, and ramps the input slowly on the same sample: 164 clock cycles 
 when the sample's figure is missing or garbled, or when the two differ by more than 0.1 mV. It runs
 in `make test` after `signoff run`. Run: `make test` at commit 965b487.
 
-| method | trip point at VDD/2 |
+| method | trip point at the lower end of the window |
 |---|---|
 | bisection (offset bench) | 1.344 mV |
 | slow ramp | 1.294 mV |

@@ -55,9 +55,8 @@ are exact, so any later commit with the same rule gives the same set).
 | unit capacitor | one cap_mim_m3_1 of 2.0 um by 2.0 um, 9.245 fF and 0.22 % mismatch sigma by the PDK's model |
 
 The plan's hand estimate of the set (552 units, 159 of them monotonic, R/2 = 40 LSB) came from a
-different rounding. The derived set has 546 units and 153 monotonic ones. The common-mode window
-that the comparator benches use still holds the hand estimate (0.500 to 0.644 of VDD) until
-`cadris swing` writes the traced one.
+different rounding. The derived set has 546 units and 153 monotonic ones. `cadris swing` traces the
+comparator's common-mode window from it (below).
 
 ## Settling
 
@@ -117,3 +116,111 @@ the endpoint fit. With ideal capacitances of the 10-bit set, DNL and INL are bel
 The decoder fault of the specification (tests/faults/decoder_offset.patch) drops the offset R/2.
 A unit test applies it to a copy of the package, and the loop then reports codes 0 to 33 missing
 on the 10-bit set. Its sign-off entry, held to spec:dnl, comes with the linearity bench.
+
+## The common-mode trace
+
+The array is sampled on its bottom plates with the top plates at VCM = VDD/2. After sampling, the
+split groups put one half on VREF and the other on VSS, the monotonic groups go to VREF and the
+termination goes to VSS. The monotonic groups therefore lift both top plates, and each monotonic
+step lowers the common mode again by half its threshold step. A split step moves one half up on one
+side and one half down on the other, so it leaves the common mode in place. The comparator sees the
+common mode before every decision, so its offset and decision time are held over that window.
+
+`cadris swing FILE` traces the common mode of both top plates before every decision of every
+decision path, from the level after sampling, with a top-plate parasitic on each side. Where a set
+has more than 12 decisions, it takes the paths of a 4096-point input ramp across the nominal window
+instead. Each path is evaluated at the input its decisions encode, which matters only when the two
+sides have different parasitics. The default parasitic is the input device's gate area times the
+oxide capacitance of the 1.8 V devices (8.32 fF/um2), plus a routing allowance of 20 fF, so 120 fF
+a side for the comparator's current sizes. `--parasitic` and `--parasitic-n` give other values.
+
+The command writes FILE.swing.json, and with `--window` the common-mode window that every comparator
+testbench includes. `make window` writes it to build/benches/cm_window.spice, and sign-off's
+`rebuilt` check fails when benches/cm_window.spice differs from it. After a change of the weights,
+the sizes or the trace, run `make window-update` and commit the file.
+
+Run: `cadris swing build/w10.json` at commit bdcad74.
+
+| figure | 10-bit set, 2 split groups |
+|---|---|
+| top-plate parasitic | 119.9 fF a side (12.97 units) |
+| decision paths | 2048, every path |
+| common mode after sampling | 0.6360 of VDD (1.145 V at 1.8 V) |
+| excursion | 0.1360 of VDD (244.7 mV at 1.8 V), at decision 1 of every path |
+| window | 0.4991 to 0.6360 of VDD |
+| paper's claim, excursion below VREF/16 | does not hold; holds from 4 split groups |
+
+Every path has the same trace when both sides carry the same parasitic, because each monotonic step
+lowers the common mode by the same amount whichever side switches. The levels below are those of
+the first path (code 0) and of every other path.
+
+| decision | 1 to 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 |
+|---|---|---|---|---|---|---|---|---|---|
+| common mode (of VDD) | 0.6360 | 0.5716 | 0.5376 | 0.5197 | 0.5098 | 0.5045 | 0.5018 | 0.5000 | 0.4991 |
+
+The last level lies below VCM, by 1/(2 (C_T + C_p)) of VDD, because the termination went to VSS
+after sampling. The nine distinct levels are written to the window file as `cm_level(k)` for the
+dynamic-offset testbench, and the ends as `cm_low` and `cm_high` for the offset, decision-time and
+energy testbenches.
+
+### Beside the paper's claim
+
+Section III.4 of the paper states that partially monotonic switching with two split groups keeps the
+common-mode change below VREF/16. The trace does not reproduce that. Run: `cadris weights --paper
+-o build/paper.json` and `cadris swing build/paper.json --parasitic 0` at commit bdcad74.
+
+| array | split groups | traced excursion | claim |
+|---|---|---|---|
+| paper's 11-bit set | 2 | 0.1440 VREF | below 0.0625 VREF |
+| 11-bit binary, 1024 units a side | 2 | 0.1240 VREF | below 0.0625 VREF |
+| project's 10-bit set | 2 | 0.1392 VREF (no parasitic) | below 0.0625 VREF |
+| project's 10-bit set | 4 | 0.0385 VREF (no parasitic) | below 0.0625 VREF |
+
+The excursion is half the monotonic groups' share of the array. Two split groups of a binary array
+leave a quarter of it monotonic, which gives VREF/8, and the paper's non-binary set leaves 29 %. An
+excursion below VREF/16 needs the monotonic groups to hold less than an eighth of the array, which
+three split groups give on a binary array and four on the project's set. The paper's own figure of
+an 87.5 % reduction from the monotonic scheme's VREF/2 also corresponds to an eighth, so the claim
+fits three split groups rather than two. The 10-bit set keeps two split groups, and the comparator
+is held over the traced window instead.
+
+## Switching energy
+
+`cadris swing` also gives the average energy drawn from VREF per conversion for split, monotonic and
+partially monotonic switching of the same array, in C_u VREF^2 (C_u is the unit capacitor). The
+copy of the paper lacks its equation (3), so the model below is used. In every switching event each
+side draws from VREF the charge that flows into the bottom plates that are on VREF after the event,
+including the charge that the move of the top plate pulls through them. A plate that leaves VREF
+draws nothing, and charge returned to VREF counts as negative. The set-up after sampling, which moves
+the bottom plates from the input to their start levels, is counted apart from the decisions. The
+average is taken over a uniform grid of 16 inputs per LSB across the nominal window, which reaches
+every decision path that an input can produce and weights each by its share of the inputs. The
+decisions come from the behavioural loop, and they are the same for every scheme because every
+scheme moves the difference of the top plates alike.
+
+Run: `cadris swing build/w10.json` at commit bdcad74.
+
+| 11-bit binary array, 1024 units a side | set-up | decisions | total | Table 1 |
+|---|---|---|---|---|
+| split | 512.0 | 340.8 | 852.8 | 682 |
+| monotonic | 2.0 | 510.5 | 512.5 | 512 |
+| partially monotonic, 2 split groups | 480.5 | 351.3 | 831.7 | 400 |
+
+The monotonic figure matches Table 1. Table 1's split scheme uses an array of 2^N units a side, twice
+this one, and its 682 matches twice the decision energy here (681.7). Table 1 therefore appears to
+count the decisions only, as a top-plate-sampled array would, where the bottom plates are set before
+sampling. The partially monotonic figure (351.3 for the decisions) lies 12 % below Table 1's 400. The
+paper's equation (3) adds a third term for the change from split to monotonic switching, which this
+model does not single out, and that term is the likely difference. The split and partially monotonic
+schemes also draw a large set-up energy here, because bottom-plate sampling moves their VSS halves
+and VREF halves apart after sampling, while the monotonic groups move together with their top plate.
+
+| project's 10-bit set, 546 units a side, 120 fF parasitic | set-up | decisions | total |
+|---|---|---|---|
+| split | 273.0 | 192.6 | 465.6 |
+| monotonic | 14.6 | 277.8 | 292.4 |
+| partially monotonic, 2 split groups | 254.1 | 198.0 | 452.1 |
+
+`tests/cases/w4_swing_hand.md` works a 4-bit array with one split group through the same model on
+paper (levels, excursion and all three energies), and `tests/test_swing.py` holds the command to it
+within 1 %.
