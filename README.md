@@ -7,8 +7,9 @@ capacitor DAC, drawn, signed off over corners and mismatch, and characterised af
 The comparator is built now. Its schematic is written from one sizes file, its layout is a Magic
 script that places the PDK's device generators, and its decision time (five corners) and offset (40
 mismatch samples) are simulated on the extracted netlist. docs/comparator.md is its user guide. The
-study commands `cadris weights` and `cadris settle`, the decoder and the behavioural conversion loop
-are built too, and docs/study.md describes them. The capacitor array and the other benches follow in
+study commands `cadris weights`, `cadris settle` and `cadris swing` (the common-mode trace and the
+switching energy), the decoder and the behavioural conversion loop are built too, and docs/study.md
+describes them. The capacitor array and the other benches follow in
 later steps, and signoff/pending lists what is not built or not met yet.
 
 ## Getting started
@@ -18,7 +19,7 @@ commands do everything else, including the Python packages (in `build/venv`).
 
 | command | what it does |
 |---|---|
-| `make demo` | derives the 10-bit weight set and its settling requirement, builds the comparator's netlist and layout, then simulates its decision time on the extracted cell at the typical corner |
+| `make demo` | derives the 10-bit weight set, its settling requirement and its common-mode trace, builds the comparator's netlist and layout, then simulates its decision time on the extracted cell at the typical corner |
 | `make test` | builds every layout and netlist from source, runs the unit tests, then `signoff run signoff/sar_core.toml` |
 
 The tools that the project calls:
@@ -62,7 +63,7 @@ at commit 70ca13a:
 | folder | contents |
 |---|---|
 | `cadris/` | the Python package and the `cadris` command (schematic, weights, settle, the decoder and the behavioural loop) |
-| `tools/` | the offset cross-check, the offset histogram and the wiring-capacitance reader |
+| `tools/` | the offset cross-check, the offset histogram, the wiring-capacitance reader and the dynamic-offset level spread |
 | `cells/` | the comparator's sizes file, its xschem schematic and SPICE netlist (both written by `make schematic` from the sizes file) |
 | `layout/` | `comparator.tcl`, the Magic script that draws the comparator |
 | `benches/` | ngspice testbenches that `signoff` runs on the extracted netlists |
@@ -84,17 +85,17 @@ count from the affinity mask, so the budget is measured on two cores:
 
 | step | budget on 2 cores | measured |
 |---|---|---|
-| install (Python packages) | 6 min, with the unit tests and the builds | 0.8 min |
-| netlist and layout | | 0.0 min |
-| unit tests | | 0.3 min |
-| `signoff run`: DRC, LVS and extraction of the comparator | 12 min for three cells | 0.2 min |
-| `signoff run`: spec (tdec at five corners, offset with 40 samples at tt) | 8 min and 5 min | 2.6 min |
-| `signoff run`: faults (two half-width offset re-runs) | 13 min | 5.2 min |
+| install (Python packages) | 6 min, with the unit tests and the builds | 0.6 min |
+| netlist, layout and window | | 0.1 min |
+| unit tests | | 1.3 min |
+| `signoff run`: DRC, LVS and extraction of the comparator | 12 min for three cells | 0.1 min |
+| `signoff run`: spec (tdec and energy at five corners, offset with 40 samples at tt and 8 at ss_hot and ff_cold, dynoffset with 8 samples at tt) | 8 min and 5 min | 4.8 min |
+| `signoff run`: faults (two half-width offset re-runs) | 13 min | 4.9 min |
 | offset cross-check (`make cross-check`, after `signoff run`) | | 0.7 min |
-| whole of `.ci/run` | 50 min | 9.7 min |
+| whole of `.ci/run` | 50 min | 12.3 min |
 
-The times were measured on a clean clone of commit 965b487 with `taskset -c 0,1 bash .ci/run` and an
-empty home folder. The log gives each step as `== step: NAME took M min`, and `signoff run` gives the
-seconds of each of its checks.
+The times were measured on a clean clone of commit 0a84b08 with `taskset -c 0,1 bash .ci/run` and an
+empty home folder, while other work ran on the machine's remaining cores. The log gives each step as
+`== step: NAME took M min`, and `signoff run` gives the seconds of each of its checks.
 
 The packages that the plan names are all served by PyPI (numpy, scipy, gdstk, jinja2, matplotlib).
