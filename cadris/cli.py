@@ -43,6 +43,16 @@ def main(argv=None):
     swing.add_argument("--parasitic-n", type=float, help="TOPN's parasitic in fF, where it differs from TOPP's")
     swing.add_argument("--sizes", default="cells/comparator.sizes.json", help="comparator sizes file for the default parasitic")
 
+    gmid = commands.add_parser("gmid", help="gm/ID tables of the 1.8 V devices at every corner, and their Pelgrom coefficients")
+    gmid.add_argument("--device", action="append", help="nfet_01v8 or pfet_01v8, repeatable (default: both)")
+    gmid.add_argument("--corner", action="append", help="a corner of the limits file, repeatable (default: every corner)")
+    gmid.add_argument("--jobs", type=int, help="ngspice runs at a time (default: the CPUs of the affinity mask)")
+    gmid.add_argument("--out", default="data/gmid", help="folder for the tables and pelgrom.json")
+    gmid.add_argument("--work", default="build/gmid", help="folder for the ngspice run folders")
+    gmid.add_argument("--limits", default="signoff/sar_core.limits.toml", help="specification with the corners")
+    gmid.add_argument("--kit", help="kit name (default: the limits file's)")
+    gmid.add_argument("--ngspice", default="ngspice", help="ngspice command")
+
     args = parser.parse_args(argv)
     if args.command is None:
         parser.print_help()
@@ -58,6 +68,9 @@ def main(argv=None):
         elif args.command == "swing":
             from cadris import swing as swing_module
             return swing_module.swing_command(args)
+        elif args.command == "gmid":
+            from cadris import gmid as gmid_module
+            return gmid_module.gmid_command(args)
     except InputError as error:
         print(f"cadris {args.command}: {error}", file=sys.stderr)
         return 2
