@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CADRIS := $(PYTHON) -m cadris.cli
 
-.PHONY: all install netlist schematic layout window window-update signoff demo test unit cross-check offset-plot clean
+.PHONY: all install netlist schematic layout window window-update gmid size signoff demo test unit cross-check prove offset-plot clean
 
 all: netlist layout window
 
@@ -48,6 +48,22 @@ unit: install
 cross-check: install
 	$(PYTHON) tools/offset_ramp.py --sample build/signoff/sar_core/spec/offset/tt_sample_1
 
+# The sizing tool's predictions against the last sign-off run
+# The sign-off run's figures against the sizing tool's predictions, within 30 %
+prove: install
+	$(CADRIS) prove
+
+# gm/ID tables and Pelgrom coefficients (about a minute on 6 cores; the tables are committed, CI reads them)
+gmid: install
+	$(CADRIS) gmid
+
+# Size the comparator from the tables and the traced window (about 10 minutes on 6 cores, outside CI),
+# then rewrite the schematic; the layout script reads the same sizes file
+size: install build/w10.json
+	$(CADRIS) swing build/w10.json
+	$(CADRIS) size comparator --sigma-os 4m --noise 0.6m --shift 1m
+	$(CADRIS) schematic comparator --out cells
+
 # Histogram of the last sign-off run's offset samples, for the comparator's guide
 offset-plot: install
 	$(PYTHON) tools/offset_plot.py --title "40 mismatch samples at tt, extracted comparator (signoff run signoff/sar_core.toml)"
@@ -76,6 +92,7 @@ test:
 	@tools/timed "unit tests" $(MAKE) --no-print-directory unit
 	@tools/timed "signoff run" $(MAKE) --no-print-directory signoff
 	@tools/timed "offset cross-check" $(MAKE) --no-print-directory cross-check
+	@tools/timed "proofs of the sizing tool" $(MAKE) --no-print-directory prove
 
 clean:
 	rm -rf build

@@ -53,6 +53,25 @@ def main(argv=None):
     gmid.add_argument("--kit", help="kit name (default: the limits file's)")
     gmid.add_argument("--ngspice", default="ngspice", help="ngspice command")
 
+    prove = commands.add_parser("prove", help="compare the sizing tool's predictions with the last sign-off run")
+    prove.add_argument("--sizes", default="cells/comparator.sizes.json", help="sizes file with the table predictions")
+    prove.add_argument("--report", default="build/signoff/sar_core/report.json", help="sign-off report with spec.offset_sigma")
+    prove.add_argument("--values", default="build/signoff/sar_core/spec/values.csv", help="sign-off values with the tt shifts and noise")
+    prove.add_argument("--limit", type=float, default=0.30, help="largest difference as a fraction of the measured figure")
+
+    size = commands.add_parser("size", help="size a cell from the gm/ID tables and write its sizes file")
+    size.add_argument("cell", choices=["comparator"])
+    size.add_argument("--sigma-os", default="4m", help="offset sigma limit, such as 4m (V)")
+    size.add_argument("--noise", default="0.6m", help="rms input noise limit, such as 0.6m (V)")
+    size.add_argument("--shift", default="1m", help="common-mode shift limit, such as 1m (V)")
+    size.add_argument("--window", default="build/w10.swing.json", help="common-mode trace from cadris swing")
+    size.add_argument("--tables", default="data/gmid", help="folder of the gm/ID tables and pelgrom.json")
+    size.add_argument("--wiring", default="data/comparator_wiring.spice", help="wiring capacitance estimate")
+    size.add_argument("--limits", default="signoff/sar_core.limits.toml", help="specification with the corners")
+    size.add_argument("--work", default="build/size", help="folder for the ngspice run folders")
+    size.add_argument("--jobs", type=int, help="ngspice runs at a time (default: the CPUs of the affinity mask)")
+    size.add_argument("--out", default="cells/comparator.sizes.json", help="sizes file to write")
+
     args = parser.parse_args(argv)
     if args.command is None:
         parser.print_help()
@@ -68,9 +87,15 @@ def main(argv=None):
         elif args.command == "swing":
             from cadris import swing as swing_module
             return swing_module.swing_command(args)
+        elif args.command == "size":
+            from cadris import size as size_module
+            return size_module.size_command(args)
         elif args.command == "gmid":
             from cadris import gmid as gmid_module
             return gmid_module.gmid_command(args)
+        elif args.command == "prove":
+            from cadris import proofs
+            return proofs.prove_command(args)
     except InputError as error:
         print(f"cadris {args.command}: {error}", file=sys.stderr)
         return 2

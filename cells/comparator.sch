@@ -14,7 +14,7 @@ C {opin.sym} -200 80 0 0 {name=p6 lab=OUTN}
 C {iopin.sym} -200 120 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -200 160 0 0 {name=p8 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 120 -60 0 0 {name=Mpre1
-W=6
+W=3
 L=0.15
 nf=1
 mult=1
@@ -32,7 +32,7 @@ C {lab_pin.sym} 140 -30 0 1 {name=l_Mpre1_b lab=fp}
 C {lab_pin.sym} 100 -60 0 0 {name=l_Mpre1_g lab=CLK}
 C {lab_pin.sym} 140 -60 0 1 {name=l_Mpre1_x lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 360 -60 0 0 {name=Mpre2
-W=6
+W=3
 L=0.15
 nf=1
 mult=1
@@ -50,7 +50,7 @@ C {lab_pin.sym} 380 -30 0 1 {name=l_Mpre2_b lab=fn}
 C {lab_pin.sym} 340 -60 0 0 {name=l_Mpre2_g lab=CLK}
 C {lab_pin.sym} 380 -60 0 1 {name=l_Mpre2_x lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 120 100 0 0 {name=Min1
-W=24
+W=38
 L=0.5
 nf=4
 mult=1
@@ -68,7 +68,7 @@ C {lab_pin.sym} 140 130 0 1 {name=l_Min1_b lab=tail}
 C {lab_pin.sym} 100 100 0 0 {name=l_Min1_g lab=INP}
 C {lab_pin.sym} 140 100 0 1 {name=l_Min1_x lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 360 100 0 0 {name=Min2
-W=24
+W=38
 L=0.5
 nf=4
 mult=1
@@ -86,7 +86,7 @@ C {lab_pin.sym} 380 130 0 1 {name=l_Min2_b lab=tail}
 C {lab_pin.sym} 340 100 0 0 {name=l_Min2_g lab=INN}
 C {lab_pin.sym} 380 100 0 1 {name=l_Min2_x lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 120 260 0 0 {name=Mtail
-W=2.5
+W=3
 L=1
 nf=1
 mult=1
@@ -122,7 +122,7 @@ C {lab_pin.sym} 620 -30 0 1 {name=l_Mltail_b lab=ltail}
 C {lab_pin.sym} 580 -60 0 0 {name=l_Mltail_g lab=CLKB}
 C {lab_pin.sym} 620 -60 0 1 {name=l_Mltail_x lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=Mlatp1
-W=4
+W=8
 L=0.5
 nf=2
 mult=1
@@ -140,7 +140,7 @@ C {lab_pin.sym} 620 130 0 1 {name=l_Mlatp1_b lab=latn}
 C {lab_pin.sym} 580 100 0 0 {name=l_Mlatp1_g lab=latp}
 C {lab_pin.sym} 620 100 0 1 {name=l_Mlatp1_x lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 840 100 0 0 {name=Mlatp2
-W=4
+W=8
 L=0.5
 nf=2
 mult=1

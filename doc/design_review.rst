@@ -61,8 +61,14 @@ not built yet, the step of the plan that builds it is named and the item stays i
      - high
      - CLKB is a port, so the static case can hold the latch tail off (CLKB at VDD) with CLK at the DC
        level that puts the integration nodes at VDD/2. Gating benches use trrandom.
-     - CLKB is a port of ``cells/comparator.spice`` and of the layout (LVS in ``signoff run``). The
-       noise bench and the 10 % and 30 % checks come with step 4.
+     - CLKB is a port of ``cells/comparator.spice`` and of the layout (LVS in ``signoff run``).
+       ``benches/noise.sp`` finds the CLK level of the static case by bisection at every corner and
+       gives no figure when the integration nodes miss VDD/2 by more than 1 mV; row noise holds it on
+       the extracted cell at all five corners in ``signoff run``, and ``tests/test_noise_bench.py``
+       holds the deck to hand values on a stub. ``cadris size comparator`` checks its transient source
+       against ``.noise`` on the static case within 10 % and writes it also as trrandom. ``cadris
+       prove`` (``make test``, after ``signoff run``) holds the tool's noise prediction within 30 % of
+       the bench at tt.
    * - R6
      - A latch whose NMOS intermediate stage holds its nodes at VSS in reset cannot have outputs that
        reset high without inverters. A falling-output measure would find no crossing.
@@ -153,9 +159,13 @@ shortest simulation that shows it, where the part exists.
        stage at 0.60 mV and a latch at 0.60 mV input-referred give 0.85 mV, yet the row reads 0.60 mV.
      - high
      - The noise bench adds the latch's noise as an rms sum, simulated with the latch biased at the
-       start of regeneration and divided by the first stage's gain measured at that corner.
-     - The noise bench is step 4, not built yet; the rule stands in the reason of
-       ``sar_core:spec:noise*``.
+       start of regeneration and divided by the first stage's gain measured at that corner. With CLK
+       high the pair pulls the mid-stage gates to about 0 V, where the latch cannot be referred, so
+       the bench drives those gates at VDD/2, their level at the end of integration, and checks that
+       the latch nodes balance within 1 mV.
+     - Row noise in ``signoff run`` prints both parts at every corner (vn_first_mv, vn_latch_mv).
+       ``tests/test_noise_bench.py`` holds the rms sum with either part larger, and an unbalanced
+       latch giving no figure.
    * - C4
      - The shift is a signed difference and the row has only a maximum, so a shift of -2 mV passes a
        1 mV limit.

@@ -57,3 +57,14 @@ def test_missing_inputs_fail(tmp_path, capsys):
     assert wiring_caps.main([str(SMALL), "--nets", "A", "--report", str(tmp_path / "none.json")]) == 2
     assert "none.json" in capsys.readouterr().err
     print("wiring_caps test: missing netlist, net and report refused")
+
+
+def test_capacitors_are_written_as_an_estimate(tmp_path):
+    out = tmp_path / "wiring.spice"
+
+    assert wiring_caps.main([str(SMALL), "--nets", "A", "--write", str(out)]) == 0
+    lines = out.read_text().splitlines()
+    print(f"wiring_caps test: wrote {len(lines)} lines")
+
+    assert lines[0].startswith("* Wiring capacitance")
+    assert [line for line in lines if line.startswith("C")] == ["Cw0 A B 1.5e-15", "Cw1 A VSS 2f", "Cw2 B VSS 0.25e-15"]

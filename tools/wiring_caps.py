@@ -6,6 +6,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from cadris.files import write_atomic  # noqa: E402
+
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
 CAPACITOR = re.compile(r"^(C\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE)
 
@@ -61,6 +64,7 @@ def main(argv=None):
     parser.add_argument("--nets", nargs="+", required=True, help="nets to print")
     parser.add_argument("--report", help="sign-off report whose CELL.wiring_fF the total must equal")
     parser.add_argument("--cell", default="comparator")
+    parser.add_argument("--write", help="also write every capacitor line, as an estimate for the sizing tool")
     args = parser.parse_args(argv)
     try:
         per_net, total = read(args.netlist)
@@ -71,6 +75,13 @@ def main(argv=None):
     except CheckError as error:
         print(f"wiring_caps: {error}", file=sys.stderr)
         return 2
+
+    # Keep the capacitors as the sizing tool's wiring estimate
+    if args.write:
+        lines = [line for line in Path(args.netlist).read_text(errors="replace").splitlines() if line[:1].upper() == "C"]
+        write_atomic(args.write, f"* Wiring capacitance of the extracted comparator, the sizing tool's estimate\n"
+                                 f"* Written by tools/wiring_caps.py from {args.netlist}\n" + "\n".join(lines) + "\n")
+        print(f"wiring_caps: wrote {args.write} ({len(lines)} capacitors)")
 
     # Print the chosen nets and the total
     print(f"wiring_caps: {args.netlist}")
