@@ -207,15 +207,21 @@ with its layout check were reviewed before they were built, against the plan and
      - high
      - The sizing tool reads the traced window, predicts the rms and largest shift, and sizes for a
        largest shift of 0.8 mV and a sigma near 3 mV.
-     - Step 4, not built yet: the proof step after ``signoff run`` and rows offset_sigma and cm_shift.
-       ``cadris:study:size`` stays in ``signoff/pending``.
+     - ``cadris size comparator`` predicts the rms shift from each device's referral at both ends of
+       the traced window and sizes for a largest shift over 100 samples of at most 0.8 mV and a sigma
+       of at most 3 mV (``tests/test_size.py`` holds both margins just inside and just past).
+       ``cadris prove`` in ``make test`` holds the predicted sigma and rms shift within 30 % of the
+       40 samples of every ``signoff run``, and rows offset_sigma, cm_shift and cm_shift_corners hold
+       the figures. ``tests/test_proofs.py`` holds the 30 % limit on both sides.
    * - D3
      - The tool predicted the clocked noise while row 3 is judged on the static case, which reads up
        to 1.4 times higher, so an exact tool lands at the edge of the 30 % proof.
      - high
      - The tool predicts the static case as the noise bench measures it, and prints the clocked
        estimate for information.
-     - Step 4, not built yet: row noise at five corners and the noise proof.
+     - Row noise at five corners in ``signoff run``, and ``cadris prove``, which holds the tool's
+       static-case prediction within 30 % of the bench at tt after every sign-off run. The clocked
+       estimate is printed for information only and stored apart (``noise_clocked_mv``).
    * - D4
      - A 95 % shield-coverage threshold misses one removed edge strap (2.9 % of 34 columns), and any
        strap when P and N share a column or on a 12-bit array.
@@ -229,4 +235,7 @@ with its layout check were reviewed before they were built, against the plan and
        correct table fails in about one run in four, and the fixed seed freezes that.
      - medium
      - At least 400 instances per point in one deck, so 15 % is about four standard errors.
-     - Step 4, not built yet: ``cadris gmid``'s check when the tables are made.
+     - ``cadris gmid`` checks A_VT of both devices at two sizes against 400 diode-connected
+       instances in one deck with a fixed seed, and fails beyond 15 % (``tests/test_gmid.py`` holds
+       the limit just inside and just past on both sides). The run that made the committed tables
+       (commit 800eebd) lies within 6 % at all four points.

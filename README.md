@@ -4,9 +4,11 @@ Cadris sizes and compiles the core of a redundant SAR converter on SKY130 1.8 V 
 product is the core of a 10-bit SAR ADC at 1.8 V: a double-tail dynamic comparator and a non-binary
 capacitor DAC, drawn, signed off over corners and mismatch, and characterised after extraction.
 
-The comparator is built now. Its schematic is written from one sizes file, its layout is a Magic
-script that places the PDK's device generators, and its decision time (five corners) and offset (40
-mismatch samples) are simulated on the extracted netlist. docs/comparator.md is its user guide. The
+The comparator is built now. `cadris size comparator` sizes it from gm/ID tables of the PDK's
+devices and writes one sizes file, from which its schematic is written and its Magic layout script
+places the PDK's device generators. Its decision time, noise and energy (five corners), its offset
+(40 mismatch samples) and its dynamic offset are simulated on the extracted netlist, and `cadris
+prove` holds the sizing tool's predictions to the sign-off run. docs/comparator.md is its user guide. The
 study commands `cadris weights`, `cadris settle` and `cadris swing` (the common-mode trace and the
 switching energy), the decoder and the behavioural conversion loop are built too, and docs/study.md
 describes them. The capacitor array and the other benches follow in
@@ -21,6 +23,7 @@ commands do everything else, including the Python packages (in `build/venv`).
 |---|---|
 | `make demo` | derives the 10-bit weight set, its settling requirement and its common-mode trace, builds the comparator's netlist and layout, then simulates its decision time on the extracted cell at the typical corner |
 | `make test` | builds every layout and netlist from source, runs the unit tests, then `signoff run signoff/sar_core.toml` |
+| `make size` | re-runs the sizing tool (about 10 minutes, outside CI) and rewrites the committed sizes file and schematic |
 
 The tools that the project calls:
 
@@ -62,7 +65,8 @@ at commit 70ca13a:
 
 | folder | contents |
 |---|---|
-| `cadris/` | the Python package and the `cadris` command (schematic, weights, settle, the decoder and the behavioural loop) |
+| `cadris/` | the Python package and the `cadris` command (schematic, weights, settle, swing, gmid, size, prove, the decoder and the behavioural loop) |
+| `data/` | the gm/ID tables, the Pelgrom coefficients and the wiring estimate that the sizing tool reads, each written by the command it names |
 | `tools/` | the offset cross-check, the offset histogram, the wiring-capacitance reader and the dynamic-offset level spread |
 | `cells/` | the comparator's sizes file, its xschem schematic and SPICE netlist (both written by `make schematic` from the sizes file) |
 | `layout/` | `comparator.tcl`, the Magic script that draws the comparator |
@@ -85,16 +89,17 @@ count from the affinity mask, so the budget is measured on two cores:
 
 | step | budget on 2 cores | measured |
 |---|---|---|
-| install (Python packages) | 6 min, with the unit tests and the builds | 0.6 min |
+| install (Python packages) | 6 min, with the unit tests and the builds | 0.9 min |
 | netlist, layout and window | | 0.1 min |
-| unit tests | | 1.3 min |
-| `signoff run`: DRC, LVS and extraction of the comparator | 12 min for three cells | 0.1 min |
-| `signoff run`: spec (tdec and energy at five corners, offset with 40 samples at tt and 8 at ss_hot and ff_cold, dynoffset with 8 samples at tt) | 8 min and 5 min | 4.8 min |
+| unit tests | | 2.0 min |
+| `signoff run`: DRC, LVS and extraction of the comparator | 12 min for three cells | 0.2 min |
+| `signoff run`: spec (tdec, noise and energy at five corners, offset with 40 samples at tt and 8 at ss_hot and ff_cold, dynoffset with 8 samples at tt) | 8 min and 5 min | 5.1 min |
 | `signoff run`: faults (two half-width offset re-runs) | 13 min | 4.9 min |
-| offset cross-check (`make cross-check`, after `signoff run`) | | 0.7 min |
-| whole of `.ci/run` | 50 min | 12.3 min |
+| offset cross-check (`make cross-check`, after `signoff run`) | | 0.8 min |
+| proofs of the sizing tool (`make prove`) | | 0.0 min |
+| whole of `.ci/run` | 50 min | 13.8 min |
 
-The times were measured on a clean clone of commit 0a84b08 with `taskset -c 0,1 bash .ci/run` and an
+The times were measured on a clean clone of commit 08ccc7a with `taskset -c 0,1 bash .ci/run` and an
 empty home folder, while other work ran on the machine's remaining cores. The log gives each step as
 `== step: NAME took M min`, and `signoff run` gives the seconds of each of its checks.
 

@@ -39,25 +39,108 @@ It is a port so that the noise testbench can hold the latch tail off.
 ## Sizes
 
 The sizes are in `cells/comparator.sizes.json`, which both the schematic and the layout script read.
-They were chosen by hand with schematic simulations. The input pair's area sets the offset. The
-intermediate stage and the latch's PMOS devices are made large and slow enough that the first stage
-integrates to a large gain before the latch fires, because the latch PMOS mismatch otherwise moves
-the trip point across the common-mode window. The tail current is set by a long-channel device and
-traded against the decision time at the slow corner.
+`make size` writes it with `cadris size comparator --sigma-os 4m --noise 0.6m --shift 1m` and then
+rewrites the schematic. The file also holds the tool's options, its predictions, the transient noise
+source and every candidate it tried.
 
-| device | role | W (um) | L (um) | fingers |
+| device | role | W (um) | L (um) | fingers | hand sizing W (um) |
+|---|---|---|---|---|---|
+| Min1, Min2 | input pair | 38 | 0.5 | 4 | 24 |
+| Mtail | first-stage tail | 3 | 1.0 | 1 | 2.5 |
+| Mpre1, Mpre2 | precharge | 3 | 0.15 | 1 | 6 |
+| Mmid1, Mmid2 | intermediate stage | 6 | 0.5 | 2 | 6 |
+| Mlatn1, Mlatn2 | latch NMOS | 1 | 0.15 | 1 | 1 |
+| Mlatp1, Mlatp2 | latch PMOS | 8 | 0.5 | 2 | 4 |
+| Mltail | latch tail | 3 | 0.15 | 1 | 3 |
+| Minvn1, Minvn2 | output inverter NMOS | 0.5 | 0.15 | 1 | 0.5 |
+| Minvp1, Minvp2 | output inverter PMOS | 1 | 0.15 | 1 | 1 |
+
+W is the total width of all fingers. The hand sizing, which the first comparator was signed off with,
+is kept as a column of comparison.
+
+### How the tool sizes
+
+`cadris gmid` writes the gm/ID tables of both 1.8 V devices at the five corners (gm/ID, ID/W, gm/gds,
+fT and gate capacitance per width against VGS at three VDS points and seven lengths from 0.15 um to
+1.0 um) and the Pelgrom coefficients of the PDK to `data/gmid/`. The tables are committed, and CI
+reads them. Run: `cadris gmid` at commit 800eebd (31 s on six cores).
+
+The PDK draws threshold mismatch only. Its constant is 3.356 mV um for one nfet_01v8 and 5.856 mV um
+for one pfet_01v8 (a pair is sqrt(2) larger), and the nfet's term is scaled by a size factor of the
+finger's W and L. The oxide term that would give beta mismatch is commented out in the PDK's models,
+so there is none. `cadris gmid` checks each device at two sizes against 400 diode-connected
+instances in one deck with a fixed seed, and fails beyond 15 %.
+
+| device | W x L (um) | sigma x sqrt(WL), 400 instances | PDK | difference |
 |---|---|---|---|---|
-| Min1, Min2 | input pair | 24 | 0.5 | 4 |
-| Mtail | first-stage tail | 2.5 | 1.0 | 1 |
-| Mpre1, Mpre2 | precharge | 6 | 0.15 | 1 |
-| Mmid1, Mmid2 | intermediate stage | 6 | 0.5 | 2 |
-| Mlatn1, Mlatn2 | latch NMOS | 1 | 0.15 | 1 |
-| Mlatp1, Mlatp2 | latch PMOS | 4 | 0.5 | 2 |
-| Mltail | latch tail | 3 | 0.15 | 1 |
-| Minvn1, Minvn2 | output inverter NMOS | 0.5 | 0.15 | 1 |
-| Minvp1, Minvp2 | output inverter PMOS | 1 | 0.15 | 1 |
+| nfet_01v8 | 1 x 0.5 | 5.30 mV um | 5.05 mV um | +4.9 % |
+| nfet_01v8 | 4 x 1 | 3.54 mV um | 3.68 mV um | -4.0 % |
+| pfet_01v8 | 1 x 0.5 | 6.20 mV um | 5.86 mV um | +5.9 % |
+| pfet_01v8 | 4 x 1 | 5.68 mV um | 5.86 mV um | -3.0 % |
 
-W is the total width of all fingers.
+Note that the PDK's sf corner makes the nfet fast and the pfet slow, and fs the reverse, although
+the model library calls sf "slow N, fast P". The corners still cover both skews.
+
+`cadris size comparator` keeps the topology and searches a fixed grid of 24 points: the tail width
+(2.5, 3.0 and 3.5 um at L = 1 um), the input pair's gm/ID (14 and 15.5), the latch PMOS width (4 and
+8 um) and the latch tail width (3 and 2 um). For each point it reads the tail current from the tail's
+table at VGS = VDD and VDS = 0.3 V, and makes the pair wide enough to run at its gm/ID with half that
+current. It then predicts every figure on the candidate's schematic with the wiring capacitance of
+the extracted layout added (`data/comparator_wiring.spice`, written by `tools/wiring_caps.py` from
+the hand layout's extraction):
+
+| figure | method |
+|---|---|
+| offset sigma | Pelgrom's law for every matched device, each referred to the input by the trip-point shift that a 10 mV threshold step on that device causes, at the lower end of the window |
+| rms shift across the window | the same terms with the difference of each device's referral between the two ends of the window |
+| largest shift over 40 and 100 samples | the rms shift times 2.24 and 2.51, the expected largest of that many normal draws |
+| noise | the noise testbench's static case on the schematic, with its latch term |
+| clocked noise (for information) | kT/C of the integration node over the first stage's gain |
+| decision time at ss_hot, energy at tt | the tdec and energy testbenches on the schematic |
+
+A candidate meets the margins when its sigma is at most 3 mV (0.75 of the 4 mV limit, because a
+40-sample sigma scatters by about 11 %), its largest shift over 100 samples at most 0.8 mV and its
+noise at most 0.48 mV. Among those within the aim of 3.4 ns at ss_hot, the tool keeps the lowest
+energy. It then sizes a trnoise source whose density equals the first stage's input-referred density
+and checks it against `.noise` on the static case (output variance within 10 %).
+
+Run: `cadris size comparator --sigma-os 4m --noise 0.6m --shift 1m` at commit 08ccc7a (about
+10 minutes on six cores).
+
+| # | tail W (um) | tail I (uA) | pair W (um) | pair gm/ID | latch P W (um) | latch tail W (um) | sigma (mV) | rms shift (mV) | largest of 100 (mV) | noise (mV) | tdec ss_hot (ns) | energy tt (fJ) | margins |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 2.5 | 167 | 22 | 14 | 4 | 3 | 1.71 | 0.338 | 0.85 | 0.347 | 3.70 | 1078 | missed |
+| 2 | 2.5 | 167 | 22 | 14 | 4 | 2 | 1.72 | 0.439 | 1.10 | 0.348 | 3.86 | 998 | missed |
+| 3 | 2.5 | 167 | 22 | 14 | 8 | 3 | 1.71 | 0.289 | 0.72 | 0.346 | 3.46 | 1223 | met |
+| 4 | 2.5 | 167 | 22 | 14 | 8 | 2 | 1.72 | 0.388 | 0.97 | 0.347 | 3.66 | 1104 | missed |
+| 5 | 2.5 | 167 | 32 | 15.5 | 4 | 3 | 1.40 | 0.257 | 0.65 | 0.310 | 3.82 | 1196 | met |
+| 6 | 2.5 | 167 | 32 | 15.5 | 4 | 2 | 1.41 | 0.334 | 0.84 | 0.311 | 3.98 | 1112 | missed |
+| 7 | 2.5 | 167 | 32 | 15.5 | 8 | 3 | 1.40 | 0.219 | 0.55 | 0.309 | 3.58 | 1348 | met |
+| 8 | 2.5 | 167 | 32 | 15.5 | 8 | 2 | 1.41 | 0.294 | 0.74 | 0.310 | 3.78 | 1222 | met |
+| 9 | 3 | 201 | 26 | 14 | 4 | 3 | 1.57 | 0.397 | 1.00 | 0.339 | 3.47 | 1076 | missed |
+| 10 | 3 | 201 | 26 | 14 | 4 | 2 | 1.60 | 0.523 | 1.31 | 0.340 | 3.63 | 1006 | missed |
+| 11 | 3 | 201 | 26 | 14 | 8 | 3 | 1.57 | 0.339 | 0.85 | 0.338 | 3.23 | 1210 | missed |
+| 12 | 3 | 201 | 26 | 14 | 8 | 2 | 1.59 | 0.464 | 1.16 | 0.339 | 3.43 | 1104 | missed |
+| 13 | 3 | 201 | 38 | 15.5 | 4 | 3 | 1.30 | 0.299 | 0.75 | 0.301 | 3.60 | 1223 | met |
+| 14 | 3 | 201 | 38 | 15.5 | 4 | 2 | 1.32 | 0.389 | 0.98 | 0.302 | 3.76 | 1174 | missed |
+| 15 | 3 | 201 | 38 | 15.5 | 8 | 3 | 1.29 | 0.255 | 0.64 | 0.300 | 3.37 | 1357 | met |
+| 16 | 3 | 201 | 38 | 15.5 | 8 | 2 | 1.31 | 0.345 | 0.87 | 0.301 | 3.57 | 1255 | missed |
+| 17 | 3.5 | 234 | 32 | 14 | 4 | 3 | 1.43 | 0.439 | 1.10 | 0.326 | 3.31 | 1113 | missed |
+| 18 | 3.5 | 234 | 32 | 14 | 4 | 2 | 1.46 | 0.585 | 1.47 | 0.327 | 3.47 | 1072 | missed |
+| 19 | 3.5 | 234 | 32 | 14 | 8 | 3 | 1.43 | 0.373 | 0.94 | 0.325 | 3.08 | 1235 | missed |
+| 20 | 3.5 | 234 | 32 | 14 | 8 | 2 | 1.45 | 0.519 | 1.30 | 0.326 | 3.28 | 1147 | missed |
+| 21 | 3.5 | 234 | 44 | 15.5 | 4 | 3 | 1.22 | 0.339 | 0.85 | 0.294 | 3.44 | 1289 | missed |
+| 22 | 3.5 | 234 | 44 | 15.5 | 4 | 2 | 1.25 | 0.449 | 1.13 | 0.295 | 3.60 | 1244 | missed |
+| 23 | 3.5 | 234 | 44 | 15.5 | 8 | 3 | 1.22 | 0.290 | 0.73 | 0.293 | 3.21 | 1388 | met |
+| 24 | 3.5 | 234 | 44 | 15.5 | 8 | 2 | 1.24 | 0.398 | 1.00 | 0.294 | 3.41 | 1322 | missed |
+
+Candidate 15 is chosen. Every candidate that reaches 3.4 ns with a small enough shift needs the wide
+latch PMOS (8 um) and the strong latch tail (3 um), and those draw more energy. The shift comes from
+the latch PMOS mismatch, whose referral to the input grows at the upper end of the window and with
+the tail current, so a narrower latch tail or a smaller pair lowers the energy only by raising the
+shift beyond its margin. The transient noise source is `trnoise(1.21652m 50p 0 0)`, written also as
+`trrandom(2 50p 0 1.21652m 0)` for gating testbenches, and its output variance on the static case
+lies 0.9 % from `.noise`'s.
 
 ## Layout
 
@@ -69,12 +152,9 @@ down on metal1 to horizontal metal2 tracks, gates run up, and metal3 risers join
 
 The integration nodes fp and fn each run between a tail track and a grounded shield track, the drains
 of Min1 are extended to the same depth as those of Min2, and fp's riser is extended over fn's track,
-so that both nodes see the same wiring. The extracted wiring capacitance of fp and fn then differs
-by 0.08 fF (15.19 fF and 15.27 fF), and that of latn and latp by 0.08 fF (11.87 fF and 11.79 fF).
-Run: `signoff run signoff/sar_core.toml`, then `tools/wiring_caps.py
-build/signoff/sar_core/netlists/comparator.spice --nets fp fn latn latp --report
-build/signoff/sar_core/report.json`, at commit 965b487. The tool sums every extracted capacitor on a
-net, and its total over all nets (107.19 fF) equals the sign-off report's comparator.wiring_fF.
+so that both nodes see the same wiring. The extracted wiring of the two halves then differs by less
+than 0.1 fF on every node (see Decision time below). The hand layout's extraction, at commit
+965b487, is kept in `data/comparator_wiring.spice` as the sizing tool's wiring estimate.
 
 | port | layer | place |
 |---|---|---|
@@ -88,53 +168,59 @@ net, and its total over all nets (107.19 fF) equals the sign-off report's compar
 
 ## Figures
 
+Unless a table names another run, the figures below come from `signoff run signoff/sar_core.toml`
+at commit 08ccc7a, on the extracted cell and the traced window (0.4991 to 0.6344 of VDD). Each row
+gives the worst figure, its limit and the margin.
+
 ### Offset
 
-The offset bench finds the trip point of each of 40 fixed-seed mismatch samples at tt, on the
-extracted cell, at both ends of the common-mode window. It bisects the input over +-64 mV in 11
-one-cycle transients (0.0625 mV resolution) and reports the trip point at the lower end of the
-window (vos_mv) and the size of its move to the upper end (cm_shift_mv, an absolute value). A trip
-point outside the range, a cycle with no clear decision, or an output that has fallen before the CLK
-edge gives no figure. The same bench runs on 8 samples at ss_hot and at ff_cold for the project's
-row cm_shift_corners. Run: `signoff run signoff/sar_core.toml` at commit 0a84b08, on the traced
-window (0.4991 to 0.6360 of VDD).
+The offset bench finds the trip point of each of 40 fixed-seed mismatch samples at tt at both ends
+of the common-mode window. It bisects the input over +-64 mV in 11 one-cycle transients (0.0625 mV
+resolution) and reports the trip point at the lower end of the window (vos_mv) and the size of its
+move to the upper end (cm_shift_mv, an absolute value). A trip point outside the range, a cycle with
+no clear decision, or an output that has fallen before the CLK edge gives no figure. The same bench
+runs on 8 samples at ss_hot and at ff_cold for the project's row cm_shift_corners.
 
 | figure | worst | limit | margin |
 |---|---|---|---|
-| offset sigma (row offset_sigma), 40 samples at tt | 1.84 mV | at most 4 mV | 54 % |
-| offset mean (row offset_mean) | 0.11 mV | within +-2 mV | 95 % |
-| largest shift across the window (row cm_shift), 40 samples at tt | 0.75 mV (sample 7) | at most 1 mV | 25 % |
-| largest shift at ss_hot and ff_cold (row cm_shift_corners), 8 samples each | 0.81 mV (ff_cold, sample 7) | at most 1 mV | 19 % |
+| offset sigma (row offset_sigma), 40 samples at tt | 1.20 mV | at most 4 mV | 70 % |
+| offset mean (row offset_mean) | -0.30 mV | within +-2 mV | 85 % |
+| largest shift across the window (row cm_shift), 40 samples at tt | 0.81 mV (sample 37) | at most 1 mV | 19 % |
+| largest shift at ss_hot and ff_cold (row cm_shift_corners), 8 samples each | 0.38 mV (ff_cold, sample 8) | at most 1 mV | 62 % |
+
+Over 100 samples at tt (`signoff sim signoff/sar_core.toml offset --corner tt --samples 100` at
+commit 08ccc7a) the sigma is 1.29 mV, the rms shift 0.26 mV and the largest shift 0.81 mV, still
+sample 37. The hand sizing gave 1.84 mV and 0.75 mV over 40 samples and a largest shift of 0.94 mV
+over 100.
 
 ![Offsets and shifts of the 40 samples](offset_histogram.png)
 
-The plot is drawn by `make offset-plot` (tools/offset_plot.py) from the sign-off run's sample logs.
-The shift is the tightest of the three rows. It comes mostly from the latch PMOS mismatch, whose
-weight on the input doubles at the upper end of the window, because the input pair leaves saturation
-earlier there.
+The plot is drawn by `tools/offset_plot.py` from the sign-off run's sample logs (`make offset-plot`
+after a sign-off run). The shift comes mostly from the latch PMOS mismatch, whose weight on the input
+nearly doubles at the upper end of the window, because the input pair leaves saturation earlier
+there and the first stage integrates to less gain.
 
-The half-width fault draws Min1 at 12 um in the sizes file, so the schematic and the layout agree and
-LVS passes. Both of its entries are caught in the same run (`signoff run signoff/sar_core.toml` at
-commit 0a84b08): the mean offset becomes 47.9 mV (row offset_mean) and the largest shift 10.5 mV (row
-cm_shift). In the run at commit 965b487, on the earlier window, the sigma of the same 40 samples rose
-from 1.85 mV to 2.30 mV (`tools/offset_plot.py --runs
-build/signoff/sar_core/faults/input_half_width_mean/run/spec/offset` after that run), 1.25 times.
-Pelgrom's law gives 1.22 times by hand, because the pair's variance goes from 2/A to 1/A + 2/A when
-one device's area A is halved. A sigma row alone would therefore pass the fault.
+The half-width fault draws Min1 at half its width in the sizes file, so the schematic and the layout
+agree and LVS passes. Both of its entries are caught in the same run: the mean offset becomes
+33.4 mV (row offset_mean) and the largest shift 6.4 mV (row cm_shift). In the run at commit 965b487,
+with the hand sizing, the sigma of the 40 samples rose from 1.85 mV to 2.30 mV under the fault
+(`tools/offset_plot.py --runs build/signoff/sar_core/faults/input_half_width_mean/run/spec/offset`
+after that run), 1.25 times. Pelgrom's law gives 1.22 times by hand, because the pair's variance
+goes from 2/A to 1/A + 2/A when one device's area A is halved. A sigma row alone would therefore pass
+the fault.
 
 The bisection is compared with a second method on sample 1 of the sign-off run. `make cross-check`
 (tools/offset_ramp.py) reads that sample's run folder, takes its models, seed and extracted cells
 and its vos_mv, and ramps the input slowly on the same sample: 164 clock cycles (64 cycles over
 +-32 mV, then 100 cycles over 2 mV around the first flip) in one transient with no reset. It fails
 when the sample's figure is missing or garbled, or when the two differ by more than 0.1 mV. It runs
-in `make test` after `signoff run`. Run: `make test` at commit 965b487, on the earlier window
-(0.500 to 0.644 of VDD); the run at commit 0a84b08 gave the same figures.
+in `make test` after `signoff run`.
 
 | method | trip point at the lower end of the window |
 |---|---|
-| bisection (offset bench) | 1.344 mV |
-| slow ramp | 1.294 mV |
-| difference | -0.050 mV, within the 0.1 mV tolerance |
+| bisection (offset bench) | 1.094 mV |
+| slow ramp | 1.054 mV |
+| difference | -0.040 mV, within the 0.1 mV tolerance |
 
 Both methods run on the same models and seed, and the ramp runs without `reset`, so the agreement
 also shows that the mismatch draw stays fixed across the bench's `alterparam` and `reset` steps.
@@ -143,24 +229,66 @@ also shows that the mismatch draw stays fixed across the bench's `alterparam` an
 
 Decision time at 1 mV, the worst of both input signs at both ends of the common-mode window, with a
 10 fF load on each output. The bench checks that both outputs are still high at the CLK edge and
-times the falling output from that edge, so an output that falls early gives no figure. Run:
-`signoff run signoff/sar_core.toml` at commit 0a84b08 for the extracted column, and `signoff sim
-signoff/sar_core.toml tdec --corner CORNER --schematic` at the same commit for the schematic column.
+times the falling output from that edge, so an output that falls early gives no figure. The
+schematic column is `signoff sim signoff/sar_core.toml tdec --corner CORNER --schematic` at commit
+08ccc7a, and the hand sizing's extracted column is the sign-off run at commit 0a84b08.
 
-| corner | schematic (ns) | extracted (ns) | limit (ns) | margin |
+| corner | schematic (ns) | extracted (ns) | limit (ns) | margin | hand sizing, extracted (ns) |
+|---|---|---|---|---|---|
+| tt | 1.70 | 2.19 | 4 | 45 % | 2.41 |
+| ss_hot | 2.64 | 3.38 | 4 | 15 % | 3.76 |
+| ff_cold | 1.11 | 1.41 | 4 | 65 % | 1.54 |
+| sf | 1.61 | 2.09 | 4 | 48 % | 2.30 |
+| fs | 1.82 | 2.30 | 4 | 42 % | 2.55 |
+
+The cell is 678 um2 with 111 fF of extracted wiring capacitance. The wiring adds 16.9 fF to each
+integration node and 12.9 fF to each latch node, and both halves see the same wiring to within
+0.09 fF (fp 16.87 fF, fn 16.96 fF, latn 12.89 fF, latp 12.82 fF). Run: `tools/wiring_caps.py
+build/signoff/sar_core/netlists/comparator.spice --nets fp fn latn latp --report
+build/signoff/sar_core/report.json` after the sign-off run. The tool sums every extracted capacitor
+on a net, and its total over all nets (111.27 fF) equals the sign-off report's comparator.wiring_fF.
+
+### Noise
+
+The noise bench judges row 3 on two static cases at every corner. For the first stage, CLKB is held
+at VDD so the latch tail is off, the inputs sit at the upper end of the window, where the pair has
+the least gain, and CLK is set by a bisection of 30 operating points to the level at which fp and
+fn sit at VDD/2. The precharge devices then act as loads, so the figure is conservative by up to
+about 1.4 times. `.noise` gives the input-referred density, which the bench integrates by trapezoids
+from 1 kHz to 1/(2 T_int), the noise bandwidth of the integration window. T_int runs from the CLK
+edge to the moment the common mode of fp and fn falls through VDD/2, in a transient at the same
+corner. For the latch, CLK is high, CLKB low and the mid-stage gates are held at VDD/2, their level
+at the end of integration, because with the pair on they would sit near 0 V where the latch cannot
+be referred. The latch's density is referred to the mid-stage gate, divided by the first stage's
+gain at T_int and summed with the first stage's in rms. A static case that misses VDD/2 by more than
+1 mV, or a latch that does not balance within 1 mV, gives no figure.
+
+| corner | T_int (ns) | first-stage gain | first stage (mV) | latch (mV) | vn (mV) | limit | margin |
+|---|---|---|---|---|---|---|---|
+| tt | 0.83 | 17.1 | 0.299 | 0.023 | 0.300 | 0.6 mV | 50 % |
+| ss_hot | 1.47 | 14.9 | 0.344 | 0.024 | 0.345 | 0.6 mV | 43 % |
+| ff_cold | 0.49 | 18.9 | 0.243 | 0.024 | 0.244 | 0.6 mV | 59 % |
+| sf | 0.74 | 17.1 | 0.335 | 0.031 | 0.337 | 0.6 mV | 44 % |
+| fs | 0.93 | 17.1 | 0.268 | 0.018 | 0.269 | 0.6 mV | 55 % |
+
+The clocked estimate (kT/C of the integration node over the first stage's gain) is 0.03 mV, ten
+times below the static case. It is printed for information only.
+
+### Predictions against the sign-off run
+
+`cadris prove` runs in `make test` after `signoff run` and fails when a prediction of the sizing
+tool lies more than 30 % from the run's figure at tt.
+
+| figure | predicted | sign-off run | difference | limit |
 |---|---|---|---|---|
-| tt | 1.78 | 2.41 | 4 | 40 % |
-| ss_hot | 2.80 | 3.76 | 4 | 6 % |
-| ff_cold | 1.14 | 1.54 | 4 | 61 % |
-| sf | 1.67 | 2.30 | 4 | 43 % |
-| fs | 1.92 | 2.55 | 4 | 36 % |
+| offset sigma, 40 samples | 1.293 mV | 1.204 mV | +7.4 % | 30 % |
+| rms shift, 40 samples | 0.255 mV | 0.313 mV | -18.6 % | 30 % |
+| noise | 0.300 mV | 0.300 mV | +0.2 % | 30 % |
+| decision time at ss_hot (not a proof) | 3.37 ns | 3.38 ns | -0.4 % | |
+| energy at tt (not a proof) | 1357 fJ | 1405 fJ | -3.4 % | |
 
-The cell is 650 um2 with 107 fF of extracted wiring capacitance (`signoff run signoff/sar_core.toml`,
-commit 965b487). Row 4 is met at every corner, but the margin at ss_hot is 6 % (3.76 ns against
-4 ns), short of the aim of a decision time well under 4 ns. Extraction adds 15.2 fF to each
-integration node and 11.8 fF to each latch node (the wiring run above), which slows the slow corner
-by a third.
-
+The rms shift of the 40 samples is 0.313 mV, and of the 100-sample run 0.259 mV, so most of the
+-18.6 % is the scatter of 40 samples.
 
 ### Dynamic offset
 
@@ -195,21 +323,61 @@ the larger times VDD (e_fj). The phases split at the start of each clock edge. T
 CLK and CLKB inputs draw is printed for information and is not part of e_fj. A cycle whose outputs
 do not decide correctly, or are not back high at the next edge, gives no figure. The figure was
 compared once at tt with two other methods (the average supply current times the period, and the
-voltage drop of a 1 nF capacitor feeding VDD) and agrees within 0.04 %.
+voltage drop of a 1 nF capacitor feeding VDD) and agreed within 0.04 %. Energies in fJ:
 
-Run: `signoff run signoff/sar_core.toml` at commit 0a84b08 (extracted cell, energies in fJ).
+| corner | decision, lower end | reset, lower end | decision, upper end | reset, upper end | e_fj | CLK and CLKB | hand sizing e_fj |
+|---|---|---|---|---|---|---|---|
+| tt | 662 | 743 | 481 | 887 | 1405 | 147 | 1158 |
+| ss_hot | 701 | 621 | 501 | 736 | 1322 | 118 | 1090 |
+| ff_cold | 659 | 890 | 496 | 1066 | 1561 | 179 | 1282 |
+| sf | 543 | 740 | 413 | 881 | 1294 | 147 | 1057 |
+| fs | 807 | 744 | 559 | 891 | 1551 | 148 | 1283 |
 
-| corner | decision, lower end | reset, lower end | decision, upper end | reset, upper end | e_fj | CLK and CLKB |
-|---|---|---|---|---|---|---|
-| tt | 565 | 593 | 398 | 686 | 1158 | 154 |
-| ss_hot | 597 | 493 | 412 | 567 | 1090 | 125 |
-| ff_cold | 568 | 714 | 415 | 826 | 1282 | 189 |
-| sf | 465 | 591 | 346 | 682 | 1057 | 153 |
-| fs | 689 | 594 | 459 | 688 | 1283 | 156 |
+The hand sizing's column is the sign-off run at commit 0a84b08. The stretch row (at most 150 fJ) is
+missed by about 10 times at every corner. Half or more of the cycle is drawn in reset, when the
+precharge devices recharge fp, fn and the first-stage tail through the input pair for the whole of
+the reset phase. The decision phase holds the latch's crowbar current while the first stage
+integrates. Because the tail keeps recharging for all of the reset, the reset energy depends on the
+16 ns clock period, and a shorter reset inside the SAR loop would draw less.
 
-The stretch row (at most 150 fJ) is missed by about 8 times at every corner. Half or more of the
-cycle is drawn in reset, when the precharge devices recharge fp, fn and the first-stage tail through
-the input pair for the whole of the reset phase. The decision phase, which holds the latch's crowbar
-current while the first stage integrates, is the smaller part at the upper end. Because the tail
-keeps recharging for all of the reset, the reset energy depends on the 16 ns clock period, and a
-shorter reset inside the SAR loop would draw less. Reducing the energy belongs to the sizing step.
+### Aims of the sizing
+
+| aim | sized comparator | hand sizing | reached |
+|---|---|---|---|
+| decision time at ss_hot at most 3.4 ns | 3.38 ns | 3.76 ns | yes, by 0.02 ns |
+| largest shift over 100 samples at most 0.8 mV | 0.81 mV | 0.94 mV | no, by one 0.0625 mV step of the bisection |
+| energy per decision at tt below the hand sizing's | 1405 fJ | 1158 fJ | no |
+
+The attempts are the tool's 24 candidates in the table under "How the tool sizes", each with its
+sizes and predicted figures. Before that search, two exploratory rounds of the same predictions,
+which are not committed, tried a narrower precharge (2 and 3 um), a wider intermediate stage (9 um),
+a longer latch PMOS (L = 1 um) and a narrower latch tail (2 um). A precharge of 3 um instead of
+6 um saved about 40 fJ and is kept. The wider intermediate stage lowered the shift but cost about 0.3 ns at ss_hot.
+The longer latch PMOS made the latch so slow that inputs near the trip point stayed undecided at
+7.9 ns. Every candidate that met the shift margin and reached 3.4 ns drew 1357 fJ or more by the
+tool's prediction, and every candidate below the hand sizing's energy missed the shift margin or the
+decision-time aim. The sized comparator therefore keeps the better decision time, offset and shift
+of candidate 15 at the cost of about 20 % more energy, and it holds every row at every corner.
+
+### Corner crossings
+
+The shortest benches ran once outside CI at the crossings that the specification's ranges allow.
+`signoff/crossings.toml` adds these four corners to the sign-off configuration. Run: `signoff sim
+signoff/crossings.toml BENCH --corner CORNER`, with `--samples 8` for the offset bench, at commit
+08ccc7a.
+
+| crossing | process, VDD, temperature, passives | decision time | noise | offset sigma, 8 samples | largest shift, 8 samples |
+|---|---|---|---|---|---|
+| ss_cold | ss, 1.62 V, -40 C, high | 3.49 ns | 0.506 mV | no figure | no figure |
+| ff_hot_low | ff, 1.62 V, 125 C, low | 2.73 ns | 0.302 mV | 0.68 mV | 0.25 mV |
+| ss_hot_rc_low | ss, 1.62 V, 125 C, low | 3.38 ns | 0.345 mV | 0.70 mV | 0.31 mV |
+| ff_cold_rc_high | ff, 1.98 V, -40 C, high | 1.41 ns | 0.244 mV | 0.69 mV | 0.38 mV |
+
+The hand sizing gave 3.78 ns, 3.01 ns, 3.75 ns and 1.54 ns at the same four crossings. Every row is
+met at three crossings. At ss_cold the decision time (13 % margin) and the noise (16 % margin) are
+met, but the offset bench gives no figure: for inputs within about 0.07 mV of the trip point the
+latch stops with both nodes near 0.66 V and neither output falls, even after 24 ns. At ss and
+-40 C the supply of 1.62 V is barely above the latch's VTn + |VTp|, so as both latch nodes rise
+together the PMOS devices cut off before the NMOS devices turn on. The hand sizing's schematic shows
+the same at this crossing, and a latch NMOS of twice the width does not remove it. The case is
+listed in `signoff/pending` as `cadris:crossing:ss_cold`.
