@@ -300,20 +300,26 @@ and every later level over +-4 mV about the first level's trip point in 7 transi
 so a trip point outside the bracket gives no figure. The project's row dynamic_shift holds it to
 1 mV on 8 samples at tt in CI.
 
-Run: `signoff sim signoff/sar_core.toml dynoffset --corner CORNER --samples 40` at commit 7269534,
+Run: `signoff sim signoff/sar_core.toml dynoffset --corner CORNER --samples 40` at commit 08ccc7a,
 then `tools/level_spread.py` on each run folder.
 
-| corner | samples | largest shift | limit | margin | samples where an interior level widens the spread |
+| corner | samples with a figure | largest shift | limit | margin | samples where an interior level widens the spread |
 |---|---|---|---|---|---|
-| tt | 40 | 0.75 mV (sample 7) | 1 mV | 25 % | 0 |
-| ss_hot | 40 | 0.56 mV (sample 7) | 1 mV | 44 % | 0 |
-| ff_cold | 40 | 0.81 mV (sample 7) | 1 mV | 19 % | 0 |
+| tt | 40 of 40 | 0.81 mV (sample 37) | 1 mV | 19 % | 0 |
+| ss_hot | 39 of 40 | 0.56 mV (sample 37) | 1 mV | 44 % | 0 |
+| ff_cold | 40 of 40 | 0.94 mV (sample 37) | 1 mV | 6 % | 0 |
+
+At ss_hot, sample 22 gives no figure: one probe at the lowest level lay within 0.03 mV of the trip
+point, and the latch had not decided at 7.9 ns. Its other eight levels read 0.34 to 0.47 mV. The
+case is listed in `signoff/pending`. At ff_cold the margin of the worst sample is 6 %, while the
+8 samples of the CI row cm_shift_corners at ff_cold reach 0.38 mV, so the long form is the tighter
+check there.
 
 In every sample the trip point moves steadily from one end of the window to the other, and most of
 the move happens between the top three levels. No interior level ever spreads the trip point more
 than the two ends do, so on this comparator the offset bench's two ends hold row 2, and the
-dynamic-offset bench confirms it. In all 8 samples of the CI run, the first level's trip point
-equals the offset bench's upper-end trip point and the last level's equals its lower end.
+dynamic-offset bench confirms it. The hand sizing's long form (commit 7269534) gave 0.75 mV, 0.56 mV
+and 0.81 mV at the same corners.
 
 ### Energy
 
