@@ -5,9 +5,9 @@ PYTHON := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CADRIS := $(PYTHON) -m cadris.cli
 
-.PHONY: all install netlist schematic layout window window-update gmid size signoff demo test unit cross-check prove offset-plot clean
+.PHONY: all install netlist schematic layout cdac cdac-update window window-update gmid size signoff demo test unit cross-check prove offset-plot clean
 
-all: netlist layout window
+all: netlist layout cdac window
 
 # Python packages in a virtual environment of the build
 install: $(VENV)/installed
@@ -48,7 +48,6 @@ unit: install
 cross-check: install
 	$(PYTHON) tools/offset_ramp.py --sample build/signoff/sar_core/spec/offset/tt_sample_1
 
-# The sizing tool's predictions against the last sign-off run
 # The sign-off run's figures against the sizing tool's predictions, within 30 %
 prove: install
 	$(CADRIS) prove
@@ -72,6 +71,16 @@ offset-plot: install
 build/w10.json: cadris/weights.py $(VENV)/installed
 	$(CADRIS) weights --bits 10 --split-msbs 2 -o $@
 
+# Capacitor array of the 10-bit set: layout, and a netlist that signoff compares with cells/cdac.spice
+cdac: build/gds/cdac.gds
+
+build/gds/cdac.gds: build/w10.json cadris/cdac.py cadris/cdac_tiler.py cadris/templates/cdac.spice.j2
+	$(CADRIS) compile cdac build/w10.json --centroid --spice build/netlist/cdac.spice --gds $@
+
+# Rewrite the committed array netlist after a change of weights or compiler
+cdac-update: build/w10.json
+	$(CADRIS) compile cdac build/w10.json --centroid --spice cells/cdac.spice --gds build/gds/cdac.gds
+
 # Traced common-mode window of the 10-bit set (signoff compares it with benches/cm_window.spice)
 window: build/benches/cm_window.spice
 
@@ -88,7 +97,7 @@ demo: netlist layout build/w10.json
 	signoff sim signoff/sar_core.toml tdec --corner tt
 
 test:
-	@tools/timed "netlist, layout and window" $(MAKE) --no-print-directory netlist layout window
+	@tools/timed "netlists, layouts and window" $(MAKE) --no-print-directory netlist layout cdac window
 	@tools/timed "unit tests" $(MAKE) --no-print-directory unit
 	@tools/timed "signoff run" $(MAKE) --no-print-directory signoff
 	@tools/timed "offset cross-check" $(MAKE) --no-print-directory cross-check

@@ -72,6 +72,15 @@ def main(argv=None):
     size.add_argument("--jobs", type=int, help="ngspice runs at a time (default: the CPUs of the affinity mask)")
     size.add_argument("--out", default="cells/comparator.sizes.json", help="sizes file to write")
 
+    compile_parser = commands.add_parser("compile", help="compile a cell from its weights file: netlist and layout")
+    compile_parser.add_argument("cell", choices=["cdac"])
+    compile_parser.add_argument("weights", help="weights file")
+    compile_parser.add_argument("--centroid", action=argparse.BooleanOptionalAction, default=True,
+                                help="common-centroid placement (default); --no-centroid places row by row, for comparison")
+    compile_parser.add_argument("--binary", action="store_true", help="the binary set of the same resolution")
+    compile_parser.add_argument("--spice", default="cells/cdac.spice", help="netlist to write")
+    compile_parser.add_argument("--gds", default="build/gds/cdac.gds", help="layout to write")
+
     args = parser.parse_args(argv)
     if args.command is None:
         parser.print_help()
@@ -93,6 +102,9 @@ def main(argv=None):
         elif args.command == "gmid":
             from cadris import gmid as gmid_module
             return gmid_module.gmid_command(args)
+        elif args.command == "compile":
+            from cadris import cdac
+            return cdac.compile_command(args)
         elif args.command == "prove":
             from cadris import proofs
             return proofs.prove_command(args)
