@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CADRIS := $(PYTHON) -m cadris.cli
 
-.PHONY: all install netlist schematic layout cdac cdac-update window window-update gmid size signoff demo test unit cross-check prove offset-plot clean
+.PHONY: all install netlist schematic layout cdac cdac-update caps window window-update gmid size signoff demo test unit cross-check prove offset-plot clean
 
 all: netlist layout cdac window
 
@@ -81,10 +81,15 @@ build/gds/cdac.gds: build/w10.json cadris/cdac.py cadris/cdac_tiler.py cadris/te
 cdac-update: build/w10.json
 	$(CADRIS) compile cdac build/w10.json --centroid --spice cells/cdac.spice --gds build/gds/cdac.gds
 
+# Group and top-plate capacitances of the extracted array, which the window reads (outside CI; commit the result)
+caps: cdac
+	signoff extract signoff/sar_core.toml cdac
+	$(CADRIS) caps cdac
+
 # Traced common-mode window of the 10-bit set (signoff compares it with benches/cm_window.spice)
 window: build/benches/cm_window.spice
 
-build/benches/cm_window.spice: build/w10.json cadris/swing.py cadris/convert.py cells/comparator.sizes.json
+build/benches/cm_window.spice: build/w10.json cadris/swing.py cadris/convert.py cells/comparator.sizes.json data/cdac_caps.json
 	$(CADRIS) swing build/w10.json --window $@
 
 # Rewrite the committed window after a change of weights, sizes or trace

@@ -39,8 +39,10 @@ def main(argv=None):
     swing.add_argument("weights", help="weights file")
     swing.add_argument("-o", "--output", help="result file (default: WEIGHTS with .swing.json)")
     swing.add_argument("--window", help="also write the comparator's common-mode window as a SPICE include")
-    swing.add_argument("--parasitic", type=float, help="top-plate parasitic of each side in fF (default: from the sizes file)")
-    swing.add_argument("--parasitic-n", type=float, help="TOPN's parasitic in fF, where it differs from TOPP's")
+    swing.add_argument("--parasitic", type=float,
+                       help="top-plate parasitic of each side in fF (default: the extracted array's, mean of both sides, with the comparator's gate)")
+    swing.add_argument("--parasitic-n", type=float, nargs="?", const=True,
+                       help="TOPN's parasitic in fF, where it differs from TOPP's; without a value, each side takes its own extracted figure")
     swing.add_argument("--sizes", default="cells/comparator.sizes.json", help="comparator sizes file for the default parasitic")
 
     gmid = commands.add_parser("gmid", help="gm/ID tables of the 1.8 V devices at every corner, and their Pelgrom coefficients")
@@ -81,6 +83,24 @@ def main(argv=None):
     compile_parser.add_argument("--spice", default="cells/cdac.spice", help="netlist to write")
     compile_parser.add_argument("--gds", default="build/gds/cdac.gds", help="layout to write")
 
+    caps = commands.add_parser("caps", help="capacitance of each port of the extracted array to both top plates")
+    caps.add_argument("cell", choices=["cdac"])
+    caps.add_argument("--netlist", default="build/extracted/cdac.spice", help="extracted netlist (signoff extract)")
+    caps.add_argument("--weights", default="build/w10.json", help="weights file of the array")
+    caps.add_argument("-o", "--output", default="data/cdac_caps.json", help="result file")
+    caps.add_argument("--work", default="build/caps", help="folder for the ngspice run")
+
+    check = commands.add_parser("check", help="check a compiled cell's layout against its weights file")
+    check.add_argument("cell", choices=["cdac"])
+    check.add_argument("gds", help="layout to check")
+    check.add_argument("weights", help="weights file that the layout was compiled from")
+    check.add_argument("--centroid", action=argparse.BooleanOptionalAction, default=True,
+                       help="the placement that the layout was compiled with (default common-centroid)")
+    check.add_argument("--binary", action="store_true", help="the layout holds the binary set of the same resolution")
+    check.add_argument("--netlist", help="extracted netlist of the layout, whose unit count must equal the layout's")
+    check.add_argument("--figures", action="store_true",
+                       help="exit 0 once the check has decided, and leave the verdict to the printed figures (for signoff)")
+
     args = parser.parse_args(argv)
     if args.command is None:
         parser.print_help()
@@ -105,6 +125,12 @@ def main(argv=None):
         elif args.command == "compile":
             from cadris import cdac
             return cdac.compile_command(args)
+        elif args.command == "caps":
+            from cadris import arraycaps
+            return arraycaps.caps_command(args)
+        elif args.command == "check":
+            from cadris import cdac_check
+            return cdac_check.check_command(args)
         elif args.command == "prove":
             from cadris import proofs
             return proofs.prove_command(args)

@@ -6,11 +6,12 @@ from dataclasses import dataclass
 import numpy as np
 
 from cadris import convert, weights as weightset
-from cadris.files import InputError, write_atomic
+from cadris.files import InputError, read_json, write_atomic
 
 # Oxide capacitance of the 1.8 V devices (toxe 4.148 nm in the PDK's models)
 COX_FF_PER_UM2 = 3.9 * 8.854e-3 / 4.148e-3
 ROUTING_ALLOWANCE_FF = 20.0
+CAPS_FILE = "data/cdac_caps.json"
 
 # The paper's Table 1 for its 11-bit binary array, in C VREF^2, and its maximum common-mode change
 PAPER_ENERGY = {"split": 682, "monotonic": 512, "partial": 400}
@@ -113,14 +114,33 @@ class Conversion:
         })
 
 
-def default_parasitic(sizes_path="cells/comparator.sizes.json"):
-    """Top-plate parasitic (fF): the input device's gate area times the oxide capacitance, plus a
-    routing allowance. Returns (fF, how it was found)."""
+def array_parasitic(caps_path=CAPS_FILE):
+    """Each top plate's extracted capacitance to everything but its own bottom plates (fF), from cadris caps cdac."""
+    data = read_json(caps_path, "array capacitance file (cadris caps cdac writes it)")
+    found = {}
+    for side, top in (("p", "TOPP"), ("n", "TOPN")):
+        try:
+            value = data["tops"][top]["parasitic_fF"]
+        except (KeyError, TypeError):
+            raise InputError(f"{caps_path}: key 'tops.{top}.parasitic_fF' is missing") from None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not (np.isfinite(value) and value >= 0):
+            raise InputError(f"{caps_path}: tops.{top}.parasitic_fF = {value!r} must be a number of at least 0")
+        found[side] = float(value)
+    return found
+
+
+def default_parasitic(sizes_path="cells/comparator.sizes.json", caps_path=CAPS_FILE):
+    """Top-plate parasitic of each side (fF): the extracted array's own figure, the input device's gate area
+    times the oxide capacitance, and a routing allowance. Returns ({side: fF}, how it was found)."""
     from cadris.comparator import load_sizes
+    array = array_parasitic(caps_path)
     w, l, _ = load_sizes(sizes_path)["Min1"]
     gate = w * l * COX_FF_PER_UM2
-    return gate + ROUTING_ALLOWANCE_FF, (f"Min1 gate {w:g} um x {l:g} um x {COX_FF_PER_UM2:.2f} fF/um2 = {gate:.1f} fF, "
-                                         f"plus {ROUTING_ALLOWANCE_FF:g} fF routing allowance")
+    sides = {side: value + gate + ROUTING_ALLOWANCE_FF for side, value in array.items()}
+    how = [f"array {array['p']:.1f} fF on TOPP and {array['n']:.1f} fF on TOPN to all but their own bottom plates, from {caps_path}",
+           f"Min1 gate {w:g} um x {l:g} um x {COX_FF_PER_UM2:.2f} fF/um2 = {gate:.1f} fF, from {sizes_path}",
+           f"{ROUTING_ALLOWANCE_FF:g} fF routing allowance"]
+    return sides, how
 
 
 def paths(decisions):
@@ -314,18 +334,30 @@ def energy_lines(data, result, published=None):
 
 def swing_command(args):
     data = weightset.load(args.weights)
-    if args.parasitic is None:
-        parasitic, how = default_parasitic(args.sizes)
-    else:
-        parasitic, how = args.parasitic, "given"
-    for option, value in (("--parasitic", parasitic), ("--parasitic-n", args.parasitic_n)):
-        if value is not None and not (value >= 0 and np.isfinite(value)):
+    for option, value in (("--parasitic", args.parasitic), ("--parasitic-n", args.parasitic_n)):
+        if value is not None and value is not True and not (value >= 0 and np.isfinite(value)):
             raise InputError(f"{option} = {value} fF must be a number of at least 0")
+
+    # Take what is not given from the extracted array, the mean of both sides unless a bare --parasitic-n asks for each side
+    per_side = args.parasitic_n is True
+    how = []
+    if args.parasitic is None or per_side:
+        sides, how = default_parasitic(args.sizes)
+        if not per_side:
+            mean = (sides["p"] + sides["n"]) / 2
+            sides = {"p": mean, "n": mean}
+            how.append(f"mean of the two sides, {mean:.1f} fF")
+    parasitic = sides["p"] if args.parasitic is None else args.parasitic
+    parasitic_n = sides["n"] if per_side else args.parasitic_n
+    if args.parasitic is not None:
+        how.append("TOPP given" if per_side else "given")
+    elif parasitic_n is not None and not per_side:
+        how.append("TOPN given")
     source = f"cadris swing {args.weights}"
 
-    result = analyse(data, parasitic, args.parasitic_n)
+    result = analyse(data, parasitic, parasitic_n)
     lines = report(data, result, args.weights)
-    lines.insert(2, f"    ({how})")
+    lines[2:2] = [f"    ({line})" for line in how]
 
     # Paper's set beside its claim
     if data.get("source") == "cadris weights --paper":
@@ -355,7 +387,7 @@ def swing_command(args):
 
     # Write the outputs only once everything is known
     output = args.output or str(args.weights).removesuffix(".json") + ".swing.json"
-    record = {"source": source, "weights": str(args.weights), "parasitic_how": how} | result
+    record = {"source": source, "weights": str(args.weights), "parasitic_how": "; ".join(how)} | result
     write_atomic(output, json.dumps(record, indent=2) + "\n")
     print(f"cadris swing: wrote {output}")
     if args.window:

@@ -13,13 +13,14 @@ from cadris import convert, swing, weights as weightset
 
 ROOT = Path(__file__).resolve().parent.parent
 HAND = ROOT / "tests" / "cases" / "w4_swing_hand.json"
+SIZES = ROOT / "cells" / "comparator.sizes.json"
 HAND_PARASITIC = 2.0
 TOLERANCE = 0.01
 
 
-def cadris(*args):
+def cadris(*args, cwd=ROOT):
     command = [sys.executable, "-m", "cadris.cli", *map(str, args)]
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
+    return subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=300)
 
 
 @pytest.fixture(scope="module")
@@ -139,6 +140,7 @@ def test_command_writes_result_and_window(tmp_path):
 
     assert done.returncode == 0, done.stderr
     result = json.loads((tmp_path / "w10.swing.json").read_text())
+    assert f"from {swing.CAPS_FILE}" in done.stdout
     assert result["cm_low"] < 0.5 < result["cm_high"]
     assert result["excursion"] == pytest.approx(result["cm_high"] - 0.5)
     assert f"excursion: {result['excursion']:.4f} of VDD" in done.stdout
@@ -146,6 +148,81 @@ def test_command_writes_result_and_window(tmp_path):
     assert (tmp_path / "cm_window.spice").read_text() == swing.window_text(result, f"cadris swing {weights}")
     for scheme in ("split", "monotonic", "partial"):
         assert re.search(rf"(?m)^    {scheme}\s+\d+\.\d\s+\d+\.\d\s+\d+\.\d\s+{swing.PAPER_ENERGY[scheme]}$", done.stdout), scheme
+
+
+# Default parasitic from the extracted array
+
+def caps_file(folder, text):
+    path = folder / swing.CAPS_FILE
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def gate_and_routing():
+    from cadris.comparator import load_sizes
+    w, l, _ = load_sizes(SIZES)["Min1"]
+    return w * l * swing.COX_FF_PER_UM2 + swing.ROUTING_ALLOWANCE_FF
+
+
+@pytest.mark.parametrize("options, parasitic_p, parasitic_n", [((), 320.0, 320.0), (("--parasitic-n",), 300.0, 340.0)],
+                         ids=["mean of the sides", "each side its own"])
+def test_default_parasitic_from_the_array(tmp_path, options, parasitic_p, parasitic_n):
+    caps_file(tmp_path, json.dumps({"tops": {"TOPP": {"parasitic_fF": 300.0}, "TOPN": {"parasitic_fF": 340.0}}}))
+    output = tmp_path / "out.json"
+
+    done = cadris("swing", HAND, "--sizes", SIZES, "-o", output, *options, cwd=tmp_path)
+    print(done.stdout)
+
+    assert done.returncode == 0, done.stderr
+    result = json.loads(output.read_text())
+    extra = gate_and_routing()
+    assert result["parasitic_fF"]["p"] == pytest.approx(parasitic_p + extra)
+    assert result["parasitic_fF"]["n"] == pytest.approx(parasitic_n + extra)
+    assert "array 300.0 fF on TOPP and 340.0 fF on TOPN" in done.stdout and "Min1 gate" in done.stdout
+
+
+def test_given_topp_with_own_topn(tmp_path):
+    caps_file(tmp_path, json.dumps({"tops": {"TOPP": {"parasitic_fF": 300.0}, "TOPN": {"parasitic_fF": 340.0}}}))
+    output = tmp_path / "out.json"
+
+    done = cadris("swing", HAND, "--sizes", SIZES, "-o", output, "--parasitic", 10, "--parasitic-n", cwd=tmp_path)
+    print(done.stdout)
+
+    assert done.returncode == 0, done.stderr
+    result = json.loads(output.read_text())
+    assert result["parasitic_fF"] == pytest.approx({"p": 10.0, "n": 340.0 + gate_and_routing()})
+    assert "(TOPP given)" in done.stdout
+
+
+def test_given_parasitic_needs_no_array(tmp_path):
+    done = cadris("swing", HAND, "--sizes", SIZES, "-o", tmp_path / "out.json", "--parasitic", 10, cwd=tmp_path)
+    print(done.stdout)
+
+    assert done.returncode == 0, done.stderr
+    assert "(given)" in done.stdout
+
+
+@pytest.mark.parametrize("text, key", [
+    (None, "no such array capacitance file"),
+    ('{"tops": {"TOPP": ', "not JSON"),
+    ('{"tops": {"TOPP": {"parasitic_fF": 300.0}}}', "tops.TOPN.parasitic_fF' is missing"),
+    ('{"tops": {"TOPP": {"parasitic_fF": -1}, "TOPN": {"parasitic_fF": 300.0}}}', "must be a number of at least 0"),
+    ('{"tops": {"TOPP": {"parasitic_fF": "300"}, "TOPN": {"parasitic_fF": 300.0}}}', "must be a number of at least 0"),
+], ids=["missing", "garbled", "side missing", "negative", "text"])
+def test_bad_array_file_fails_with_one_line(tmp_path, text, key):
+    if text is not None:
+        caps_file(tmp_path, text)
+    output, window = tmp_path / "out.json", tmp_path / "cm_window.spice"
+
+    done = cadris("swing", HAND, "--sizes", SIZES, "-o", output, "--window", window, cwd=tmp_path)
+    label = "missing" if text is None else "bad"
+    print(f"swing with a {label} array file: exit {done.returncode}, {done.stderr.strip()}")
+
+    assert done.returncode == 2
+    lines = done.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].startswith(f"cadris swing: {swing.CAPS_FILE}") and key in lines[0], done.stderr
+    assert not output.exists() and not window.exists()
 
 
 def test_paper_set_beside_its_claim(tmp_path):
