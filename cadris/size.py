@@ -40,6 +40,9 @@ WIDTH_STEP = 0.5
 # Margins the tool sizes against: a 40-sample sigma scatters by about 11 %
 SIGMA_MARGIN = 0.75
 SHIFT_MARGIN = 0.8
+# The predicted rms shift has come out 7 % to 19 % below 40- and 100-sample sign-off runs, so a
+# further 10 % of the shift margin is kept in hand for the largest over 100 samples.
+SHIFT_ALLOWANCE = 0.9
 NOISE_MARGIN = 0.8
 TDEC_AIM_NS = 3.4
 
@@ -162,7 +165,7 @@ def clocked_noise(sizes, t_int, gain, setting):
 def feasible(item, options):
     prediction = item.predictions
     return (prediction["offset_sigma_mv"] <= SIGMA_MARGIN * options["sigma_os_mv"]
-            and prediction["shift_largest_100_mv"] <= SHIFT_MARGIN * options["shift_mv"]
+            and prediction["shift_largest_100_mv"] <= SHIFT_ALLOWANCE * SHIFT_MARGIN * options["shift_mv"]
             and prediction["noise_mv"] <= NOISE_MARGIN * options["noise_mv"])
 
 

@@ -20,8 +20,9 @@ not built yet, the step of the plan that builds it is named and the item stays i
        1.16 V, and benches at 0.90 V and 0.64 V, fixed in volts, miss the upper end.
      - high
      - ``cadris swing`` traces the common mode from the post-sampling level through every decision
-       path and writes the window as fractions of VDD to ``benches/cm_window.spice`` (0.4991 to 0.6360
-       of VDD for the 10-bit set with a 120 fF parasitic). Every bench scales the levels by ``{vdd}``.
+       path and writes the window as fractions of VDD to ``benches/cm_window.spice`` (0.4992 to 0.6256
+       of VDD for the 10-bit set, with the extracted array's top-plate parasitic and the comparator's
+       gate, 548 fF a side). Every bench scales the levels by ``{vdd}``.
      - ``tests/test_swing.py`` holds the trace to the hand-worked case of
        ``tests/cases/w4_swing_hand.md`` (levels 0.6, 0.6, 0.5 and 0.45 of VDD with the post-sampling
        rise) within 1 %, and to the loop's own decisions on the 10-bit set. Sign-off's ``rebuilt``
@@ -117,7 +118,9 @@ not built yet, the step of the plan that builds it is named and the item stays i
      - rejected
      - None. The sign-off command compares an array of equal units by count, so one missing unit fails
        LVS.
-     - Step 5, the removed-unit fault held to lvs and spec:dnl. Not built yet.
+     - The removed-unit fault (``tests/faults/msb_unit_removed.patch``) fails lvs of the array in every
+       sign-off run: the merged group has 508 um2 of capm in the layout against 512 um2 in the netlist.
+       Its entry held to spec:dnl comes with the linearity bench.
 
 Second review
 -------------
@@ -229,7 +232,12 @@ with its layout check were reviewed before they were built, against the plan and
      - The layout check derives the shield straps that the array needs and fails on any missing or
        broken one and on any unshielded strap length beyond listed exemptions. The coverage share is
        printed only.
-     - Step 5, not built yet: the check's tests and the shield fault in ``signoff run``.
+     - ``cadris check cdac`` runs in ``signoff run`` as the bench layout_check, and rows cdac_shields
+       and cdac_unshielded hold it to zero. ``tests/test_cdac_check.py`` removes an interior and an edge
+       shield strap and cuts one by 10 nm, on the 10-bit and the 12-bit array, and each fails the
+       check. The shield fault (``tests/faults/shield_removed.patch``) fails row cdac_shields in every
+       sign-off run. On this array an edge strap moves the printed share by only 0.66 %, because the
+       ring dummies' met4 covers its outer side, which confirms that the share cannot be the test.
    * - D5
      - A 15 % agreement of Pelgrom coefficients with a 100-sample run is only 2.1 standard errors, so a
        correct table fails in about one run in four, and the fixed seed freezes that.

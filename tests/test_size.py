@@ -113,7 +113,7 @@ def item(sigma=2.0, largest=0.5, noise=0.3, tdec=3.0, energy=900.0):
 
 @pytest.mark.parametrize("change, meets", [
     ({"sigma": 2.999}, True), ({"sigma": 3.001}, False),
-    ({"largest": 0.799}, True), ({"largest": 0.801}, False),
+    ({"largest": 0.719}, True), ({"largest": 0.721}, False),
     ({"noise": 0.479}, True), ({"noise": 0.481}, False),
 ])
 def test_margins_just_inside_and_past(change, meets):

@@ -130,24 +130,27 @@ common mode before every decision, so its offset and decision time are held over
 decision path, from the level after sampling, with a top-plate parasitic on each side. Where a set
 has more than 12 decisions, it takes the paths of a 4096-point input ramp across the nominal window
 instead. Each path is evaluated at the input its decisions encode, which matters only when the two
-sides have different parasitics. The default parasitic is the input device's gate area times the
-oxide capacitance of the 1.8 V devices (8.32 fF/um2), plus a routing allowance of 20 fF, so 120 fF
-a side for the comparator's current sizes. `--parasitic` and `--parasitic-n` give other values.
+sides have different parasitics. The default parasitic of each side is the extracted array's
+top-plate capacitance to everything but its own bottom plates (from `data/cdac_caps.json`, which
+`make caps` writes), plus the comparator's input gate (its gate area times the oxide capacitance of
+the 1.8 V devices, 8.32 fF/um2) and a routing allowance of 20 fF. A missing capacitance file stops
+the command, because the window must come from the drawn array. `--parasitic` and `--parasitic-n`
+give other values.
 
 The command writes FILE.swing.json, and with `--window` the common-mode window that every comparator
 testbench includes. `make window` writes it to build/benches/cm_window.spice, and sign-off's
 `rebuilt` check fails when benches/cm_window.spice differs from it. After a change of the weights,
 the sizes or the trace, run `make window-update` and commit the file.
 
-Run: `cadris swing build/w10.json` at commit bdcad74.
+Run: `cadris swing build/w10.json` at commit ed0e9ea.
 
 | figure | 10-bit set, 2 split groups |
 |---|---|
-| top-plate parasitic | 119.9 fF a side (12.97 units) |
+| top-plate parasitic | 548.3 fF a side (369 fF and 371 fF of array, 158 fF of comparator gate, 20 fF of routing) |
 | decision paths | 2048, every path |
-| common mode after sampling | 0.6360 of VDD (1.145 V at 1.8 V) |
-| excursion | 0.1360 of VDD (244.7 mV at 1.8 V), at decision 1 of every path |
-| window | 0.4991 to 0.6360 of VDD |
+| common mode after sampling | 0.6256 of VDD (1.126 V at 1.8 V) |
+| excursion | 0.1256 of VDD (226.0 mV at 1.8 V), at decision 1 of every path |
+| window | 0.4992 to 0.6256 of VDD |
 | paper's claim, excursion below VREF/16 | does not hold; holds from 4 split groups |
 
 Every path has the same trace when both sides carry the same parasitic, because each monotonic step
@@ -156,7 +159,7 @@ the first path (code 0) and of every other path.
 
 | decision | 1 to 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 |
 |---|---|---|---|---|---|---|---|---|---|
-| common mode (of VDD) | 0.6360 | 0.5716 | 0.5376 | 0.5197 | 0.5098 | 0.5045 | 0.5018 | 0.5000 | 0.4991 |
+| common mode (of VDD) | 0.6256 | 0.5661 | 0.5347 | 0.5182 | 0.5091 | 0.5041 | 0.5017 | 0.5000 | 0.4992 |
 
 The last level lies below VCM, by 1/(2 (C_T + C_p)) of VDD, because the termination went to VSS
 after sampling. The nine distinct levels are written to the window file as `cm_level(k)` for the
@@ -215,11 +218,11 @@ model does not single out, and that term is the likely difference. The split and
 schemes also draw a large set-up energy here, because bottom-plate sampling moves their VSS halves
 and VREF halves apart after sampling, while the monotonic groups move together with their top plate.
 
-| project's 10-bit set, 546 units a side, 120 fF parasitic | set-up | decisions | total |
+| project's 10-bit set, 546 units a side, 548 fF parasitic (commit ed0e9ea) | set-up | decisions | total |
 |---|---|---|---|
-| split | 273.0 | 192.6 | 465.6 |
-| monotonic | 14.6 | 277.8 | 292.4 |
-| partially monotonic, 2 split groups | 254.1 | 198.0 | 452.1 |
+| split | 273.0 | 198.7 | 471.7 |
+| monotonic | 55.2 | 256.6 | 311.8 |
+| partially monotonic, 2 split groups | 261.4 | 197.8 | 459.2 |
 
 `tests/cases/w4_swing_hand.md` works a 4-bit array with one split group through the same model on
 paper (levels, excursion and all three energies), and `tests/test_swing.py` holds the command to it
