@@ -11,8 +11,10 @@ places the PDK's device generators. Its decision time, noise and energy (five co
 prove` holds the sizing tool's predictions to the sign-off run. docs/comparator.md is its user guide. The
 study commands `cadris weights`, `cadris settle` and `cadris swing` (the common-mode trace and the
 switching energy), the decoder and the behavioural conversion loop are built too, and docs/study.md
-describes them. The capacitor array and the other benches follow in
-later steps, and signoff/pending lists what is not built or not met yet.
+describes them. The capacitor array is compiled from the weights file by `cadris compile cdac`,
+signed off with DRC, LVS and extraction, and checked by the project's own layout check; docs/cdac.md
+is its user guide. The linearity and carry benches and the central block follow in later steps, and
+signoff/pending lists what is not built or not met yet.
 
 ## Getting started
 
@@ -24,6 +26,7 @@ commands do everything else, including the Python packages (in `build/venv`).
 | `make demo` | derives the 10-bit weight set, its settling requirement and its common-mode trace, builds the comparator's netlist and layout, then simulates its decision time on the extracted cell at the typical corner |
 | `make test` | builds every layout and netlist from source, runs the unit tests, then `signoff run signoff/sar_core.toml` |
 | `make size` | re-runs the sizing tool (about 10 minutes, outside CI) and rewrites the committed sizes file and schematic |
+| `make caps` | extracts the array and rewrites `data/cdac_caps.json`, its group and top-plate capacitances, which the common-mode trace reads |
 
 The tools that the project calls:
 
@@ -67,9 +70,9 @@ at commit 70ca13a:
 |---|---|
 | `cadris/` | the Python package and the `cadris` command (schematic, weights, settle, swing, gmid, size, prove, the decoder and the behavioural loop) |
 | `data/` | the gm/ID tables, the Pelgrom coefficients and the wiring estimate that the sizing tool reads, each written by the command it names |
-| `tools/` | the offset cross-check, the offset histogram, the wiring-capacitance reader and the dynamic-offset level spread |
-| `cells/` | the comparator's sizes file, its xschem schematic and SPICE netlist (both written by `make schematic` from the sizes file) |
-| `layout/` | `comparator.tcl`, the Magic script that draws the comparator |
+| `tools/` | the offset cross-check, the offset histogram, the wiring-capacitance reader, the dynamic-offset level spread, the array's floorplan picture and compile benchmark |
+| `cells/` | the comparator's sizes file, its xschem schematic and SPICE netlist (both written by `make schematic` from the sizes file), and the array's netlist (written by `make cdac-update`) |
+| `layout/` | `comparator.tcl`, the Magic script that draws the comparator (the array is drawn by `cadris compile cdac`) |
 | `benches/` | ngspice testbenches that `signoff` runs on the extracted netlists |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
 | `tests/` | unit tests; `tests/cases/` holds the inputs that the project wrote, and `tests/faults/` the deliberate test bugs |
