@@ -9,7 +9,7 @@ import shutil
 from pathlib import Path
 
 from cadris import cdac, gmid, weights as weightset
-from cadris.files import InputError, write_atomic
+from cadris.files import InputError, read_text, write_atomic
 
 FREQUENCY_HZ = 1e6
 LIMIT = 0.02
@@ -23,12 +23,7 @@ RESULT = re.compile(r"^caps (\S+) (\S+) (\S+)\s*$", re.MULTILINE)
 def read_subckt(path):
     """Name and ports of the netlist's subcircuit."""
     path = Path(path)
-    try:
-        text = path.read_text(errors="replace")
-    except FileNotFoundError:
-        raise InputError(f"{path}: no such netlist") from None
-    except OSError as error:
-        raise InputError(f"{path}: can't read it ({error.strerror})") from None
+    text = read_text(path, "netlist", errors="replace")
     # Join continuation lines
     lines = re.sub(r"\n\+", " ", text).splitlines()
     heads = [line.split() for line in lines if line.split()[:1] and line.split()[0].lower() == ".subckt"]

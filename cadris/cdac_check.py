@@ -11,7 +11,7 @@ import gdstk
 import numpy as np
 
 from cadris import cdac, cdac_tiler
-from cadris.files import InputError
+from cadris.files import InputError, read_text
 
 CONDUCTORS = ("met1", "met2", "met3", "capm", "met4", "met5")
 VIAS = {"via1": ("met1", "met2"), "via2": ("met2", "met3"), "via3": ("met3", "met4"), "via4": ("met4", "met5")}
@@ -451,12 +451,7 @@ class Check:
 def netlist_units(path, size):
     """MiM capacitors of the unit's size in an extracted netlist."""
     path = Path(path)
-    try:
-        text = path.read_text(errors="replace")
-    except FileNotFoundError:
-        raise InputError(f"{path}: no such netlist") from None
-    except OSError as error:
-        raise InputError(f"{path}: can't read it ({error.strerror})") from None
+    text = read_text(path, "netlist", errors="replace")
     count = 0
     for line in text.replace("\n+", " ").splitlines():
         words = line.lower().split()

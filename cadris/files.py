@@ -9,16 +9,22 @@ class InputError(Exception):
     """Bad input: the message names the file, key or value at fault."""
 
 
-def read_json(path, what="file"):
+def read_text(path, what="file", errors="strict"):
+    """A text file, or one line naming it when it is missing or unreadable."""
     path = Path(path)
     try:
-        text = path.read_text(encoding="utf-8")
+        return path.read_text(encoding="utf-8", errors=errors)
     except FileNotFoundError:
         raise InputError(f"{path}: no such {what}") from None
     except UnicodeDecodeError as error:
         raise InputError(f"{path}: not UTF-8 text (byte {error.start})") from None
     except OSError as error:
         raise InputError(f"{path}: can't read it ({error.strerror})") from None
+
+
+def read_json(path, what="file"):
+    path = Path(path)
+    text = read_text(path, what)
     try:
         return json.loads(text)
     except json.JSONDecodeError as error:
