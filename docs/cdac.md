@@ -75,7 +75,8 @@ netlist holds 1287 of them (546 on TOPP, 546 on TOPN and 195 on VSS). The layout
 156.1 um, 21,251 um2.
 
 Two faults of the specification are patches of the tiler that every sign-off run plants in a copy
-and rebuilds with `make cdac`. Both must fail LVS of the array.
+and rebuilds with `make cdac`. Both must fail LVS of the array, and both did in the sign-off run at
+commit 8db0f86.
 
 | fault | patch | what LVS reports |
 |---|---|---|
@@ -117,8 +118,9 @@ The two faults are patches of the tiler (`tests/faults/dummy_ring_removed.patch`
 `tests/faults/shield_removed.patch`) that every sign-off run plants and holds to rows cdac_dummies and
 cdac_shields. `tests/test_cdac_check.py` covers a ring one dummy short, broken dummies, a group one
 unit short and one unit over, an interior and an edge shield strap removed, a strap cut by 10 nm,
-the same on a 12-bit array, and a missing, garbled or wrong GDS. The figures above come from
-`signoff run signoff/sar_core.toml --only spec,faults` at commit ed0e9ea.
+the same on a 12-bit array, and a missing, garbled or wrong GDS. The clean arrays' figures come
+from `cadris check cdac` at commit ed0e9ea, and the faults' from the sign-off run at commit 8db0f86,
+where every row of the check read 0 at all five corners.
 
 ## Capacitances
 

@@ -99,48 +99,50 @@ the hand layout's extraction):
 | decision time at ss_hot, energy at tt | the tdec and energy testbenches on the schematic |
 
 A candidate meets the margins when its sigma is at most 3 mV (0.75 of the 4 mV limit, because a
-40-sample sigma scatters by about 11 %), its largest shift over 100 samples at most 0.8 mV and its
-noise at most 0.48 mV. Among those within the aim of 3.4 ns at ss_hot, the tool keeps the lowest
+40-sample sigma scatters by about 11 %), its largest shift over 100 samples at most 0.72 mV (0.8 of
+the limit, with a further 10 % kept in hand because the predicted rms shift has come out 7 % to 19 %
+low against sign-off runs) and its noise at most 0.48 mV. Among those within the aim of 3.4 ns at ss_hot, the tool keeps the lowest
 energy. It then sizes a trnoise source whose density equals the first stage's input-referred density
 and checks it against `.noise` on the static case (output variance within 10 %).
 
-Run: `cadris size comparator --sigma-os 4m --noise 0.6m --shift 1m` at commit 08ccc7a (about
-10 minutes on six cores).
+Run: `cadris size comparator --sigma-os 4m --noise 0.6m --shift 1m` at commit 9fb2a60, on the window
+traced with the drawn array (about 10 minutes on six cores). The sizes file it wrote is committed as
+8db0f86.
 
 | # | tail W (um) | tail I (uA) | pair W (um) | pair gm/ID | latch P W (um) | latch tail W (um) | sigma (mV) | rms shift (mV) | largest of 100 (mV) | noise (mV) | tdec ss_hot (ns) | energy tt (fJ) | margins |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 2.5 | 167 | 22 | 14 | 4 | 3 | 1.71 | 0.338 | 0.85 | 0.347 | 3.70 | 1078 | missed |
-| 2 | 2.5 | 167 | 22 | 14 | 4 | 2 | 1.72 | 0.439 | 1.10 | 0.348 | 3.86 | 998 | missed |
-| 3 | 2.5 | 167 | 22 | 14 | 8 | 3 | 1.71 | 0.289 | 0.72 | 0.346 | 3.46 | 1223 | met |
-| 4 | 2.5 | 167 | 22 | 14 | 8 | 2 | 1.72 | 0.388 | 0.97 | 0.347 | 3.66 | 1104 | missed |
-| 5 | 2.5 | 167 | 32 | 15.5 | 4 | 3 | 1.40 | 0.257 | 0.65 | 0.310 | 3.82 | 1196 | met |
-| 6 | 2.5 | 167 | 32 | 15.5 | 4 | 2 | 1.41 | 0.334 | 0.84 | 0.311 | 3.98 | 1112 | missed |
-| 7 | 2.5 | 167 | 32 | 15.5 | 8 | 3 | 1.40 | 0.219 | 0.55 | 0.309 | 3.58 | 1348 | met |
-| 8 | 2.5 | 167 | 32 | 15.5 | 8 | 2 | 1.41 | 0.294 | 0.74 | 0.310 | 3.78 | 1222 | met |
-| 9 | 3 | 201 | 26 | 14 | 4 | 3 | 1.57 | 0.397 | 1.00 | 0.339 | 3.47 | 1076 | missed |
-| 10 | 3 | 201 | 26 | 14 | 4 | 2 | 1.60 | 0.523 | 1.31 | 0.340 | 3.63 | 1006 | missed |
-| 11 | 3 | 201 | 26 | 14 | 8 | 3 | 1.57 | 0.339 | 0.85 | 0.338 | 3.23 | 1210 | missed |
-| 12 | 3 | 201 | 26 | 14 | 8 | 2 | 1.59 | 0.464 | 1.16 | 0.339 | 3.43 | 1104 | missed |
-| 13 | 3 | 201 | 38 | 15.5 | 4 | 3 | 1.30 | 0.299 | 0.75 | 0.301 | 3.60 | 1223 | met |
-| 14 | 3 | 201 | 38 | 15.5 | 4 | 2 | 1.32 | 0.389 | 0.98 | 0.302 | 3.76 | 1174 | missed |
-| 15 | 3 | 201 | 38 | 15.5 | 8 | 3 | 1.29 | 0.255 | 0.64 | 0.300 | 3.37 | 1357 | met |
-| 16 | 3 | 201 | 38 | 15.5 | 8 | 2 | 1.31 | 0.345 | 0.87 | 0.301 | 3.57 | 1255 | missed |
-| 17 | 3.5 | 234 | 32 | 14 | 4 | 3 | 1.43 | 0.439 | 1.10 | 0.326 | 3.31 | 1113 | missed |
-| 18 | 3.5 | 234 | 32 | 14 | 4 | 2 | 1.46 | 0.585 | 1.47 | 0.327 | 3.47 | 1072 | missed |
-| 19 | 3.5 | 234 | 32 | 14 | 8 | 3 | 1.43 | 0.373 | 0.94 | 0.325 | 3.08 | 1235 | missed |
-| 20 | 3.5 | 234 | 32 | 14 | 8 | 2 | 1.45 | 0.519 | 1.30 | 0.326 | 3.28 | 1147 | missed |
-| 21 | 3.5 | 234 | 44 | 15.5 | 4 | 3 | 1.22 | 0.339 | 0.85 | 0.294 | 3.44 | 1289 | missed |
-| 22 | 3.5 | 234 | 44 | 15.5 | 4 | 2 | 1.25 | 0.449 | 1.13 | 0.295 | 3.60 | 1244 | missed |
-| 23 | 3.5 | 234 | 44 | 15.5 | 8 | 3 | 1.22 | 0.290 | 0.73 | 0.293 | 3.21 | 1388 | met |
-| 24 | 3.5 | 234 | 44 | 15.5 | 8 | 2 | 1.24 | 0.398 | 1.00 | 0.294 | 3.41 | 1322 | missed |
+| 1 | 2.5 | 167 | 22 | 14 | 4 | 3 | 1.71 | 0.314 | 0.79 | 0.344 | 3.70 | 1078 | missed |
+| 2 | 2.5 | 167 | 22 | 14 | 4 | 2 | 1.72 | 0.408 | 1.02 | 0.345 | 3.86 | 998 | missed |
+| 3 | 2.5 | 167 | 22 | 14 | 8 | 3 | 1.71 | 0.269 | 0.68 | 0.342 | 3.46 | 1223 | met |
+| 4 | 2.5 | 167 | 22 | 14 | 8 | 2 | 1.72 | 0.362 | 0.91 | 0.344 | 3.66 | 1104 | missed |
+| 5 | 2.5 | 167 | 32 | 15.5 | 4 | 3 | 1.40 | 0.239 | 0.60 | 0.307 | 3.82 | 1196 | met |
+| 6 | 2.5 | 167 | 32 | 15.5 | 4 | 2 | 1.41 | 0.311 | 0.78 | 0.308 | 3.98 | 1112 | missed |
+| 7 | 2.5 | 167 | 32 | 15.5 | 8 | 3 | 1.40 | 0.206 | 0.52 | 0.306 | 3.58 | 1347 | met |
+| 8 | 2.5 | 167 | 32 | 15.5 | 8 | 2 | 1.41 | 0.274 | 0.69 | 0.307 | 3.78 | 1222 | met |
+| 9 | 3 | 201 | 26 | 14 | 4 | 3 | 1.57 | 0.371 | 0.93 | 0.335 | 3.47 | 1076 | missed |
+| 10 | 3 | 201 | 26 | 14 | 4 | 2 | 1.60 | 0.484 | 1.21 | 0.337 | 3.63 | 1006 | missed |
+| 11 | 3 | 201 | 26 | 14 | 8 | 3 | 1.57 | 0.315 | 0.79 | 0.334 | 3.23 | 1209 | missed |
+| 12 | 3 | 201 | 26 | 14 | 8 | 2 | 1.59 | 0.430 | 1.08 | 0.336 | 3.43 | 1104 | missed |
+| 13 | 3 | 201 | 38 | 15.5 | 4 | 3 | 1.30 | 0.279 | 0.70 | 0.299 | 3.60 | 1218 | met |
+| 14 | 3 | 201 | 38 | 15.5 | 4 | 2 | 1.32 | 0.362 | 0.91 | 0.300 | 3.76 | 1169 | missed |
+| 15 | 3 | 201 | 38 | 15.5 | 8 | 3 | 1.29 | 0.237 | 0.59 | 0.298 | 3.37 | 1357 | met |
+| 16 | 3 | 201 | 38 | 15.5 | 8 | 2 | 1.31 | 0.323 | 0.81 | 0.299 | 3.57 | 1250 | missed |
+| 17 | 3.5 | 234 | 32 | 14 | 4 | 3 | 1.43 | 0.408 | 1.02 | 0.323 | 3.31 | 1110 | missed |
+| 18 | 3.5 | 234 | 32 | 14 | 4 | 2 | 1.46 | 0.545 | 1.37 | 0.324 | 3.47 | 1068 | missed |
+| 19 | 3.5 | 234 | 32 | 14 | 8 | 3 | 1.43 | 0.347 | 0.87 | 0.322 | 3.08 | 1235 | missed |
+| 20 | 3.5 | 234 | 32 | 14 | 8 | 2 | 1.45 | 0.483 | 1.21 | 0.323 | 3.28 | 1143 | missed |
+| 21 | 3.5 | 234 | 44 | 15.5 | 4 | 3 | 1.22 | 0.318 | 0.80 | 0.292 | 3.44 | 1282 | missed |
+| 22 | 3.5 | 234 | 44 | 15.5 | 4 | 2 | 1.25 | 0.418 | 1.05 | 0.293 | 3.60 | 1236 | missed |
+| 23 | 3.5 | 234 | 44 | 15.5 | 8 | 3 | 1.22 | 0.271 | 0.68 | 0.291 | 3.21 | 1383 | met |
+| 24 | 3.5 | 234 | 44 | 15.5 | 8 | 2 | 1.24 | 0.371 | 0.93 | 0.292 | 3.41 | 1315 | missed |
 
 Candidate 15 is chosen. Every candidate that reaches 3.4 ns with a small enough shift needs the wide
 latch PMOS (8 um) and the strong latch tail (3 um), and those draw more energy. The shift comes from
 the latch PMOS mismatch, whose referral to the input grows at the upper end of the window and with
 the tail current, so a narrower latch tail or a smaller pair lowers the energy only by raising the
-shift beyond its margin. The transient noise source is `trnoise(1.21652m 50p 0 0)`, written also as
-`trrandom(2 50p 0 1.21652m 0)` for gating testbenches, and its output variance on the static case
-lies 0.9 % from `.noise`'s.
+shift beyond its margin. The transient noise source is `trnoise(1.2192m 50p 0 0)`, written also as
+`trrandom(2 50p 0 1.2192m 0)` for gating testbenches, and its output variance on the static case
+lies 3.5 % from `.noise`'s (seed 1).
 
 ## Layout
 
@@ -169,7 +171,8 @@ than 0.1 fF on every node (see Decision time below). The hand layout's extractio
 ## Figures
 
 Unless a table names another run, the figures below come from `signoff run signoff/sar_core.toml`
-at commit 08ccc7a, on the extracted cell and the traced window (0.4991 to 0.6344 of VDD). Each row
+at commit 8db0f86 (the CI run), on the extracted cell and the window traced with the drawn array
+(0.4992 to 0.6256 of VDD). Each row
 gives the worst figure, its limit and the margin.
 
 ### Offset
@@ -185,11 +188,11 @@ runs on 8 samples at ss_hot and at ff_cold for the project's row cm_shift_corner
 |---|---|---|---|
 | offset sigma (row offset_sigma), 40 samples at tt | 1.20 mV | at most 4 mV | 70 % |
 | offset mean (row offset_mean) | -0.30 mV | within +-2 mV | 85 % |
-| largest shift across the window (row cm_shift), 40 samples at tt | 0.81 mV (sample 37) | at most 1 mV | 19 % |
-| largest shift at ss_hot and ff_cold (row cm_shift_corners), 8 samples each | 0.38 mV (ff_cold, sample 8) | at most 1 mV | 62 % |
+| largest shift across the window (row cm_shift), 40 samples at tt | 0.75 mV (sample 37) | at most 1 mV | 25 % |
+| largest shift at ss_hot and ff_cold (row cm_shift_corners), 8 samples each | 0.38 mV (ff_cold, sample 7) | at most 1 mV | 62 % |
 
 Over 100 samples at tt (`signoff sim signoff/sar_core.toml offset --corner tt --samples 100` at
-commit 08ccc7a) the sigma is 1.29 mV, the rms shift 0.26 mV and the largest shift 0.81 mV, still
+commit 8db0f86) the sigma is 1.29 mV, the rms shift 0.24 mV and the largest shift 0.75 mV, still
 sample 37. The hand sizing gave 1.84 mV and 0.75 mV over 40 samples and a largest shift of 0.94 mV
 over 100.
 
@@ -202,7 +205,7 @@ there and the first stage integrates to less gain.
 
 The half-width fault draws Min1 at half its width in the sizes file, so the schematic and the layout
 agree and LVS passes. Both of its entries are caught in the same run: the mean offset becomes
-33.4 mV (row offset_mean) and the largest shift 6.4 mV (row cm_shift). In the run at commit 965b487,
+33.4 mV (row offset_mean) and the largest shift 6.0 mV (row cm_shift). In the run at commit 965b487,
 with the hand sizing, the sigma of the 40 samples rose from 1.85 mV to 2.30 mV under the fault
 (`tools/offset_plot.py --runs build/signoff/sar_core/faults/input_half_width_mean/run/spec/offset`
 after that run), 1.25 times. Pelgrom's law gives 1.22 times by hand, because the pair's variance
@@ -231,7 +234,7 @@ Decision time at 1 mV, the worst of both input signs at both ends of the common-
 10 fF load on each output. The bench checks that both outputs are still high at the CLK edge and
 times the falling output from that edge, so an output that falls early gives no figure. The
 schematic column is `signoff sim signoff/sar_core.toml tdec --corner CORNER --schematic` at commit
-08ccc7a, and the hand sizing's extracted column is the sign-off run at commit 0a84b08.
+8db0f86, and the hand sizing's extracted column is the sign-off run at commit 0a84b08.
 
 | corner | schematic (ns) | extracted (ns) | limit (ns) | margin | hand sizing, extracted (ns) |
 |---|---|---|---|---|---|
@@ -265,11 +268,11 @@ gain at T_int and summed with the first stage's in rms. A static case that misse
 
 | corner | T_int (ns) | first-stage gain | first stage (mV) | latch (mV) | vn (mV) | limit | margin |
 |---|---|---|---|---|---|---|---|
-| tt | 0.83 | 17.1 | 0.299 | 0.023 | 0.300 | 0.6 mV | 50 % |
-| ss_hot | 1.47 | 14.9 | 0.344 | 0.024 | 0.345 | 0.6 mV | 43 % |
-| ff_cold | 0.49 | 18.9 | 0.243 | 0.024 | 0.244 | 0.6 mV | 59 % |
-| sf | 0.74 | 17.1 | 0.335 | 0.031 | 0.337 | 0.6 mV | 44 % |
-| fs | 0.93 | 17.1 | 0.268 | 0.018 | 0.269 | 0.6 mV | 55 % |
+| tt | 0.84 | 17.2 | 0.296 | 0.022 | 0.297 | 0.6 mV | 50 % |
+| ss_hot | 1.50 | 14.9 | 0.341 | 0.024 | 0.342 | 0.6 mV | 43 % |
+| ff_cold | 0.50 | 19.1 | 0.241 | 0.024 | 0.242 | 0.6 mV | 60 % |
+| sf | 0.75 | 17.2 | 0.333 | 0.031 | 0.334 | 0.6 mV | 44 % |
+| fs | 0.95 | 17.2 | 0.266 | 0.018 | 0.267 | 0.6 mV | 56 % |
 
 The clocked estimate (kT/C of the integration node over the first stage's gain) is 0.03 mV, ten
 times below the static case. It is printed for information only.
@@ -281,14 +284,14 @@ tool lies more than 30 % from the run's figure at tt.
 
 | figure | predicted | sign-off run | difference | limit |
 |---|---|---|---|---|
-| offset sigma, 40 samples | 1.293 mV | 1.204 mV | +7.4 % | 30 % |
-| rms shift, 40 samples | 0.255 mV | 0.313 mV | -18.6 % | 30 % |
-| noise | 0.300 mV | 0.300 mV | +0.2 % | 30 % |
+| offset sigma, 40 samples | 1.294 mV | 1.204 mV | +7.4 % | 30 % |
+| rms shift, 40 samples | 0.237 mV | 0.289 mV | -18.1 % | 30 % |
+| noise | 0.298 mV | 0.297 mV | +0.2 % | 30 % |
 | decision time at ss_hot (not a proof) | 3.37 ns | 3.38 ns | -0.4 % | |
 | energy at tt (not a proof) | 1357 fJ | 1405 fJ | -3.4 % | |
 
-The rms shift of the 40 samples is 0.313 mV, and of the 100-sample run 0.259 mV, so most of the
--18.6 % is the scatter of 40 samples.
+The rms shift of the 40 samples is 0.289 mV, and of the 100-sample run 0.239 mV, so most of the
+-18.1 % is the scatter of 40 samples.
 
 ### Dynamic offset
 
@@ -300,20 +303,19 @@ and every later level over +-4 mV about the first level's trip point in 7 transi
 so a trip point outside the bracket gives no figure. The project's row dynamic_shift holds it to
 1 mV on 8 samples at tt in CI.
 
-Run: `signoff sim signoff/sar_core.toml dynoffset --corner CORNER --samples 40` at commit 08ccc7a,
+Run: `signoff sim signoff/sar_core.toml dynoffset --corner CORNER --samples 40` at commit 8db0f86,
 then `tools/level_spread.py` on each run folder.
 
-| corner | samples with a figure | largest shift | limit | margin | samples where an interior level widens the spread |
+| corner | samples | largest shift | limit | margin | samples where an interior level widens the spread |
 |---|---|---|---|---|---|
-| tt | 40 of 40 | 0.81 mV (sample 37) | 1 mV | 19 % | 0 |
-| ss_hot | 39 of 40 | 0.56 mV (sample 37) | 1 mV | 44 % | 0 |
-| ff_cold | 40 of 40 | 0.94 mV (sample 37) | 1 mV | 6 % | 0 |
+| tt | 40 | 0.75 mV (sample 37) | 1 mV | 25 % | 0 |
+| ss_hot | 40 | 0.56 mV (sample 37) | 1 mV | 44 % | 0 |
+| ff_cold | 40 | 0.88 mV (sample 37) | 1 mV | 12 % | 0 |
 
-At ss_hot, sample 22 gives no figure: one probe at the lowest level lay within 0.03 mV of the trip
-point, and the latch had not decided at 7.9 ns. Its other eight levels read 0.34 to 0.47 mV. The
-case is listed in `signoff/pending`. At ff_cold the margin of the worst sample is 6 %, while the
-8 samples of the CI row cm_shift_corners at ff_cold reach 0.38 mV, so the long form is the tighter
-check there.
+At ff_cold the worst sample's margin is 12 %, while the 8 samples of the CI row cm_shift_corners at
+ff_cold reach 0.38 mV, so the long form is the tighter check there. On the earlier window (0.4991 to
+0.6344 of VDD, commit 08ccc7a) sample 22 at ss_hot gave no figure, because one probe within 0.03 mV
+of its trip point was still undecided at 7.9 ns. On the present window every sample gives a figure.
 
 In every sample the trip point moves steadily from one end of the window to the other, and most of
 the move happens between the top three levels. No interior level ever spreads the trip point more
@@ -333,11 +335,11 @@ voltage drop of a 1 nF capacitor feeding VDD) and agreed within 0.04 %. Energies
 
 | corner | decision, lower end | reset, lower end | decision, upper end | reset, upper end | e_fj | CLK and CLKB | hand sizing e_fj |
 |---|---|---|---|---|---|---|---|
-| tt | 662 | 743 | 481 | 887 | 1405 | 147 | 1158 |
-| ss_hot | 701 | 621 | 501 | 736 | 1322 | 118 | 1090 |
-| ff_cold | 659 | 890 | 496 | 1066 | 1561 | 179 | 1282 |
-| sf | 543 | 740 | 413 | 881 | 1294 | 147 | 1057 |
-| fs | 807 | 744 | 559 | 891 | 1551 | 148 | 1283 |
+| tt | 662 | 743 | 487 | 878 | 1405 | 147 | 1158 |
+| ss_hot | 701 | 621 | 509 | 728 | 1322 | 118 | 1090 |
+| ff_cold | 659 | 890 | 502 | 1054 | 1556 | 180 | 1282 |
+| sf | 543 | 740 | 418 | 872 | 1290 | 147 | 1057 |
+| fs | 807 | 744 | 567 | 881 | 1551 | 148 | 1283 |
 
 The hand sizing's column is the sign-off run at commit 0a84b08. The stretch row (at most 150 fJ) is
 missed by about 10 times at every corner. Half or more of the cycle is drawn in reset, when the
@@ -351,7 +353,7 @@ integrates. Because the tail keeps recharging for all of the reset, the reset en
 | aim | sized comparator | hand sizing | reached |
 |---|---|---|---|
 | decision time at ss_hot at most 3.4 ns | 3.38 ns | 3.76 ns | yes, by 0.02 ns |
-| largest shift over 100 samples at most 0.8 mV | 0.81 mV | 0.94 mV | no, by one 0.0625 mV step of the bisection |
+| largest shift over 100 samples at most 0.8 mV | 0.75 mV | 0.94 mV | yes |
 | energy per decision at tt below the hand sizing's | 1405 fJ | 1158 fJ | no |
 
 The attempts are the tool's 24 candidates in the table under "How the tool sizes", each with its
@@ -365,22 +367,30 @@ tool's prediction, and every candidate below the hand sizing's energy missed the
 decision-time aim. The sized comparator therefore keeps the better decision time, offset and shift
 of candidate 15 at the cost of about 20 % more energy, and it holds every row at every corner.
 
+One more attempt was made on the window of the drawn array. Without the 10 % allowance on the shift,
+the tool (commit ed0e9ea) chose candidate 11: tail 3 um, pair 26 um at gm/ID 14, latch PMOS 8 um,
+latch tail 3 um, predicted 3.23 ns and 1209 fJ. Its sizes, in the working tree and not committed,
+gave 3.20 ns at ss_hot, 1238 fJ at tt and a sigma of 1.59 mV on the extracted cell, but a largest
+shift over 100 samples of 0.94 mV against a prediction of 0.79 mV (`signoff sim
+signoff/sar_core.toml offset --corner tt --samples 100`). The allowance was added after that run,
+and the tool chose candidate 15 again.
+
 ### Corner crossings
 
 The shortest benches ran once outside CI at the crossings that the specification's ranges allow.
 `signoff/crossings.toml` adds these four corners to the sign-off configuration. Run: `signoff sim
 signoff/crossings.toml BENCH --corner CORNER`, with `--samples 8` for the offset bench, at commit
-08ccc7a.
+8db0f86.
 
 | crossing | process, VDD, temperature, passives | decision time | noise | offset sigma, 8 samples | largest shift, 8 samples |
 |---|---|---|---|---|---|
-| ss_cold | ss, 1.62 V, -40 C, high | 3.49 ns | 0.506 mV | no figure | no figure |
-| ff_hot_low | ff, 1.62 V, 125 C, low | 2.73 ns | 0.302 mV | 0.68 mV | 0.25 mV |
-| ss_hot_rc_low | ss, 1.62 V, 125 C, low | 3.38 ns | 0.345 mV | 0.70 mV | 0.31 mV |
-| ff_cold_rc_high | ff, 1.98 V, -40 C, high | 1.41 ns | 0.244 mV | 0.69 mV | 0.38 mV |
+| ss_cold | ss, 1.62 V, -40 C, high | 3.42 ns | 0.504 mV | no figure | no figure |
+| ff_hot_low | ff, 1.62 V, 125 C, low | 2.73 ns | 0.300 mV | 0.68 mV | 0.25 mV |
+| ss_hot_rc_low | ss, 1.62 V, 125 C, low | 3.38 ns | 0.342 mV | 0.70 mV | 0.25 mV |
+| ff_cold_rc_high | ff, 1.98 V, -40 C, high | 1.41 ns | 0.242 mV | 0.69 mV | 0.38 mV |
 
 The hand sizing gave 3.78 ns, 3.01 ns, 3.75 ns and 1.54 ns at the same four crossings. Every row is
-met at three crossings. At ss_cold the decision time (13 % margin) and the noise (16 % margin) are
+met at three crossings. At ss_cold the decision time (15 % margin) and the noise (16 % margin) are
 met, but the offset bench gives no figure: for inputs within about 0.07 mV of the trip point the
 latch stops with both nodes near 0.66 V and neither output falls, even after 24 ns. At ss and
 -40 C the supply of 1.62 V is barely above the latch's VTn + |VTp|, so as both latch nodes rise
