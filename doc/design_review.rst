@@ -211,11 +211,11 @@ with its layout check were reviewed before they were built, against the plan and
      - The sizing tool reads the traced window, predicts the rms and largest shift, and sizes for a
        largest shift of 0.8 mV and a sigma near 3 mV.
      - ``cadris size comparator`` predicts the rms shift from each device's referral at both ends of
-       the traced window and sizes for a largest shift over 100 samples of at most 0.8 mV and a sigma
-       of at most 3 mV (``tests/test_size.py`` holds both margins just inside and just past).
+       the traced window and sizes for a largest shift over 100 samples of at most 0.72 mV (0.8 mV
+       with 10 % kept in hand for the prediction's error) and a sigma of at most 3 mV (``tests/test_size.py`` holds both margins just inside and just past).
        ``cadris prove`` in ``make test`` holds the predicted sigma and rms shift within 30 % of the
        40 samples of every ``signoff run``, and rows offset_sigma, cm_shift and cm_shift_corners hold
-       the figures. ``tests/test_proofs.py`` holds the 30 % limit on both sides.
+       the figures. Over 100 samples at tt the largest shift is 0.75 mV (commit 8db0f86). ``tests/test_proofs.py`` holds the 30 % limit on both sides.
    * - D3
      - The tool predicted the clocked noise while row 3 is judged on the static case, which reads up
        to 1.4 times higher, so an exact tool lands at the edge of the 30 % proof.

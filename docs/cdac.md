@@ -72,7 +72,9 @@ so it never sees another side's top plate.
 Magic's full rules), LVS with pins and device sizes, and extraction with capacitance. Magic reads
 each capm over met3 as one cap_mim_m3_1 with W = L = 2 um, top plate first, and the extracted
 netlist holds 1287 of them (546 on TOPP, 546 on TOPN and 195 on VSS). The layout is 136.1 um by
-156.1 um, 21,251 um2.
+156.1 um, 21,251 um2. Extraction is with capacitance only, because no figure yet depends on the
+plates' resistance: the array's settling is not simulated at transistor level before the carry
+testbench.
 
 Two faults of the specification are patches of the tiler that every sign-off run plants in a copy
 and rebuilds with `make cdac`. Both must fail LVS of the array, and both did in the sign-off run at
