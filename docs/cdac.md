@@ -157,11 +157,15 @@ Run: `make caps` at commit ed0e9ea.
 
 The PDK's formula gives 9.245 fF a unit (2 fF/um2 on 2.15 um by 2.15 um, the drawn 2.0 um plus
 the model's 0.15 um). Every group lies 4.57 % to 4.66 % above it, outside the 2 % that the
-cross-check allows, so the check fails and the item is listed in `signoff/pending`. The excess is the
+cross-check allows, so the check fails. The miss is written in the reason of `sar_core:spec:dnl*` in
+`signoff/pending`, the row of the linearity testbench that will read these capacitances. The excess is the
 same 0.43 fF on every unit: Magic extracts a wiring capacitor between each bottom plate and its own top
 plate (54.65 fF between BPA1 and TOPP over 128 units), in addition to the device. Because it is the
 same on every unit, the ratios between groups, which set the linearity, move by less than 0.1 %.
-Whether this wiring term repeats the fringe that the model's 0.15 um already holds was not settled.
+Part of it is physical, such as the met4 strap crossing its own unit's met3 tab (Magic's met4 over met3
+coefficients give about 0.15 fF for it). Magic also places capm and met3 side by side in one plane,
+so it may count some of the plate-edge fringe that the model's 0.15 um already holds. Which share is
+which was not settled.
 The coupling to the opposite top plate is at most 0.19 fF for any group, 0.02 % of its own.
 
 The top-plate parasitic is 370 fF a side, most of it from the met4 shields beside the straps. With

@@ -395,5 +395,7 @@ met, but the offset bench gives no figure: for inputs within about 0.07 mV of th
 latch stops with both nodes near 0.66 V and neither output falls, even after 24 ns. At ss and
 -40 C the supply of 1.62 V is barely above the latch's VTn + |VTp|, so as both latch nodes rise
 together the PMOS devices cut off before the NMOS devices turn on. The hand sizing's schematic shows
-the same at this crossing, and a latch NMOS of twice the width does not remove it. The case is
-listed in `signoff/pending` as `cadris:crossing:ss_cold`.
+the same at this crossing, and a latch NMOS of twice the width does not remove it. The crossing is
+kept as the corner ss_cold of `signoff/sar_core.toml`, so rows decision_time and noise hold it on
+every sign-off run, and the project's row cm_shift_ss_cold (8 samples) fails there and stands in
+`signoff/pending` with this reason.
