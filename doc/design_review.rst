@@ -111,7 +111,10 @@ not built yet, the step of the plan that builds it is named and the item stays i
        ff_cold.
      - medium
      - The offset bench's long form runs at ss_hot and ff_cold outside CI, and a miss there is listed.
-     - Step 10, the corner-crossing run recorded in the datasheet. Not built yet.
+     - Row cm_shift_corners holds row 2 on 8 samples at ss_hot and at ff_cold in every ``signoff
+       run``. The dynamic-offset bench's 40-sample long form at tt, ss_hot and ff_cold is recorded in
+       ``docs/comparator.md`` (commit 8db0f86). The offset bench's own 40-sample long form at ss_hot
+       and ff_cold, and the datasheet, come with step 10.
    * - --
      - One MSB unit removed from a group of about 125 changes its capacitance by 0.8 %, inside LVS's 1 %
        size tolerance.
