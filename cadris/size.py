@@ -3,6 +3,7 @@
 import itertools
 import json
 import math
+import os
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -265,7 +266,6 @@ def size_command(args):
     for name in ("tt", "ss_hot"):
         if name not in named:
             raise InputError(f"{args.limits}: no corner {name}")
-    import os
     library = gmid.kit_library(kit or "sky130", os.environ.get("PDK_ROOT"))
     window = read_json(args.window, "common-mode trace")
     for key in ("cm_low", "cm_high"):

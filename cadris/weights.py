@@ -3,7 +3,6 @@
 import json
 import math
 from fractions import Fraction
-from pathlib import Path
 
 from cadris.files import InputError, read_json, write_atomic
 
