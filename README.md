@@ -92,18 +92,19 @@ count from the affinity mask, so the budget is measured on two cores:
 
 | step | budget on 2 cores | measured |
 |---|---|---|
-| install (Python packages) | 6 min, with the unit tests and the builds | 0.7 min |
+| install (Python packages) | 6 min, with the unit tests and the builds | 0.8 min |
 | netlists, layouts and window | | 0.1 min |
-| unit tests | | 2.9 min |
-| `signoff run`: DRC, LVS and extraction of the comparator and the array | 12 min for three cells | 0.4 min |
-| `signoff run`: spec (tdec, noise and energy at five corners, offset with 40 samples at tt and 8 at ss_hot and ff_cold, dynoffset with 8 samples at tt, the array's layout check) | 8 min and 5 min | 4.5 min |
-| `signoff run`: faults (two half-width offset re-runs, four array faults) | 13 min | 4.7 min |
+| unit tests | | 3.1 min |
+| `signoff run`: DRC, LVS and extraction of the comparator and the array | 12 min for three cells | 0.3 min |
+| `signoff run`: spec (tdec, noise and energy at six corners, offset with 40 samples at tt and 8 at ss_hot, ff_cold and ss_cold, dynoffset with 8 samples at tt, the array's layout check) | 8 min and 5 min | 5.2 min |
+| `signoff run`: faults (two half-width offset re-runs, four array faults) | 13 min | 5.2 min |
 | offset cross-check (`make cross-check`, after `signoff run`) | | 0.7 min |
 | proofs of the sizing tool (`make prove`) | | 0.0 min |
-| whole of `.ci/run` | 50 min | 13.6 min |
+| whole of `.ci/run` | 50 min | 15.0 min |
 
-The times were measured on a clean clone of commit 8db0f86 with `taskset -c 0,1 bash .ci/run` and an
+The times were measured on a clean clone of commit ecb55b3 with `taskset -c 0,1 bash .ci/run` and an
 empty home folder, while other work ran on the machine's remaining cores. The log gives each step as
-`== step: NAME took M min`, and `signoff run` gives the seconds of each of its checks.
+`== step: NAME took M min`, and `signoff run` gives the seconds of each of its checks. The sixth
+corner, ss_cold, is the crossing of the ranges that the comparator's guide describes.
 
 The packages that the plan names are all served by PyPI (numpy, scipy, gdstk, jinja2, matplotlib).
