@@ -183,8 +183,9 @@ shortest simulation that shows it, where the part exists.
 Review of steps 3 to 5
 ----------------------
 
-The common-mode trace and its benches, the sizing tool with the noise bench, and the compiled array
-with its layout check were reviewed before they were built, against the plan and the locked limits.
+The findings below are those that the design review of the architecture gives for steps 3 to 5 (the
+common-mode trace and its benches, the sizing tool with the noise bench, and the compiled array with
+its layout check), found before those steps were built.
 
 .. list-table::
    :header-rows: 1
