@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from cadris.files import InputError, read_json
+from cadris.files import InputError, read_json, read_text
 
 SAMPLES = 40
 SIGMA_FIGURE = "spec.offset_sigma"
@@ -80,14 +80,7 @@ def millivolts(record, where):
 def read_values(path):
     """The 40 shifts at tt by sample number, and the noise figure at tt."""
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise InputError(f"{path}: no such values file") from None
-    except UnicodeDecodeError as error:
-        raise InputError(f"{path}: not UTF-8 text (byte {error.start})") from None
-    except OSError as error:
-        raise InputError(f"{path}: can't read it ({error.strerror})") from None
+    text = read_text(path, "values file")
 
     # Check the header
     rows = csv.reader(io.StringIO(text, newline=""))

@@ -59,7 +59,6 @@ class Candidate:
     knobs: dict
     sizes: dict
     predictions: dict = field(default_factory=dict)
-    notes: list = field(default_factory=list)
 
 
 def rounded(width, nf):
@@ -127,7 +126,7 @@ def evaluate(setting, items):
         where = setting.work / f"candidate_{index + 1}"
         low, _ = predict.read_sensitivity(logs[f"{index}:cm_low"], where / "cm_low")
         high, _ = predict.read_sensitivity(logs[f"{index}:cm_high"], where / "cm_high")
-        sigma, shift, terms = predict.mismatch_figures(item.sizes, setting.pelgrom, low, high)
+        sigma, shift, _ = predict.mismatch_figures(item.sizes, setting.pelgrom, low, high)
         noise_log = logs[f"{index}:noise"]
         t_int = predict.printed(noise_log, "tint_ns", where / "noise") * 1e-9
         gain = predict.printed(noise_log, "first_gain", where / "noise")
@@ -144,7 +143,6 @@ def evaluate(setting, items):
             "tdec_ss_hot_ns": predict.printed(logs[f"{index}:tdec"], "tdec_ns", where / "tdec"),
             "energy_tt_fj": predict.printed(logs[f"{index}:energy"], "e_fj", where / "energy"),
         }
-        item.notes = [terms]
     return items
 
 
