@@ -1,4 +1,4 @@
-* Energy per decision of the comparator at 1 mV, both ends of the common-mode window
+* Energy per decision of the comparator at 1 mV, supply and clocks, both ends of the common-mode window
 .include ../cells/comparator.spice
 .include cm_window.spice
 
@@ -39,6 +39,8 @@ let t_stop = t_next + 0.1n
 let valid = 1
 let e_low = 0
 let e_high = 0
+let e_supply_low = 0
+let e_supply_high = 0
 let e_decide_low = 0
 let e_reset_low = 0
 let e_clk_low = 0
@@ -107,8 +109,8 @@ foreach end 0 1
   meas tran q_reset integ idraw from = $&t_fall to = $&t_next
 
   * Count the clock charge only while each clock is driven high, because a clock buffer draws it
-  * from VDD then and returns it to ground on the falling edge. e_fj counts VDD alone, and the
-  * clock energy is printed for information.
+  * from VDD then and returns it to ground on the falling edge. The clock driver delivers it for
+  * every decision, so e_fj counts it with the supply's.
   meas tran q_clk integ iclk from = $&t_rise to = $&t_fall
   meas tran q_clkb integ iclkb from = $&t_fall to = $&t_next
 
@@ -116,15 +118,18 @@ foreach end 0 1
   let e_reset = q_reset * supply * 1e15
   let e_clk = q_clk * supply * 1e15
   let e_clkb = q_clkb * supply * 1e15
-  let e_cycle = e_decide + e_reset
-  echo "energy: upper end $end, decision $&e_decide fJ, reset $&e_reset fJ, cycle $&e_cycle fJ, CLK $&e_clk fJ, CLKB $&e_clkb fJ"
+  let e_supply = e_decide + e_reset
+  let e_cycle = e_supply + e_clk + e_clkb
+  echo "energy: upper end $end, decision $&e_decide fJ, reset $&e_reset fJ, supply $&e_supply fJ, CLK $&e_clk fJ, CLKB $&e_clkb fJ, cycle $&e_cycle fJ"
   if $end = 0
+    let e_supply_low = e_supply
     let e_low = e_cycle
     let e_decide_low = e_decide
     let e_reset_low = e_reset
     let e_clk_low = e_clk
     let e_clkb_low = e_clkb
   else
+    let e_supply_high = e_supply
     let e_high = e_cycle
     let e_decide_high = e_decide
     let e_reset_high = e_reset
@@ -141,12 +146,15 @@ if valid = 1
   let e_clkb_low_fj = e_clkb_low
   let e_clk_high_fj = e_clk_high
   let e_clkb_high_fj = e_clkb_high
+  let e_supply_low_fj = e_supply_low
+  let e_supply_high_fj = e_supply_high
   let e_fj = e_low
   if e_high > e_low
     let e_fj = e_high
   end
   print e_decide_low_fj e_reset_low_fj e_decide_high_fj e_reset_high_fj
   print e_clk_low_fj e_clkb_low_fj e_clk_high_fj e_clkb_high_fj
+  print e_supply_low_fj e_supply_high_fj
   print e_fj
 end
 .endc

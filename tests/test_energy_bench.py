@@ -22,6 +22,10 @@ RESET_WINDOW = (10e-9, 12e-9)
 
 PHASE_FIGURES = ["e_decide_low_fj", "e_reset_low_fj", "e_decide_high_fj", "e_reset_high_fj"]
 CLOCK_FIGURES = ["e_clk_low_fj", "e_clkb_low_fj", "e_clk_high_fj", "e_clkb_high_fj"]
+SUPPLY_FIGURES = ["e_supply_low_fj", "e_supply_high_fj"]
+
+# Each clock charges the stub's capacitor to VDD once per cycle
+CLOCK_FJ = CLOCK_CAP * VDD**2 * 1e15
 
 
 def window_split():
@@ -79,10 +83,10 @@ def bench(tmp_path):
 
 
 @pytest.mark.parametrize("energies, expected", [
-    (split(90.0, 40.0, 30.0, 70.0), 130.0),
-    (split(30.0, 70.0, 90.0, 40.0), 130.0),
-    (split(20.0, 100.0, 60.0, 25.0), 120.0),
-    (split(60.0, 25.0, 20.0, 100.0), 120.0),
+    (split(90.0, 40.0, 30.0, 70.0), 130.0 + 2 * CLOCK_FJ),
+    (split(30.0, 70.0, 90.0, 40.0), 130.0 + 2 * CLOCK_FJ),
+    (split(20.0, 100.0, 60.0, 25.0), 120.0 + 2 * CLOCK_FJ),
+    (split(60.0, 25.0, 20.0, 100.0), 120.0 + 2 * CLOCK_FJ),
 ], ids=["low end, decision larger", "high end, decision larger", "low end, reset larger", "high end, reset larger"])
 def test_larger_end_is_reported(bench, energies, expected):
     result = bench(energies)
@@ -94,13 +98,21 @@ def test_larger_end_is_reported(bench, energies, expected):
         assert result.figure(name) == pytest.approx(energy, abs=TOLERANCE_FJ), f"{name}: {result.values.get(name)}"
 
 
-def test_clock_charge_is_kept_apart(bench):
+def test_clock_charge_is_counted(bench):
     result = bench(split(50.0, 50.0, 40.0, 40.0))
 
-    # Each clock charges the stub's capacitor to VDD once per cycle, and e_fj counts VDD alone
+    # Check each clock's part, the supply's part and their sum
     for name in CLOCK_FIGURES:
-        assert result.figure(name) == pytest.approx(CLOCK_CAP * VDD**2 * 1e15, abs=TOLERANCE_FJ), f"{name}: {result.values.get(name)}"
-    assert result.figure("e_fj") == pytest.approx(100.0, abs=TOLERANCE_FJ)
+        assert result.figure(name) == pytest.approx(CLOCK_FJ, abs=TOLERANCE_FJ), f"{name}: {result.values.get(name)}"
+    assert result.figure("e_supply_low_fj") == pytest.approx(100.0, abs=TOLERANCE_FJ)
+    assert result.figure("e_supply_high_fj") == pytest.approx(80.0, abs=TOLERANCE_FJ)
+    assert result.figure("e_fj") == pytest.approx(100.0 + 2 * CLOCK_FJ, abs=TOLERANCE_FJ)
+
+
+def test_clock_charge_alone_is_counted(bench):
+    result = bench(split(0.0, 0.0, 0.0, 0.0))
+
+    assert result.figure("e_fj") == pytest.approx(2 * CLOCK_FJ, abs=TOLERANCE_FJ), result.output[-2000:]
 
 
 def test_draws_at_the_ends_of_each_phase_stay_in_their_phase(bench):
@@ -113,12 +125,13 @@ def test_draws_at_the_ends_of_each_phase_stay_in_their_phase(bench):
 
     for name, energy in energies.items():
         assert result.figure(name) == pytest.approx(energy, abs=TOLERANCE_FJ), f"{name}: {result.values.get(name)}"
-    assert result.figure("e_fj") == pytest.approx(80.0, abs=TOLERANCE_FJ)
+    assert result.figure("e_fj") == pytest.approx(80.0 + 2 * CLOCK_FJ, abs=TOLERANCE_FJ)
 
 
+# Supply parts that bring the cycle to 150.4 fJ with the clocks' 129.6 fJ
 @pytest.mark.parametrize("energies, end_past", [
-    (split(100.2, 50.2, 60.0, 60.0), "low"),
-    (split(60.0, 60.0, 100.2, 50.2), "high"),
+    (split(10.6, 10.2, 5.0, 5.0), "low"),
+    (split(5.0, 5.0, 10.6, 10.2), "high"),
 ], ids=["low end", "high end"])
 def test_just_past_limit_is_reported(bench, energies, end_past):
     result = bench(energies)
@@ -127,7 +140,7 @@ def test_just_past_limit_is_reported(bench, energies, end_past):
     assert figure is not None, result.output[-2000:]
     assert figure > 150
     assert figure == pytest.approx(150.4, abs=TOLERANCE_FJ)
-    assert result.figure(f"e_decide_{end_past}_fj") + result.figure(f"e_reset_{end_past}_fj") == pytest.approx(figure, abs=TOLERANCE_FJ)
+    assert result.figure(f"e_supply_{end_past}_fj") + 2 * CLOCK_FJ == pytest.approx(figure, abs=TOLERANCE_FJ)
 
 
 FAULTS = {1: "the wrong output falls", 2: "both outputs fall", 3: "neither output falls",
@@ -141,7 +154,7 @@ def test_bad_decision_gives_no_figure(bench, fault, end):
 
     assert result.returncode == 0 and not result.errors, result.output[-2000:]
     assert result.figure("e_fj") is None, f"e_fj = {result.values.get('e_fj')} when {FAULTS[fault]} at the {end} end"
-    for name in PHASE_FIGURES + CLOCK_FIGURES:
+    for name in PHASE_FIGURES + CLOCK_FIGURES + SUPPLY_FIGURES:
         assert result.figure(name) is None, f"{name} printed when {FAULTS[fault]} at the {end} end"
 
 
