@@ -129,6 +129,49 @@ def array_parasitic(caps_path=CAPS_FILE):
     return found
 
 
+def array_ports(data):
+    """Units of every bottom-plate port that the compiler draws for this weight set."""
+    units = {}
+    for side in "PN":
+        for index, group in enumerate(data["groups"]):
+            number = index + 1
+            if index < data["split_msbs"]:
+                units[f"B{side}A{number}"] = units[f"B{side}B{number}"] = group / 2
+            else:
+                units[f"B{side}{number}"] = group
+        units[f"B{side}T"] = data["termination"]
+    return units
+
+
+def extracted_from(data, caps_path=CAPS_FILE):
+    """Why the extracted array of caps_path is not this weight set's, or None when it is (same groups and
+    unit capacitance)."""
+    caps = read_json(caps_path, "array capacitance file (cadris caps cdac writes it)")
+    drawn_unit = caps.get("unit_fF") if isinstance(caps, dict) else None
+    if isinstance(drawn_unit, bool) or not isinstance(drawn_unit, (int, float)) or not drawn_unit > 0:
+        raise InputError(f"{caps_path}: unit_fF = {drawn_unit!r} must be a capacitance above 0")
+    drawn = {}
+    for port, record in (caps.get("ports") or {}).items():
+        units = record.get("units") if isinstance(record, dict) else None
+        if isinstance(units, bool) or not isinstance(units, (int, float)):
+            raise InputError(f"{caps_path}: ports.{port}.units = {units!r} is not a number")
+        drawn[port] = units
+    if not drawn:
+        raise InputError(f"{caps_path}: key 'ports' is missing or empty")
+
+    # Compare the unit, then every port's count
+    unit = data["unit"]["capacitance_fF"]
+    if abs(drawn_unit - unit) > 1e-6 * unit:
+        return f"its unit is {drawn_unit:g} fF, this set's {unit:g} fF"
+    wanted = array_ports(data)
+    if set(drawn) != set(wanted):
+        return f"its {len(drawn)} bottom-plate ports are not this set's {len(wanted)}"
+    for port, units in wanted.items():
+        if abs(drawn[port] - units) > 1e-9:
+            return f"its {port} has {drawn[port]:g} units, this set {units:g}"
+    return None
+
+
 def default_parasitic(sizes_path="cells/comparator.sizes.json", caps_path=CAPS_FILE):
     """Top-plate parasitic of each side (fF): the extracted array's own figure, the input device's gate area
     times the oxide capacitance, and a routing allowance. Returns ({side: fF}, how it was found)."""
@@ -341,7 +384,12 @@ def swing_command(args):
     # Take what is not given from the extracted array, the mean of both sides unless a bare --parasitic-n asks for each side
     per_side = args.parasitic_n is True
     how = []
-    if args.parasitic is None or per_side:
+    other_set = extracted_from(data) if args.parasitic is None or per_side else None
+    if other_set:
+        # Another set's drawn parasitic would scale this one wrongly, so it gets none
+        sides = {"p": 0.0, "n": 0.0}
+        how = [f"no parasitic: {CAPS_FILE} was extracted from another weight set ({other_set})"]
+    elif args.parasitic is None or per_side:
         sides, how = default_parasitic(args.sizes)
         if not per_side:
             mean = (sides["p"] + sides["n"]) / 2

@@ -159,6 +159,16 @@ def caps_file(folder, text):
     return path
 
 
+def hand_caps(parasitic_p=300.0, parasitic_n=340.0, weights=HAND, **changes):
+    """Capacitance file of an array drawn from the given set, as cadris caps cdac writes it."""
+    data = weightset.load(weights)
+    record = {"unit_fF": data["unit"]["capacitance_fF"],
+              "ports": {port: {"units": units} for port, units in swing.array_ports(data).items()},
+              "tops": {"TOPP": {"parasitic_fF": parasitic_p}, "TOPN": {"parasitic_fF": parasitic_n}}}
+    record |= changes
+    return json.dumps(record)
+
+
 def gate_and_routing():
     from cadris.comparator import load_sizes
     w, l, _ = load_sizes(SIZES)["Min1"]
@@ -168,7 +178,7 @@ def gate_and_routing():
 @pytest.mark.parametrize("options, parasitic_p, parasitic_n", [((), 320.0, 320.0), (("--parasitic-n",), 300.0, 340.0)],
                          ids=["mean of the sides", "each side its own"])
 def test_default_parasitic_from_the_array(tmp_path, options, parasitic_p, parasitic_n):
-    caps_file(tmp_path, json.dumps({"tops": {"TOPP": {"parasitic_fF": 300.0}, "TOPN": {"parasitic_fF": 340.0}}}))
+    caps_file(tmp_path, hand_caps())
     output = tmp_path / "out.json"
 
     done = cadris("swing", HAND, "--sizes", SIZES, "-o", output, *options, cwd=tmp_path)
@@ -183,7 +193,7 @@ def test_default_parasitic_from_the_array(tmp_path, options, parasitic_p, parasi
 
 
 def test_given_topp_with_own_topn(tmp_path):
-    caps_file(tmp_path, json.dumps({"tops": {"TOPP": {"parasitic_fF": 300.0}, "TOPN": {"parasitic_fF": 340.0}}}))
+    caps_file(tmp_path, hand_caps())
     output = tmp_path / "out.json"
 
     done = cadris("swing", HAND, "--sizes", SIZES, "-o", output, "--parasitic", 10, "--parasitic-n", cwd=tmp_path)
@@ -206,10 +216,13 @@ def test_given_parasitic_needs_no_array(tmp_path):
 @pytest.mark.parametrize("text, key", [
     (None, "no such array capacitance file"),
     ('{"tops": {"TOPP": ', "not JSON"),
-    ('{"tops": {"TOPP": {"parasitic_fF": 300.0}}}', "tops.TOPN.parasitic_fF' is missing"),
-    ('{"tops": {"TOPP": {"parasitic_fF": -1}, "TOPN": {"parasitic_fF": 300.0}}}', "must be a number of at least 0"),
-    ('{"tops": {"TOPP": {"parasitic_fF": "300"}, "TOPN": {"parasitic_fF": 300.0}}}', "must be a number of at least 0"),
-], ids=["missing", "garbled", "side missing", "negative", "text"])
+    (hand_caps(tops={"TOPP": {"parasitic_fF": 300.0}}), "tops.TOPN.parasitic_fF' is missing"),
+    (hand_caps(parasitic_p=-1), "must be a number of at least 0"),
+    (hand_caps(parasitic_p="300"), "must be a number of at least 0"),
+    (hand_caps(unit_fF=None), "unit_fF = None"),
+    (hand_caps(ports={}), "key 'ports' is missing"),
+    (hand_caps(ports={"BPA1": {"units": "two"}}), "ports.BPA1.units = 'two'"),
+], ids=["missing", "garbled", "side missing", "negative", "text", "no unit", "no ports", "garbled count"])
 def test_bad_array_file_fails_with_one_line(tmp_path, text, key):
     if text is not None:
         caps_file(tmp_path, text)
@@ -223,6 +236,61 @@ def test_bad_array_file_fails_with_one_line(tmp_path, text, key):
     lines = done.stderr.splitlines()
     assert len(lines) == 1 and lines[0].startswith(f"cadris swing: {swing.CAPS_FILE}") and key in lines[0], done.stderr
     assert not output.exists() and not window.exists()
+
+
+@pytest.mark.parametrize("change, reason", [
+    ({"unit_fF": 4.0}, "its unit is 4 fF"),
+    ({"ports": {"BPA1": {"units": 2}}}, "bottom-plate ports are not this set's"),
+], ids=["other unit", "other groups"])
+def test_other_sets_array_gives_no_parasitic(tmp_path, change, reason):
+    caps_file(tmp_path, hand_caps(**change))
+    output = tmp_path / "out.json"
+
+    done = cadris("swing", HAND, "--sizes", SIZES, "-o", output, cwd=tmp_path)
+    print(done.stdout)
+
+    assert done.returncode == 0, done.stderr
+    assert json.loads(output.read_text())["parasitic_fF"] == {"p": 0.0, "n": 0.0}
+    assert "(no parasitic:" in done.stdout and reason in done.stdout
+
+
+def test_one_unit_more_is_another_set(tmp_path):
+    data = weightset.load(HAND)
+    ports = {port: {"units": units} for port, units in swing.array_ports(data).items()}
+    ports["BN2"]["units"] += 1
+    caps_file(tmp_path, hand_caps(ports=ports))
+
+    done = cadris("swing", HAND, "--sizes", SIZES, "-o", tmp_path / "out.json", cwd=tmp_path)
+    print(done.stdout)
+
+    assert done.returncode == 0, done.stderr
+    assert "its BN2 has 3 units, this set 2" in done.stdout
+
+
+def test_paper_set_gets_no_parasitic_by_default(tmp_path):
+    weights = tmp_path / "paper.json"
+    assert cadris("weights", "--paper", "-o", weights).returncode == 0
+
+    done = cadris("swing", weights, "-o", tmp_path / "paper.swing.json")
+    print(done.stdout)
+
+    assert done.returncode == 0, done.stderr
+    assert "(no parasitic:" in done.stdout
+    line = next(line for line in done.stdout.splitlines() if "beside the paper" in line)
+    assert "excursion 0.1440 VREF" in line
+
+
+def test_drawn_set_keeps_its_array_parasitic(tmp_path):
+    weights = tmp_path / "w10.json"
+    assert cadris("weights", "--bits", 10, "--split-msbs", 2, "-o", weights).returncode == 0
+
+    done = cadris("swing", weights, "-o", tmp_path / "w10.swing.json")
+    print(done.stdout)
+
+    assert done.returncode == 0, done.stderr
+    assert f"from {swing.CAPS_FILE}" in done.stdout and "(no parasitic:" not in done.stdout
+    result = json.loads((tmp_path / "w10.swing.json").read_text())
+    assert result["parasitic_fF"]["p"] > 300
 
 
 def test_paper_set_beside_its_claim(tmp_path):

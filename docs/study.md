@@ -133,9 +133,12 @@ instead. Each path is evaluated at the input its decisions encode, which matters
 sides have different parasitics. The default parasitic of each side is the extracted array's
 top-plate capacitance to everything but its own bottom plates (from `data/cdac_caps.json`, which
 `make caps` writes), plus the comparator's input gate (its gate area times the oxide capacitance of
-the 1.8 V devices, 8.32 fF/um2) and a routing allowance of 20 fF. A missing capacitance file stops
-the command, because the window must come from the drawn array. `--parasitic` and `--parasitic-n`
-give other values.
+the 1.8 V devices, 8.32 fF/um2) and a routing allowance of 20 fF. That default applies only to the
+weight set the array was compiled from, with the same unit capacitance and the same unit count on
+every bottom-plate port. Any other set, such as the paper's, gets no parasitic, and the report says
+so on the line below the parasitic with the reason. A missing or garbled capacitance file stops the
+command, because the window must come from the drawn array. `--parasitic` and `--parasitic-n` give
+other values.
 
 The command writes FILE.swing.json, and with `--window` the common-mode window that every comparator
 testbench includes. `make window` writes it to build/benches/cm_window.spice, and sign-off's
@@ -170,7 +173,9 @@ energy testbenches.
 
 Section III.4 of the paper states that partially monotonic switching with two split groups keeps the
 common-mode change below VREF/16. The trace does not reproduce that. Run: `cadris weights --paper
--o build/paper.json` and `cadris swing build/paper.json --parasitic 0` at commit bdcad74.
+-o build/paper.json` and `cadris swing build/paper.json --parasitic 0` at commit bdcad74. Since
+commit 7f3c2a1 a plain `cadris swing build/paper.json` gives the same 0.1440 VREF, because the drawn
+10-bit array's parasitic no longer applies to the paper's set.
 
 | array | split groups | traced excursion | claim |
 |---|---|---|---|
