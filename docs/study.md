@@ -174,7 +174,7 @@ energy testbenches.
 Section III.4 of the paper states that partially monotonic switching with two split groups keeps the
 common-mode change below VREF/16. The trace does not reproduce that. Run: `cadris weights --paper
 -o build/paper.json` and `cadris swing build/paper.json --parasitic 0` at commit bdcad74. Since
-commit 7f3c2a1 a plain `cadris swing build/paper.json` gives the same 0.1440 VREF, because the drawn
+commit 29a9a27 a plain `cadris swing build/paper.json` gives the same 0.1440 VREF, because the drawn
 10-bit array's parasitic no longer applies to the paper's set.
 
 | array | split groups | traced excursion | claim |
