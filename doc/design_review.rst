@@ -65,7 +65,7 @@ not built yet, the step of the plan that builds it is named and the item stays i
      - CLKB is a port of ``cells/comparator.spice`` and of the layout (LVS in ``signoff run``).
        ``benches/noise.sp`` finds the CLK level of the static case by bisection at every corner and
        gives no figure when the integration nodes miss VDD/2 by more than 1 mV; row noise holds it on
-       the extracted cell at all five corners in ``signoff run``, and ``tests/test_noise_bench.py``
+       the extracted cell at all six corners in ``signoff run`` (the five of the specification and ss_cold), and ``tests/test_noise_bench.py``
        holds the deck to hand values on a stub. ``cadris size comparator`` checks its transient source
        against ``.noise`` on the static case within 10 % and writes it also as trrandom. ``cadris
        prove`` (``make test``, after ``signoff run``) holds the tool's noise prediction within 30 % of
@@ -226,7 +226,7 @@ its layout check), found before those steps were built.
      - high
      - The tool predicts the static case as the noise bench measures it, and prints the clocked
        estimate for information.
-     - Row noise at five corners in ``signoff run``, and ``cadris prove``, which holds the tool's
+     - Row noise at six corners in ``signoff run``, and ``cadris prove``, which holds the tool's
        static-case prediction within 30 % of the bench at tt after every sign-off run. The clocked
        estimate is printed for information only and stored apart (``noise_clocked_mv``).
    * - D4

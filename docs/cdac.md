@@ -76,14 +76,17 @@ netlist holds 1287 of them (546 on TOPP, 546 on TOPN and 195 on VSS). The layout
 plates' resistance: the array's settling is not simulated at transistor level before the carry
 testbench.
 
-Two faults of the specification are patches of the tiler that every sign-off run plants in a copy
-and rebuilds with `make cdac`. Both must fail LVS of the array, and both did in the sign-off run at
-commit 8db0f86.
+Two faults of the specification, and a third of the project's, are patches of the tiler that every
+sign-off run plants in a copy and rebuilds with `make cdac`. Each must fail LVS of the array.
 
 | fault | patch | what LVS reports |
 |---|---|---|
-| one MSB unit removed | `tests/faults/msb_unit_removed.patch` | the merged group 1 half A on TOPP has an area of 508 um2 in the layout against 512 um2 in the netlist |
-| two groups' bottom plates shorted | `tests/faults/plates_shorted.patch` | the ports BPA1 and BPB1, and BNA1 and BNB1, are shorted |
+| one MSB unit removed | `tests/faults/msb_unit_removed.patch` | the merged group 1 half A on TOPP has an area of 508 um2 in the layout against 512 um2 in the netlist (sign-off run at commit 8db0f86) |
+| two groups' bottom plates shorted (groups 3 and 4 on TOPP's side) | `tests/faults/plates_shorted.patch` | the ports BP3 and BP4 are shorted (`signoff run signoff/sar_core.toml --only lvs` on a patched copy of commit 29a9a27) |
+| the two halves of split group 1 shorted on each side | `tests/faults/halves_shorted.patch` | the ports BPA1 and BPB1, and BNA1 and BNB1, are shorted (sign-off run at commit 8db0f86, where this patch was the entry plates_shorted) |
+
+The halves of a split group are one bit, so their short is kept as a fault of its own, and the
+specification's fault joins two different groups.
 
 Note that one unit out of 128 changes the group's area by 0.8 %, inside the 1 % size tolerance that
 holds for single devices, and LVS still fails, because the sign-off command compares an array of
@@ -121,8 +124,9 @@ The two faults are patches of the tiler (`tests/faults/dummy_ring_removed.patch`
 cdac_shields. `tests/test_cdac_check.py` covers a ring one dummy short, broken dummies, a group one
 unit short and one unit over, an interior and an edge shield strap removed, a strap cut by 10 nm,
 the same on a 12-bit array, and a missing, garbled or wrong GDS. The clean arrays' figures come
-from `cadris check cdac` at commit ed0e9ea, and the faults' from the sign-off run at commit 8db0f86,
-where every row of the check read 0 at all five corners.
+from `cadris check cdac` at commit ed0e9ea, and the faults' from the sign-off run at commit 8db0f86.
+The check traces the drawn geometry, so sign-off runs it once and not at each corner (`no_corners`),
+and in that run every row of the clean array read 0.
 
 ## Capacitances
 

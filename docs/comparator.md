@@ -30,7 +30,7 @@ It is a port so that the noise testbench can hold the latch tail off.
 
 | port | direction | function |
 |---|---|---|
-| INP, INN | input | differential input, common mode from 0.499 to 0.636 of VDD (the traced window) |
+| INP, INN | input | differential input, common mode from 0.4992 to 0.6256 of VDD (the traced window) |
 | CLK | input | rising edge starts a decision, low resets |
 | CLKB | input | complement of CLK, switches the latch tail |
 | OUTP, OUTN | output | decision, both high in reset |
