@@ -153,6 +153,21 @@ proc sized_cell {name model pads {unit_nf 0}} {
     return [make_cell $model [expr {$w / $nf}] $l $unit_nf $pads]
 }
 
+# Place a device's units side by side about x; returns them as one device, strips and pads from the left
+proc place_units {name made units x y} {
+    global gap
+    if {$units == 1} { return [place $name $made $x $y] }
+    set pitch [expr {[width $made] + $gap}]
+    set strips {}
+    set gates {}
+    for {set i 0} {$i < $units} {incr i} {
+        set unit [place ${name}_u$i $made [expr {$x + ($i - ($units - 1) / 2.0) * $pitch}] $y]
+        lappend strips {*}[dict get $unit strips]
+        lappend gates {*}[dict get $unit gates]
+    }
+    return [dict create name $name strips [lsort -real -index 0 $strips] gates [lsort -real -index 0 $gates]]
+}
+
 # Outline of a cell's strips and pads
 proc extent {made} {
     set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
@@ -288,8 +303,13 @@ set c_latn1 [sized_cell Mlatn1 nfet_01v8 top]
 set c_latn2 [sized_cell Mlatn2 nfet_01v8 top]
 set c_invn1 [sized_cell Minvn1 nfet_01v8 top]
 set c_invn2 [sized_cell Minvn2 nfet_01v8 top]
-set c_latp1 [sized_cell Mlatp1 pfet_01v8 top]
-set c_latp2 [sized_cell Mlatp2 pfet_01v8 top]
+# Below L = 0.5 um the generator puts a multi-finger device's gate contacts on both sides, which the
+# wiring can't reach, so a short latch pull-up is drawn one finger to a cell
+set latp_nf [dict get $sizes Mlatp1 nf]
+set latp_unit_nf [expr {[dict get $sizes Mlatp1 l] < 0.5 ? 1 : $latp_nf}]
+set latp_units [expr {$latp_nf / $latp_unit_nf}]
+set c_latp1 [sized_cell Mlatp1 pfet_01v8 top $latp_unit_nf]
+set c_latp2 [sized_cell Mlatp2 pfet_01v8 top $latp_unit_nf]
 set c_ltail [sized_cell Mltail pfet_01v8 top]
 set c_invp1 [sized_cell Minvp1 pfet_01v8 top]
 set c_invp2 [sized_cell Minvp2 pfet_01v8 top]
@@ -392,11 +412,12 @@ dict set tracks out4_r [track_y out4_l]
 dict set tracks lat4_r [track_y lat4_l]
 
 # Row D: latch tail at the centre, latch pull-ups, output inverters
-set x_latp [expr {[width $c_ltail] / 2.0 + $gap + [width $c_latp1] / 2.0}]
-set x_invp [expr {$x_latp + [width $c_latp1] / 2.0 + $gap + [width $c_invp1] / 2.0}]
+set latp_w [expr {$latp_units * [width $c_latp1] + ($latp_units - 1) * $gap}]
+set x_latp [expr {[width $c_ltail] / 2.0 + $gap + $latp_w / 2.0}]
+set x_invp [expr {$x_latp + $latp_w / 2.0 + $gap + [width $c_invp1] / 2.0}]
 set ltail [place Mltail $c_ltail 0 [above $c_ltail $level]]
-set latp1 [place Mlatp1 $c_latp1 [expr {-$x_latp}] [above $c_latp1 $level]]
-set latp2 [place Mlatp2 $c_latp2 $x_latp [above $c_latp2 $level]]
+set latp1 [place_units Mlatp1 $c_latp1 $latp_units [expr {-$x_latp}] [above $c_latp1 $level]]
+set latp2 [place_units Mlatp2 $c_latp2 $latp_units $x_latp [above $c_latp2 $level]]
 set invp1 [place Minvp1 $c_invp1 [expr {-$x_invp}] [above $c_invp1 $level]]
 set invp2 [place Minvp2 $c_invp2 $x_invp [above $c_invp2 $level]]
 set level [row_top $level $c_ltail $c_latp1 $c_latp2 $c_invp1 $c_invp2]
@@ -479,9 +500,12 @@ gate_to $ltail clkb
 foreach {latp inv side} [list $latp1 $invp1 l $latp2 $invp2 r] {
     set inner [expr {$side eq "l" ? 1 : 0}]
     set outer [expr {1 - $inner}]
-    strip_to $latp 0 ltail
-    strip_to $latp 1 lat4_$side
-    strip_to $latp 2 ltail
+    # Sources on the latch tail, drains on the latch node; single-finger units face each other in pairs
+    set strips [llength [dict get $latp strips]]
+    for {set s 0} {$s < $strips} {incr s} {
+        set source [expr {$latp_unit_nf == 1 ? ($s % 4 == 0 || $s % 4 == 3) : ($s % 2 == 0)}]
+        strip_to $latp $s [expr {$source ? "ltail" : "lat4_$side"}]
+    }
     strip_to $inv $inner out4_$side
     strip_to $inv $outer vdd4
     gate_to $inv invg5_$side
