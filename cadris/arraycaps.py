@@ -42,11 +42,13 @@ def source_name(port):
     return f"v_{port.lower()}"
 
 
-def deck(netlist, name, ports, library, frequency=FREQUENCY_HZ):
-    """Every port on a 0 V source; each pass drives one of them with AC 1 V and prints the currents into the tops."""
+def deck(netlist, name, ports, library, frequency=FREQUENCY_HZ, header=None):
+    """Every port on a 0 V source; each pass drives one of them with AC 1 V and prints the currents into the tops.
+    A header (models, temperature, seed) takes the place of the library's typical section."""
     sources = [source_name(port) for port in ports]
+    models = f".include {Path(header).resolve()}" if header else f".lib {library} {CORNER}"
     lines = [f"* Capacitances of {name}, one port driven at a time",
-             f".lib {library} {CORNER}",
+             models,
              f".include {Path(netlist).resolve()}",
              f"xarray {' '.join(ports)} {name}"]
     lines += [f"{source} {port} 0 dc 0 ac 0" for source, port in zip(sources, ports)]
@@ -88,13 +90,13 @@ def parse(text, ports, where, frequency=FREQUENCY_HZ):
     return found
 
 
-def measure(netlist, work, library, frequency=FREQUENCY_HZ):
+def measure(netlist, work, library, frequency=FREQUENCY_HZ, header=None):
     """Run the deck in its own folder and return (subcircuit, ports, {driven port: {top: fF}})."""
     name, ports = read_subckt(netlist)
     missing = [top for top in TOPS + ("VSS",) if top not in ports]
     if missing:
         raise InputError(f"{netlist}: no port {missing[0]}")
-    job = gmid.Job("caps", Path(work), deck(netlist, name, ports, library, frequency), ())
+    job = gmid.Job("caps", Path(work), deck(netlist, name, ports, library, frequency, header), ())
     status = gmid.run_job(shutil.which("ngspice") or "ngspice", job)
     log = job.folder / "run.log"
     text = log.read_text(errors="replace")

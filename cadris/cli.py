@@ -90,6 +90,12 @@ def main(argv=None):
     caps.add_argument("-o", "--output", default="data/cdac_caps.json", help="result file")
     caps.add_argument("--work", default="build/caps", help="folder for the ngspice run")
 
+    linearity = commands.add_parser("linearity", help="DNL, INL and SNDR of the extracted array through the behavioural loop (a signoff bench)")
+    linearity.add_argument("--netlist", required=True, help="extracted netlist of the array ($SIGNOFF_NETLIST)")
+    linearity.add_argument("--header", required=True, help="models, temperature, seed and vdd of the run ($SIGNOFF_HEADER)")
+    linearity.add_argument("--work", required=True, help="folder for the ngspice run and caps.json ($SIGNOFF_DIR)")
+    linearity.add_argument("--weights", default="build/w10.json", help="weights file of the array")
+
     check = commands.add_parser("check", help="check a compiled cell's layout against its weights file")
     check.add_argument("cell", choices=["cdac"])
     check.add_argument("gds", help="layout to check")
@@ -128,6 +134,9 @@ def main(argv=None):
         elif args.command == "caps":
             from cadris import arraycaps
             return arraycaps.caps_command(args)
+        elif args.command == "linearity":
+            from cadris import linearity as linearity_module
+            return linearity_module.linearity_command(args)
         elif args.command == "check":
             from cadris import cdac_check
             return cdac_check.check_command(args)
