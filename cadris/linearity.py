@@ -47,10 +47,16 @@ def check_ports(data, ports, netlist, weights):
             raise InputError(f"{netlist}: port {port} is not one of {weights}'s")
 
 
-def side_weights(data, matrix, side):
+def side_weights(data, matrix, side, where):
     """{bottom-plate port: own top plate minus other top plate (fF)} of one side, MSB first."""
     own, other = f"TOP{side}", f"TOP{'N' if side == 'P' else 'P'}"
-    return {role.bottom: matrix[role.bottom][own] - matrix[role.bottom][other] for role, _ in cdac.entities(data, side)}
+    weights = {}
+    for role, _ in cdac.entities(data, side):
+        found = matrix.get(role.bottom, {})
+        if own not in found or other not in found:
+            raise InputError(f"{where}: no capacitance of {role.bottom} ({side} {role.label}) to {own} and {other}")
+        weights[role.bottom] = found[own] - found[other]
+    return weights
 
 
 def array_from_caps(data, matrix, where, vref=1.8):
@@ -59,8 +65,10 @@ def array_from_caps(data, matrix, where, vref=1.8):
     sides = {}
     for side in cdac.SIDES:
         top = f"TOP{side}"
-        weights = side_weights(data, matrix, side)
-        total = matrix[top][top]
+        weights = side_weights(data, matrix, side, where)
+        total = matrix.get(top, {}).get(top)
+        if total is None:
+            raise InputError(f"{where}: no capacitance of {top} to itself")
         switched = sum(weights.values())
         if not total > 0 or not switched > 0:
             raise InputError(f"{where}: {top} has no capacitance to its own bottom plates "
