@@ -121,11 +121,17 @@ def mim_parameters(library, corner=CORNER):
         section = _section(library.read_text(errors="replace"), corner)
     except InputError as error:
         raise InputError(f"{library}: {error}") from None
-    factor = re.search(r"(?m)^\.param\s+corner_factor\s*=\s*(\S+)\s*$", section)
-    include = re.search(r"(?m)^\.include\s+(\S*parameters_cap\S*\.spice)\s*$", section)
+    return cards_mim_parameters(section, library.parent, f"{library}: .lib {corner}")
+
+
+def cards_mim_parameters(text, folder, where):
+    """ca (F/um2) and dw (um) of cap_mim_m3_1 from model cards that set corner_factor and include a
+    capacitor parameter file, such as a library section or a sign-off run's header."""
+    factor = re.search(r"(?m)^\.param\s+corner_factor\s*=\s*(\S+)\s*$", text)
+    include = re.search(r"(?m)^\.include\s+[\"']?(\S*parameters_cap[^\s\"']*\.spice)[\"']?\s*$", text)
     if not factor or not include:
-        raise InputError(f"{library}: .lib {corner} names no corner_factor or capacitor parameter file")
-    path = library.parent / include[1]
+        raise InputError(f"{where} names no corner_factor or capacitor parameter file")
+    path = Path(folder) / include[1]
     try:
         text = path.read_text(errors="replace")
     except FileNotFoundError:
