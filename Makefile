@@ -105,6 +105,7 @@ test:
 	@tools/timed "netlists, layouts and window" $(MAKE) --no-print-directory netlist layout cdac window
 	@tools/timed "unit tests" $(MAKE) --no-print-directory unit
 	@tools/timed "signoff run" $(MAKE) --no-print-directory signoff
+	@tools/timed "capacitance cross-check" $(PYTHON) tools/caps_formula.py build/signoff/sar_core/spec/linearity/tt
 	@tools/timed "offset cross-check" $(MAKE) --no-print-directory cross-check
 	@tools/timed "proofs of the sizing tool" $(MAKE) --no-print-directory prove
 
