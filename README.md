@@ -6,7 +6,7 @@ capacitor DAC, drawn, signed off over corners and mismatch, and characterised af
 
 The comparator is built now. `cadris size comparator` sizes it from gm/ID tables of the PDK's
 devices and writes one sizes file, from which its schematic is written and its Magic layout script
-places the PDK's device generators. Its decision time, noise and energy (five corners), its offset
+places the PDK's device generators. Its decision time, noise and energy (six corners), its offset
 (40 mismatch samples) and its dynamic offset are simulated on the extracted netlist, and `cadris
 prove` holds the sizing tool's predictions to the sign-off run. docs/comparator.md is its user guide. The
 study commands `cadris weights`, `cadris settle` and `cadris swing` (the common-mode trace and the
@@ -90,21 +90,29 @@ count from the affinity mask, so the budget is measured on two cores:
 
     taskset -c 0,1 bash .ci/run
 
-| step | budget on 2 cores | measured |
+| step of the log | budget on 2 cores | measured |
 |---|---|---|
-| install (Python packages) | 6 min, with the unit tests and the builds | 0.8 min |
+| install (Python packages) | 6 min, with the builds and the unit tests | 0.8 min |
 | netlists, layouts and window | | 0.1 min |
-| unit tests | | 3.1 min |
-| `signoff run`: DRC, LVS and extraction of the comparator and the array | 12 min for three cells | 0.3 min |
-| `signoff run`: spec (tdec, noise and energy at six corners, offset with 40 samples at tt and 8 at ss_hot, ff_cold and ss_cold, dynoffset with 8 samples at tt, the array's layout check) | 8 min and 5 min | 5.2 min |
-| `signoff run`: faults (two half-width offset re-runs, four array faults) | 13 min | 5.2 min |
-| offset cross-check (`make cross-check`, after `signoff run`) | | 0.7 min |
+| unit tests | | 3.3 min |
+| `signoff run` | 25 min for the parts built (2 for DRC, LVS and extraction, 13 for the benches, 10 for the faults) | 8.9 min |
+| offset cross-check (`make cross-check`, after `signoff run`) | 2 min, with the proofs | 0.3 min |
 | proofs of the sizing tool (`make prove`) | | 0.0 min |
-| whole of `.ci/run` | 50 min | 15.0 min |
+| whole of `.ci/run`, the sum of the lines above | 50 min | 13.4 min |
 
-The times were measured on a clean clone of commit ecb55b3 with `taskset -c 0,1 bash .ci/run` and an
-empty home folder, while other work ran on the machine's remaining cores. The log gives each step as
-`== step: NAME took M min`, and `signoff run` gives the seconds of each of its checks. The sixth
-corner, ss_cold, is the crossing of the ranges that the comparator's guide describes.
+`signoff run` prints the seconds of each of its checks. It runs some of them side by side, so these
+add up to a little more than its step (557 s against 8.9 min):
+
+| check of `signoff run` | what it runs | measured |
+|---|---|---|
+| lock, rebuilt | the locked limits and the committed netlists, sizes-file schematic and window | 0 s |
+| drc, lvs, pex | the comparator and the array | 19 s, 4 s and 4 s |
+| spec | tdec, noise and energy at six corners, offset with 40 samples at tt and 8 at ss_hot, ff_cold and ss_cold, dynoffset with 8 samples at tt, the array's layout check | 353 s |
+| faults | two half-width offset re-runs and five array faults | 177 s |
+
+The times come from one run of `taskset -c 0,1 bash .ci/run` on a clean clone of commit e679757,
+with an empty home folder, while other work ran on the machine's remaining cores. The log gives each
+step as `== step: NAME took M min`. The six corners are the five of the specification and ss_cold,
+the crossing of the ranges that the comparator's guide describes.
 
 The packages that the plan names are all served by PyPI (numpy, scipy, gdstk, jinja2, matplotlib).

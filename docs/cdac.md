@@ -185,4 +185,6 @@ Run: `tools/bench_cdac.py` at commit ed0e9ea, three runs each, median.
 | `cadris compile cdac`, 10-bit set | 0.55 s | |
 | `cadris compile cdac`, 12-bit set (4757 units with dummies) | 0.84 s | 60 s |
 | `signoff extract`, 10-bit array | 3.4 s | |
-| DRC of the 10-bit array in `signoff run` (KLayout and Magic) | 8 to 11 s | |
+
+`signoff run` prints the time of each check. In the CI run of commit e679757 (`taskset -c 0,1 bash
+.ci/run` on a clean clone), DRC of both cells, the comparator and the array, took 19 s on two cores.

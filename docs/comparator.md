@@ -325,28 +325,32 @@ and 0.81 mV at the same corners.
 
 ### Energy
 
-The energy bench integrates the charge drawn from VDD over one full clock cycle (decision while CLK
-is high, then reset until the next rising edge) at +1 mV, at both ends of the window, and reports
-the larger times VDD (e_fj). The phases split at the start of each clock edge. The charge that the
-CLK and CLKB inputs draw is printed for information and is not part of e_fj. A cycle whose outputs
-do not decide correctly, or are not back high at the next edge, gives no figure. The figure was
-compared once at tt with two other methods (the average supply current times the period, and the
-voltage drop of a 1 nF capacitor feeding VDD) and agreed within 0.04 %. Energies in fJ:
+The energy bench integrates the charge drawn over one full clock cycle (decision while CLK is high,
+then reset until the next rising edge) at +1 mV, at both ends of the window. Each part is the charge
+times VDD: the supply's, and the charge that the CLK and CLKB inputs draw while each is driven high,
+because the clock driver delivers that charge for every decision. e_fj is the sum of the three parts
+at the end of the window where it is larger. The phases split at the start of each clock edge. A
+cycle whose outputs do not decide correctly, or are not back high at the next edge, gives no figure.
 
-| corner | decision, lower end | reset, lower end | decision, upper end | reset, upper end | e_fj | CLK and CLKB | hand sizing e_fj |
+Run: `signoff run signoff/sar_core.toml` at commit e679757 (the CI run of `taskset -c 0,1 bash
+.ci/run` on a clean clone). Energies in fJ:
+
+| corner | decision, lower end | reset, lower end | decision, upper end | reset, upper end | CLK and CLKB, lower end | e_fj | end |
 |---|---|---|---|---|---|---|---|
-| tt | 662 | 743 | 487 | 878 | 1405 | 147 | 1158 |
-| ss_hot | 701 | 621 | 509 | 728 | 1322 | 118 | 1090 |
-| ff_cold | 659 | 890 | 502 | 1054 | 1556 | 180 | 1282 |
-| sf | 543 | 740 | 418 | 872 | 1290 | 147 | 1057 |
-| fs | 807 | 744 | 567 | 881 | 1551 | 148 | 1283 |
+| tt | 662 | 743 | 487 | 878 | 147 | 1552 | lower |
+| ss_hot | 701 | 621 | 509 | 728 | 118 | 1440 | lower |
+| ff_cold | 659 | 890 | 502 | 1054 | 179 | 1736 | upper |
+| sf | 543 | 740 | 418 | 872 | 147 | 1437 | upper |
+| fs | 807 | 744 | 567 | 881 | 148 | 1699 | lower |
+| ss_cold | 424 | 538 | 272 | 648 | 113 | 1075 | lower |
 
-The hand sizing's column is the sign-off run at commit 0a84b08. The stretch row (at most 150 fJ) is
-missed by about 10 times at every corner. Half or more of the cycle is drawn in reset, when the
-precharge devices recharge fp, fn and the first-stage tail through the input pair for the whole of
-the reset phase. The decision phase holds the latch's crowbar current while the first stage
-integrates. Because the tail keeps recharging for all of the reset, the reset energy depends on the
-16 ns clock period, and a shorter reset inside the SAR loop would draw less.
+The clock part is 147 fJ at tt, almost all of it CLK (130 fJ) because CLK drives the first-stage
+tail and both precharge gates. The stretch row (at most 150 fJ) is missed by about 10 times at every
+corner. Half or more of the supply's part is drawn in reset, when the precharge devices recharge fp,
+fn and the first-stage tail through the input pair for the whole of the reset phase. The decision
+phase holds the latch's crowbar current while the first stage integrates. Because the tail keeps
+recharging for all of the reset, the reset energy depends on the 16 ns clock period, and a shorter
+reset inside the SAR loop would draw less.
 
 ### Aims of the sizing
 
