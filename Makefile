@@ -56,11 +56,12 @@ prove: install
 gmid: install
 	$(CADRIS) gmid
 
-# Size the comparator from the tables and the traced window (about 10 minutes on 6 cores, outside CI),
-# then rewrite the schematic; the layout script reads the same sizes file
+# Size the comparator from the tables and the traced window (about 15 minutes on 5 cores, outside CI),
+# then rewrite the schematic; the layout script reads the same sizes file. JOBS sets the ngspice runs
+# at a time (default: the CPUs of the affinity mask).
 size: install build/w10.json
 	$(CADRIS) swing build/w10.json
-	$(CADRIS) size comparator --sigma-os 4m --noise 0.6m --shift 1m
+	$(CADRIS) size comparator --sigma-os 4m --noise 0.6m --shift 1m $(if $(JOBS),--jobs $(JOBS))
 	$(CADRIS) schematic comparator --out cells
 
 # Histogram of the last sign-off run's offset samples, for the comparator's guide

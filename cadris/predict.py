@@ -1,12 +1,15 @@
 """Predicted offset, shift, decision time and energy of a comparator sizing"""
 
 import math
+import numbers
 import os
 import re
 import shutil
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+
+from scipy import integrate, special
 
 from cadris import gmid
 from cadris.comparator import TOPOLOGY
@@ -20,8 +23,30 @@ PROBE_MV = 10.0
 SEARCH_MV = 24.0
 HALVINGS = 14
 
-# Expected largest |x| over n draws of a unit normal (the mean of the largest of n half-normal draws)
-LARGEST_OVER = {40: 2.241, 100: 2.508}
+# Latch regeneration near the trip point. Times run from the start of the CLK edge, so the offset
+# bench's read at 7.9 ns is 7.4 ns after it.
+EDGE_NS = 0.5
+READ_NS = 7.9
+LATCH_STOP_NS = 200.0
+LATCH_STEP_PS = 10
+REFERENCE_V = 1e-4
+DECIDE_V = 1e-5
+TRIP_HALVINGS = 30
+# Take the slope within 1 uV of the trip point, where the latch regenerates from its symmetric point.
+# Between 1 mV and 0.1 mV the first stage still sets the time, and the slope reads 3 to 4 times low.
+SLOPE_V = (1e-6, 1e-7)
+# Latch-node difference between which the growth from the symmetric point is fitted
+GROWTH_V = (1e-3, 1e-2)
+
+
+def largest_over(n):
+    """Expected largest |x| over n draws of a unit normal: the integral over x > 0 of 1 - (2 Phi(x) - 1)^n."""
+    if isinstance(n, bool) or not isinstance(n, numbers.Integral) or n < 1:
+        raise InputError(f"largest over n = {n!r}: n must be a whole number of samples, 1 or more")
+    value, error = integrate.quad(lambda x: 1 - special.erf(x / math.sqrt(2)) ** int(n), 0, math.inf)
+    if not error < 1e-6:
+        raise InputError(f"largest over n = {n}: the integral did not converge (error {error:.2g})")
+    return value
 
 
 def diffusion(w, nf):
@@ -209,3 +234,182 @@ def printed(text, name, where):
 
 def default_jobs():
     return len(os.sched_getaffinity(0))
+
+
+# Latch regeneration
+
+def trip_block(label, level):
+    """Control lines that move the window end to the level and bisect the input at which the latch nodes
+    are level at the read time. The bounds are run last and must decide opposite ways."""
+    # The bisection keeps the long runs' step, because the step alone moves the trip point by about 0.1 uV
+    return [f"alterparam level = {level:.6f}",
+            f"let low = -{SEARCH_MV / 1000:g}", f"let high = {SEARCH_MV / 1000:g}", "let step = 0",
+            f"while step < {TRIP_HALVINGS + 2}",
+            "  let vin = (low + high) / 2",
+            f"  if step = {TRIP_HALVINGS}", f"    let vin = -{SEARCH_MV / 1000:g}", "  end",
+            f"  if step = {TRIP_HALVINGS + 1}", f"    let vin = {SEARCH_MV / 1000:g}", "  end",
+            "  alterparam vid = $&vin", "  reset", f"  tran {LATCH_STEP_PS}p 8n",
+            f"  meas tran node_n find v(xdut.latn) at = {READ_NS:g}n",
+            f"  meas tran node_p find v(xdut.latp) at = {READ_NS:g}n",
+            f"  if step < {TRIP_HALVINGS}",
+            "    if node_n > node_p", "      let high = vin", "    else", "      let low = vin", "    end", "  end",
+            f"  if step = {TRIP_HALVINGS}", "    if node_n > node_p",
+            f"      echo \"latch: {label} trip point below the search\"", "      let valid = 0", "    end", "  end",
+            f"  if step = {TRIP_HALVINGS + 1}", "    if node_n < node_p",
+            f"      echo \"latch: {label} trip point above the search\"", "      let valid = 0", "    end", "  end",
+            "  let step = step + 1", "end",
+            "let trip = (low + high) / 2",
+            f"echo \"latch: {label} trip $&trip V\""]
+
+
+def decide_block(label, offset):
+    """Control lines that run the input offset above the trip point and print when OUTN falls."""
+    stop = LATCH_STOP_NS
+    return [f"let vin = trip + {offset:g}", "alterparam vid = $&vin", "reset", f"tran {LATCH_STEP_PS}p {stop:g}n",
+            "let half = v(vdd)[0] / 2",
+            f"meas tran fell find v(outn) at = {stop - 0.1:g}n",
+            f"meas tran kept find v(outp) at = {stop - 0.1:g}n",
+            "if fell < half",
+            "  if kept > half",
+            "    meas tran crossing when v(outn) = $&half fall = 1",
+            f"    let delay = crossing * 1e9 - {EDGE_NS:g}",
+            f"    echo \"latch: {label} {offset:g} V decides at $&delay ns\"",
+            "  else",
+            f"    echo \"latch: {label} {offset:g} V leaves both outputs low\"", "    let valid = 0",
+            "  end",
+            "else",
+            "  if kept < half",
+            f"    echo \"latch: {label} {offset:g} V decides the wrong way\"", "    let valid = 0",
+            "  else",
+            f"    echo \"latch: {label} {offset:g} V undecided\"",
+            "  end",
+            "end"]
+
+
+def latch_frame(title, sizes, corner, library, control, wiring=()):
+    """A deck around the comparator with CLK held high for the whole run and the window end as a parameter."""
+    width = LATCH_STOP_NS + 1
+    start = ["let valid = 1", "let low = 0", "let high = 0", "let step = 0", "let vin = 0", "let trip = 0"]
+    return f"""* {title}, {corner.name}
+{header(corner, library)}{netlist(sizes, False, wiring)}
+.param level = 0.5
+.param vid = 0
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+Vclk clk 0 pulse(0 {{vdd}} {EDGE_NS:g}n 20p 20p {width:g}n {2 * width:g}n)
+Vclkb clkb 0 pulse({{vdd}} 0 {EDGE_NS:g}n 20p 20p {width:g}n {2 * width:g}n)
+Vinp inp 0 {{level * vdd + vid / 2}}
+Vinn inn 0 {{level * vdd - vid / 2}}
+Xdut inp inn clk clkb outp outn vdd vss comparator
+Cloadp outp vss 10f
+Cloadn outn vss 10f
+.control
+{chr(10).join(start + control)}
+if valid = 0
+  echo "latch: failed"
+end
+.endc
+.end
+"""
+
+
+def latch_deck(sizes, corner, library, window, wiring=()):
+    """Decision times at both ends of the window for inputs REFERENCE_V and SLOPE_V above the trip point."""
+    control = []
+    for end in ("cm_low", "cm_high"):
+        control += trip_block(end, window[end])
+        for offset in (REFERENCE_V, *SLOPE_V):
+            control += decide_block(end, offset)
+    return latch_frame("Latch regeneration near the trip point at both ends of the window", sizes, corner, library,
+                       control, wiring)
+
+
+def symmetric_deck(sizes, corner, library, end, level, wiring=()):
+    """The latch started at its symmetric point (input on the trip point), with the times at which the
+    difference of the latch nodes last rises through each end of GROWTH_V, and a direct run at DECIDE_V."""
+    small, large = GROWTH_V
+    control = trip_block(end, level)
+    control += ["alterparam vid = $&trip", "reset", f"tran {LATCH_STEP_PS}p {LATCH_STOP_NS:g}n",
+                "let difference = abs(v(xdut.latn) - v(xdut.latp))",
+                "meas tran widest max difference",
+                f"if widest > {large:g}",
+                f"  meas tran grows_from when difference = {small:g} rise = LAST",
+                f"  meas tran grows_to when difference = {large:g} rise = LAST",
+                "  let from_ns = grows_from * 1e9", "  let to_ns = grows_to * 1e9",
+                f"  echo \"latch: {end} symmetric growth from $&from_ns ns to $&to_ns ns\"",
+                "else",
+                f"  echo \"latch: {end} symmetric start stays balanced\"", "  let valid = 0",
+                "end"]
+    control += decide_block(end, DECIDE_V)
+    return latch_frame("Latch regeneration from its symmetric point", sizes, corner, library, control, wiring)
+
+
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+TRIP_LINE_LATCH = re.compile(r"^latch: (\w+) trip (\S+) V$", re.MULTILINE)
+DECIDE_LINE = re.compile(r"^latch: (\w+) (\S+) V (?:decides at (\S+) ns|(undecided))$", re.MULTILINE)
+GROWTH_LINE = re.compile(r"^latch: (\w+) symmetric growth from (\S+) ns to (\S+) ns$", re.MULTILINE)
+FAILURE_LINE = re.compile(r"^latch: (.*(?:the search|both outputs low|the wrong way|stays balanced))$", re.MULTILINE)
+
+
+def number(text, what, where):
+    value = float(text) if NUMBER.fullmatch(text) else math.nan
+    if not math.isfinite(value):
+        raise InputError(f"{where}: {what} {text!r} is not a number")
+    return value
+
+
+def latch_failure(text, where):
+    problem = FAILURE_LINE.search(text)
+    if problem or "latch: failed" in text:
+        raise InputError(f"{where}: {problem[1] if problem else 'the latch run failed'}")
+
+
+def read_latch(text, where, ends=("cm_low", "cm_high"), offsets=(REFERENCE_V, *SLOPE_V)):
+    """{end: {"trip_v": V, "decides_ns": {offset: ns, or None when undecided}}} from a latch run. A failed
+    run, or a missing, repeated or garbled value, is an error."""
+    latch_failure(text, where)
+    found = {}
+    for end in ends:
+        trips = [value for name, value in TRIP_LINE_LATCH.findall(text) if name == end]
+        if len(trips) != 1:
+            raise InputError(f"{where}: {len(trips)} trip points at {end}, expected one")
+        lines = [(offset, delay, undecided) for name, offset, delay, undecided in DECIDE_LINE.findall(text) if name == end]
+        decides = {}
+        for offset in offsets:
+            matching = [(delay, undecided) for label, delay, undecided in lines if label == f"{offset:g}"]
+            if len(matching) != 1:
+                raise InputError(f"{where}: {len(matching)} decisions at {end} for {offset:g} V, expected one")
+            delay, undecided = matching[0]
+            if undecided:
+                decides[offset] = None
+                continue
+            decides[offset] = number(delay, f"decision time at {end} for {offset:g} V", where)
+            if not decides[offset] > 0:
+                raise InputError(f"{where}: decision time {delay} ns at {end} for {offset:g} V is not after the edge")
+        found[end] = {"trip_v": number(trips[0], f"trip point at {end}", where), "decides_ns": decides}
+    return found
+
+
+def regeneration(decides):
+    """Time constant from the slope of decision time against ln(input) between the SLOPE_V inputs, and the
+    time to decide DECIDE_V from the REFERENCE_V decision at that constant. None when one stays undecided."""
+    larger, smaller = SLOPE_V
+    times = [decides[larger], decides[smaller], decides[REFERENCE_V]]
+    if None in times:
+        return None, None
+    tau = (decides[smaller] - decides[larger]) / math.log(larger / smaller)
+    return tau, decides[REFERENCE_V] + tau * math.log(REFERENCE_V / DECIDE_V)
+
+
+def read_growth(text, end, where):
+    """Time constant (ns) of the latch-node difference between the two GROWTH_V levels at the symmetric point."""
+    latch_failure(text, where)
+    found = [(start, stop) for name, start, stop in GROWTH_LINE.findall(text) if name == end]
+    if len(found) != 1:
+        raise InputError(f"{where}: {len(found)} growth lines at {end}, expected one")
+    start = number(found[0][0], "start of the growth", where)
+    stop = number(found[0][1], "end of the growth", where)
+    if not stop > start:
+        raise InputError(f"{where}: the growth ends at {stop:g} ns, not after its start at {start:g} ns")
+    small, large = GROWTH_V
+    return (stop - start) / math.log(large / small)

@@ -19,7 +19,6 @@ PAIR_L = 0.5
 PAIR_NF = 4
 TAIL_L = 1.0
 MID_L = 0.5
-LATCH_P_L = 0.5
 FIXED = {
     "Mpre1": (3.0, 0.15, 1), "Mpre2": (3.0, 0.15, 1),
     "Mlatn1": (1.0, 0.15, 1), "Mlatn2": (1.0, 0.15, 1),
@@ -31,8 +30,11 @@ MID_WIDTH = 6.0
 # Searched values, tried in every combination
 TAIL_WIDTHS = (2.5, 3.0, 3.5)
 PAIR_GM_ID = (14.0, 15.5)
+LATCH_P_LENGTHS = (0.15, 0.18, 0.5)
 LATCH_P_WIDTHS = (4.0, 8.0)
-LATCH_TAIL_WIDTHS = (3.0, 2.0)
+# The latch tail is held at 3 um to keep the grid at 36 points. Every 2 um latch tail of the last
+# search missed the shift margin or the 3.4 ns aim.
+LATCH_TAIL_WIDTH = 3.0
 
 # Tail drain voltage while the pair integrates, for the current lookup
 TAIL_VDS = 0.3
@@ -41,11 +43,22 @@ WIDTH_STEP = 0.5
 # Margins the tool sizes against: a 40-sample sigma scatters by about 11 %
 SIGMA_MARGIN = 0.75
 SHIFT_MARGIN = 0.8
-# The predicted rms shift has come out 7 % to 19 % below 40- and 100-sample sign-off runs, so a
-# further 10 % of the shift margin is kept in hand for the largest over 100 samples.
+# Keep the expected largest of 100 samples 10 % below its margin, because the largest of one draw
+# scatters by about 15 % around it. A candidate at the margin would pass 0.8 mV in about half of the
+# sign-off runs, and with the allowance in about one in five. The sizing chosen without it (26 um
+# pair) measured 0.94 mV over 100 samples against 0.87 mV expected.
 SHIFT_ALLOWANCE = 0.9
 NOISE_MARGIN = 0.8
 TDEC_AIM_NS = 3.4
+SHIFT_SAMPLES = (40, 100)
+
+# Latch at the cold slow corner, where it can stall near its trip point. An input 0.01 mV from the
+# trip point must be decided by the offset bench's read, and the time constant from the slope must
+# lie within 30 % of a fit from the symmetric point.
+COLD_CORNER = "ss_cold"
+SIGNOFF = gmid.ROOT / "signoff" / "sar_core.toml"
+DECIDE_LIMIT_NS = predict.READ_NS - predict.EDGE_NS
+LATCH_CHECK_LIMIT = 0.30
 
 # Transient noise source
 NOISE_STEP = 50e-12
@@ -67,7 +80,7 @@ def rounded(width, nf):
     return max(step, round(width / step) * step, 0.42 * nf)
 
 
-def candidate(tables, tail_w, pair_gm_id, latch_p_w, latch_tail_w, vdd):
+def candidate(tables, tail_w, pair_gm_id, latch_p_w, latch_p_l, vdd, latch_tail_w=LATCH_TAIL_WIDTH):
     """Sizes for one point of the search. The tail current comes from the tail's table, and the pair is
     made wide enough to run at the chosen gm/ID with half of it."""
     nfet = tables["nfet_01v8"]
@@ -78,10 +91,10 @@ def candidate(tables, tail_w, pair_gm_id, latch_p_w, latch_tail_w, vdd):
     sizes |= {"Mtail": (tail_w, TAIL_L, 1),
               "Min1": (pair_w, PAIR_L, PAIR_NF), "Min2": (pair_w, PAIR_L, PAIR_NF),
               "Mmid1": (MID_WIDTH, MID_L, 2), "Mmid2": (MID_WIDTH, MID_L, 2),
-              "Mlatp1": (latch_p_w, LATCH_P_L, 2), "Mlatp2": (latch_p_w, LATCH_P_L, 2),
+              "Mlatp1": (latch_p_w, latch_p_l, 2), "Mlatp2": (latch_p_w, latch_p_l, 2),
               "Mltail": (latch_tail_w, 0.15, 1)}
     knobs = {"tail_w_um": tail_w, "tail_current_ua": tail_current * 1e6, "pair_gm_id": pair_gm_id,
-             "pair_w_um": pair_w, "latch_p_w_um": latch_p_w, "latch_tail_w_um": latch_tail_w}
+             "pair_w_um": pair_w, "latch_p_w_um": latch_p_w, "latch_p_l_um": latch_p_l, "latch_tail_w_um": latch_tail_w}
     return Candidate(knobs, sizes)
 
 
@@ -109,8 +122,9 @@ class Setting:
 
 def evaluate(setting, items):
     """Predictions of every candidate, all decks of all candidates run together."""
+    largest = {count: predict.largest_over(count) for count in SHIFT_SAMPLES}
     runs = []
-    tt, slow = setting.corners["tt"], setting.corners["ss_hot"]
+    tt, slow, cold = setting.corners["tt"], setting.corners["ss_hot"], setting.corners[COLD_CORNER]
     window = "\n".join([f".param cm_low = {setting.window['cm_low']:.6f}", f".param cm_high = {setting.window['cm_high']:.6f}"])
     for index, item in enumerate(items):
         folder = setting.work / f"candidate_{index + 1}"
@@ -120,6 +134,8 @@ def evaluate(setting, items):
         for bench, corner in (("tdec", slow), ("noise", tt), ("energy", tt)):
             runs.append(predict.Run(f"{index}:{bench}", folder / bench, predict.bench_deck(
                 bench, item.sizes, corner, setting.library, window, setting.wiring)))
+        runs.append(predict.Run(f"{index}:latch", folder / "latch", predict.latch_deck(
+            item.sizes, cold, setting.library, setting.window, setting.wiring)))
     logs = predict.run_all(runs, setting.jobs)
 
     for index, item in enumerate(items):
@@ -130,11 +146,12 @@ def evaluate(setting, items):
         noise_log = logs[f"{index}:noise"]
         t_int = predict.printed(noise_log, "tint_ns", where / "noise") * 1e-9
         gain = predict.printed(noise_log, "first_gain", where / "noise")
+        latch = latch_figures(predict.read_latch(logs[f"{index}:latch"], where / "latch"))
+        worst = latch[latch["end"]]
         item.predictions = {
             "offset_sigma_mv": sigma * 1e3,
             "shift_rms_mv": shift * 1e3,
-            "shift_largest_40_mv": shift * 1e3 * predict.LARGEST_OVER[40],
-            "shift_largest_100_mv": shift * 1e3 * predict.LARGEST_OVER[100],
+            **{f"shift_largest_{count}_mv": shift * 1e3 * largest[count] for count in SHIFT_SAMPLES},
             "noise_mv": predict.printed(noise_log, "vn_mv", where / "noise"),
             "noise_first_mv": predict.printed(noise_log, "vn_first_mv", where / "noise"),
             "noise_clocked_mv": clocked_noise(item.sizes, t_int, gain, setting) * 1e3,
@@ -142,8 +159,25 @@ def evaluate(setting, items):
             "first_stage_gain": gain,
             "tdec_ss_hot_ns": predict.printed(logs[f"{index}:tdec"], "tdec_ns", where / "tdec"),
             "energy_tt_fj": predict.printed(logs[f"{index}:energy"], "e_fj", where / "energy"),
+            "latch_tau_ss_cold_ns": worst["tau_ns"],
+            "decide_10uv_ss_cold_ns": worst["decide_10uv_ns"],
+            "latch_ss_cold": latch,
         }
     return items
+
+
+def latch_figures(ends):
+    """Time constant and 0.01 mV decision time at each end of the window, and the end that decides it
+    last. An end with an undecided input counts as the slower one."""
+    figures = {}
+    for end, found in ends.items():
+        tau, decide = predict.regeneration(found["decides_ns"])
+        figures[end] = {"trip_mv": found["trip_v"] * 1e3,
+                        "decides_ns": {f"{offset * 1e3:g}": value for offset, value in found["decides_ns"].items()},
+                        "tau_ns": tau, "decide_10uv_ns": decide}
+    figures["end"] = max(ends, key=lambda end: math.inf if figures[end]["decide_10uv_ns"] is None
+                         else figures[end]["decide_10uv_ns"])
+    return figures
 
 
 def clocked_noise(sizes, t_int, gain, setting):
@@ -161,11 +195,23 @@ def clocked_noise(sizes, t_int, gain, setting):
     return math.sqrt(2 * BOLTZMANN * temperature / capacitance) / gain
 
 
-def feasible(item, options):
+def decides_in_time(decide_ns):
+    """Whether an input 0.01 mV from the trip point is decided by the offset bench's read."""
+    return decide_ns is not None and decide_ns <= DECIDE_LIMIT_NS
+
+
+def misses(item, options):
+    """The margins a candidate misses, by name."""
     prediction = item.predictions
-    return (prediction["offset_sigma_mv"] <= SIGMA_MARGIN * options["sigma_os_mv"]
-            and prediction["shift_largest_100_mv"] <= SHIFT_ALLOWANCE * SHIFT_MARGIN * options["shift_mv"]
-            and prediction["noise_mv"] <= NOISE_MARGIN * options["noise_mv"])
+    checks = {"sigma": prediction["offset_sigma_mv"] <= SIGMA_MARGIN * options["sigma_os_mv"],
+              "shift": prediction["shift_largest_100_mv"] <= SHIFT_ALLOWANCE * SHIFT_MARGIN * options["shift_mv"],
+              "noise": prediction["noise_mv"] <= NOISE_MARGIN * options["noise_mv"],
+              "latch": decides_in_time(prediction["decide_10uv_ss_cold_ns"])}
+    return [name for name, met in checks.items() if not met]
+
+
+def feasible(item, options):
+    return not misses(item, options)
 
 
 def choose(items, options):
@@ -264,6 +310,7 @@ def size_command(args):
     for name in ("tt", "ss_hot"):
         if name not in named:
             raise InputError(f"{args.limits}: no corner {name}")
+    named[COLD_CORNER] = cold_corner(SIGNOFF)
     library = gmid.kit_library(kit or "sky130", os.environ.get("PDK_ROOT"))
     window = read_json(args.window, "common-mode trace")
     for key in ("cm_low", "cm_high"):
@@ -274,17 +321,27 @@ def size_command(args):
     setting = Setting(library, named, window, pelgrom, wiring(args.wiring), Path(args.work), args.jobs or predict.default_jobs())
 
     # Build and simulate every point of the search
-    items = [candidate(tables, tail, gm_id, latch_p, latch_tail, named["tt"].vdd)
-             for tail, gm_id, latch_p, latch_tail in itertools.product(TAIL_WIDTHS, PAIR_GM_ID, LATCH_P_WIDTHS, LATCH_TAIL_WIDTHS)]
+    items = [candidate(tables, tail, gm_id, latch_p_w, latch_p_l, named["tt"].vdd)
+             for tail, gm_id, latch_p_l, latch_p_w in itertools.product(TAIL_WIDTHS, PAIR_GM_ID, LATCH_P_LENGTHS, LATCH_P_WIDTHS)]
     print(f"cadris size: {len(items)} candidates, {setting.jobs} ngspice runs at a time", flush=True)
     evaluate(setting, items)
     print(attempts_table(items, options))
 
     chosen = choose(items, options)
     if chosen is None:
-        raise InputError("no candidate meets the offset, shift and noise margins; nothing was written")
+        raise InputError("no candidate meets the offset, shift, noise and latch margins; nothing was written")
     number = items.index(chosen) + 1
     print(f"cadris size: candidate {number} chosen", flush=True)
+
+    # Check the latch's time constant from its symmetric point
+    latch_check = check_latch(setting, chosen)
+    print(f"cadris size: latch at {COLD_CORNER}, {latch_check['end']}: time constant {latch_check['tau_slope_ns']:.3f} ns "
+          f"from the slope, {latch_check['tau_symmetric_ns']:.3f} ns from the symmetric point "
+          f"({latch_check['difference']:+.1%}, limit {LATCH_CHECK_LIMIT:.0%}); 0.01 mV decides at "
+          f"{latch_check['decide_10uv_direct_ns']:.2f} ns, {latch_check['decide_10uv_predicted_ns']:.2f} ns predicted", flush=True)
+    if abs(latch_check["difference"]) > LATCH_CHECK_LIMIT:
+        raise InputError(f"the latch's time constant at {COLD_CORNER} differs from the symmetric-point fit by "
+                         f"{latch_check['difference']:+.1%}; nothing was written")
 
     # Size the transient noise source and prove it against .noise
     t_int = chosen.predictions["integration_ns"] * 1e-9
@@ -308,8 +365,9 @@ def size_command(args):
         "devices": {name: {"w": chosen.sizes[name][0], "l": chosen.sizes[name][1], "nf": chosen.sizes[name][2]} for name in TOPOLOGY},
         "predictions": chosen.predictions,
         "noise_source": source,
-        "attempts": [{"candidate": index + 1, **item.knobs, **item.predictions, "meets_margins": feasible(item, options)}
-                     for index, item in enumerate(items)],
+        "latch_check": latch_check,
+        "attempts": [{"candidate": index + 1, **item.knobs, **item.predictions, "meets_margins": feasible(item, options),
+                      "misses": misses(item, options)} for index, item in enumerate(items)],
     }
     write_atomic(args.out, json.dumps(record, indent=2) + "\n")
     load_sizes(args.out)
@@ -317,13 +375,46 @@ def size_command(args):
     return 0
 
 
+def cold_corner(path):
+    """The cold slow corner of the sign-off configuration. Its passives do not enter the schematic decks,
+    whose wiring capacitors are fixed."""
+    corners, _kit = gmid.read_corners(path)
+    return gmid.corner_named(corners, COLD_CORNER, path)
+
+
+def check_latch(setting, item):
+    """The slope's time constant at the slower end against a fit of the latch-node difference growing from
+    the symmetric point, with a direct run at 0.01 mV beside the predicted time."""
+    latch = item.predictions["latch_ss_cold"]
+    end = latch["end"]
+    if latch[end]["tau_ns"] is None:
+        raise InputError(f"the chosen candidate leaves an input undecided at {COLD_CORNER}, {end}")
+    folder = setting.work / "latch_check"
+    deck = predict.symmetric_deck(item.sizes, setting.corners[COLD_CORNER], setting.library, end,
+                                  setting.window[end], setting.wiring)
+    text = predict.run_all([predict.Run("latch_check", folder, deck)], 1)["latch_check"]
+    symmetric = predict.read_growth(text, end, folder)
+    direct = predict.read_latch(text, folder, (end,), (predict.DECIDE_V,))[end]["decides_ns"][predict.DECIDE_V]
+    if direct is None:
+        raise InputError(f"{folder}: 0.01 mV above the trip point stays undecided at {COLD_CORNER}, {end}")
+    return {"corner": COLD_CORNER, "end": end, "tau_slope_ns": latch[end]["tau_ns"], "tau_symmetric_ns": symmetric,
+            "difference": latch[end]["tau_ns"] / symmetric - 1, "limit": LATCH_CHECK_LIMIT,
+            "decide_10uv_predicted_ns": latch[end]["decide_10uv_ns"], "decide_10uv_direct_ns": direct}
+
+
 def attempts_table(items, options):
-    lines = ["  #  tail W  tail I   pair W  pair gm/ID  latch P W  latch tail  sigma   shift rms  largest/100  noise   tdec ss_hot  energy tt  margins",
-             "     (um)    (uA)     (um)               (um)       (um)        (mV)    (mV)       (mV)         (mV)    (ns)         (fJ)"]
+    lines = ["  #  tail W  tail I  pair W  pair gm/ID  latch P W  latch P L  sigma  shift rms  largest/100  noise  "
+             "tdec ss_hot  energy tt  tau ss_cold  0.01 mV ss_cold  margins",
+             "     (um)    (uA)    (um)              (um)       (um)       (mV)   (mV)       (mV)         (mV)   "
+             "(ns)         (fJ)       (ns)         (ns)"]
     for index, item in enumerate(items):
         knobs, prediction = item.knobs, item.predictions
+        tau, decide = prediction["latch_tau_ss_cold_ns"], prediction["decide_10uv_ss_cold_ns"]
+        missed = misses(item, options)
         lines.append(f"{index + 1:3d}  {knobs['tail_w_um']:6.2f}  {knobs['tail_current_ua']:6.1f}  {knobs['pair_w_um']:6.1f}  "
-                     f"{knobs['pair_gm_id']:10.1f}  {knobs['latch_p_w_um']:9.2f}  {knobs['latch_tail_w_um']:10.2f}  {prediction['offset_sigma_mv']:5.2f}   "
-                     f"{prediction['shift_rms_mv']:9.3f}  {prediction['shift_largest_100_mv']:11.3f}  {prediction['noise_mv']:6.3f}  "
-                     f"{prediction['tdec_ss_hot_ns']:11.2f}  {prediction['energy_tt_fj']:9.0f}  {'met' if feasible(item, options) else 'missed'}")
+                     f"{knobs['pair_gm_id']:10.1f}  {knobs['latch_p_w_um']:9.2f}  {knobs['latch_p_l_um']:9.2f}  "
+                     f"{prediction['offset_sigma_mv']:5.2f}  {prediction['shift_rms_mv']:9.3f}  {prediction['shift_largest_100_mv']:11.3f}  "
+                     f"{prediction['noise_mv']:5.3f}  {prediction['tdec_ss_hot_ns']:11.2f}  {prediction['energy_tt_fj']:9.0f}  "
+                     f"{'undecided' if tau is None else f'{tau:.3f}':>11}  {'undecided' if decide is None else f'{decide:.2f}':>15}  "
+                     f"{'missed ' + ', '.join(missed) if missed else 'met'}")
     return "\n".join(lines)
