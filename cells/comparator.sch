@@ -50,7 +50,7 @@ C {lab_pin.sym} 380 -30 0 1 {name=l_Mpre2_b lab=fn}
 C {lab_pin.sym} 340 -60 0 0 {name=l_Mpre2_g lab=CLK}
 C {lab_pin.sym} 380 -60 0 1 {name=l_Mpre2_x lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 120 100 0 0 {name=Min1
-W=38
+W=32
 L=0.5
 nf=4
 mult=1
@@ -68,7 +68,7 @@ C {lab_pin.sym} 140 130 0 1 {name=l_Min1_b lab=tail}
 C {lab_pin.sym} 100 100 0 0 {name=l_Min1_g lab=INP}
 C {lab_pin.sym} 140 100 0 1 {name=l_Min1_x lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 360 100 0 0 {name=Min2
-W=38
+W=32
 L=0.5
 nf=4
 mult=1
@@ -86,7 +86,7 @@ C {lab_pin.sym} 380 130 0 1 {name=l_Min2_b lab=tail}
 C {lab_pin.sym} 340 100 0 0 {name=l_Min2_g lab=INN}
 C {lab_pin.sym} 380 100 0 1 {name=l_Min2_x lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 120 260 0 0 {name=Mtail
-W=3
+W=2.5
 L=1
 nf=1
 mult=1
@@ -122,8 +122,8 @@ C {lab_pin.sym} 620 -30 0 1 {name=l_Mltail_b lab=ltail}
 C {lab_pin.sym} 580 -60 0 0 {name=l_Mltail_g lab=CLKB}
 C {lab_pin.sym} 620 -60 0 1 {name=l_Mltail_x lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=Mlatp1
-W=8
-L=0.5
+W=4
+L=0.18
 nf=2
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -140,8 +140,8 @@ C {lab_pin.sym} 620 130 0 1 {name=l_Mlatp1_b lab=latn}
 C {lab_pin.sym} 580 100 0 0 {name=l_Mlatp1_g lab=latp}
 C {lab_pin.sym} 620 100 0 1 {name=l_Mlatp1_x lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 840 100 0 0 {name=Mlatp2
-W=8
-L=0.5
+W=4
+L=0.18
 nf=2
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"

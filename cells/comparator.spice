@@ -5,17 +5,17 @@ XMpre1 fp CLK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd
 + nrs=0.0966666666666667 sa=0 sb=0 sd=0 mult=1 m=1
 XMpre2 fn CLK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0966666666666667
 + nrs=0.0966666666666667 sa=0 sb=0 sd=0 mult=1 m=1
-XMin1 fp INP tail VSS sky130_fd_pr__nfet_01v8 L=0.5 W=38 nf=4 ad=5.51 as=8.265 pd=39.16 ps=58.74 nrd=0.00763157894736842
-+ nrs=0.00763157894736842 sa=0 sb=0 sd=0 mult=1 m=1
-XMin2 fn INN tail VSS sky130_fd_pr__nfet_01v8 L=0.5 W=38 nf=4 ad=5.51 as=8.265 pd=39.16 ps=58.74 nrd=0.00763157894736842
-+ nrs=0.00763157894736842 sa=0 sb=0 sd=0 mult=1 m=1
-XMtail tail CLK VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0966666666666667
-+ nrs=0.0966666666666667 sa=0 sb=0 sd=0 mult=1 m=1
+XMin1 fp INP tail VSS sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0.0090625 nrs=0.0090625 sa=0
++ sb=0 sd=0 mult=1 m=1
+XMin2 fn INN tail VSS sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0.0090625 nrs=0.0090625 sa=0
++ sb=0 sd=0 mult=1 m=1
+XMtail tail CLK VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0
++ sd=0 mult=1 m=1
 XMltail ltail CLKB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0966666666666667
 + nrs=0.0966666666666667 sa=0 sb=0 sd=0 mult=1 m=1
-XMlatp1 latn latp ltail VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0
+XMlatp1 latn latp ltail VDD sky130_fd_pr__pfet_01v8 L=0.18 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0
 + sb=0 sd=0 mult=1 m=1
-XMlatp2 latp latn ltail VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0
+XMlatp2 latp latn ltail VDD sky130_fd_pr__pfet_01v8 L=0.18 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0
 + sb=0 sd=0 mult=1 m=1
 XMlatn1 latn latp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 + mult=1 m=1
