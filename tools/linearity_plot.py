@@ -86,9 +86,10 @@ def main(argv=None):
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.4))
     for axis, (row, limit), colour, name in zip(axes, ROWS.items(), ("#4477aa", "#ee6677"), ("DNL", "INL")):
         values = list(found[row].values())
-        axis.hist(values, bins=20, color=colour, edgecolor="white")
+        top = max(limit, max(values)) * 1.05
+        axis.hist(values, bins=[top * step / 42 for step in range(43)], color=colour, edgecolor="white")
         axis.axvline(limit, color="black", linestyle="--", linewidth=1)
-        axis.set_xlim(0, limit * 1.05)
+        axis.set_xlim(0, top)
         axis.set_xlabel(f"largest |{name}| of a sample (LSB)")
         axis.set_title(f"largest {figures[row]['largest']:.3f} LSB, limit {limit:g} LSB", fontsize=9)
     axes[0].set_ylabel("samples")
