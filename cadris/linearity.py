@@ -116,13 +116,14 @@ def measure(netlist, header, work, weights_path):
     vref = header_vdd(header)
     _, ports = arraycaps.read_subckt(netlist)
     check_ports(data, ports, netlist, weights_path)
-    name, ports, matrix = arraycaps.measure(netlist, work, None, header=header)
+    _, _, matrix = arraycaps.measure(netlist, work, None, header=header)
     array = array_from_caps(data, matrix, netlist, vref)
     return data, matrix, array, convert.linearity(array)
 
 
 def linearity_command(args):
     work = Path(args.work)
+    (work / CAPS_FILE).unlink(missing_ok=True)
     print(f"cadris linearity: {args.netlist} with {args.header}, .ac at {arraycaps.FREQUENCY_HZ / 1e6:g} MHz, one port at a time")
     data, matrix, array, found = measure(args.netlist, args.header, work, args.weights)
 
@@ -134,7 +135,7 @@ def linearity_command(args):
         print(f"  side {side} (fF): groups {listed}, termination {termination:.3f}, parasitic {parasitic:.2f}, "
               f"top plate {matrix[f'TOP{side}'][f'TOP{side}']:.2f}")
 
-    # Find the code edges inside the window, then convert the sine
+    # Pick the worst codes and convert the sine
     dnl_index, dnl = worst(found.dnl)
     inl_index, inl = worst(found.inl)
     ratio = sndr(array)
