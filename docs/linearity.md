@@ -90,7 +90,10 @@ commit da1750f.
 | fs | 1.80 | 0.0914 | +0.0914 at code 512 | 0.0540 | +0.0540 at code 567 | 0.409 LSB | 0.946 LSB | 59.77 | -0.23 dB |
 | ss_cold | 1.62 | 0.0759 | +0.0759 at code 512 | 0.0448 | +0.0448 at code 567 | 0.424 LSB | 0.955 LSB | 59.48 | -0.52 dB |
 
-Rows dnl and inl are met at every corner. The MIM model depends on the capacitor corner alone, and
+Rows dnl and inl are met at every corner. A sign-off run of the spec group
+(`taskset -c 2-4 signoff run signoff/sar_core.toml --only spec --out /tmp/lin_specrun` at commit
+a1ae910) gave the same figures and the same 40 samples, and passed rows dnl, inl, dnl_mismatch and
+inl_mismatch. The MIM model depends on the capacitor corner alone, and
 VREF on the supply, so sf and fs give the figures of tt, and ss_cold those of ss_hot. No code is
 missing at any corner.
 
