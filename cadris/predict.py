@@ -286,12 +286,13 @@ def decide_block(label, offset):
             "end"]
 
 
-def latch_frame(title, sizes, corner, library, control, wiring=()):
-    """A deck around the comparator with CLK held high for the whole run and the window end as a parameter."""
+def latch_frame(title, sizes, corner, library, control, wiring=(), cell=None):
+    """A deck around the comparator with CLK held high for the whole run and the window end as a parameter.
+    A given cell (the text of a comparator subcircuit, such as an extracted one) replaces the sizes' own."""
     width = LATCH_STOP_NS + 1
     start = ["let valid = 1", "let low = 0", "let high = 0", "let step = 0", "let vin = 0", "let trip = 0"]
     return f"""* {title}, {corner.name}
-{header(corner, library)}{netlist(sizes, False, wiring)}
+{header(corner, library)}{cell or netlist(sizes, False, wiring)}
 .param level = 0.5
 .param vid = 0
 Vdd vdd 0 {{vdd}}
@@ -313,7 +314,7 @@ end
 """
 
 
-def latch_deck(sizes, corner, library, window, wiring=()):
+def latch_deck(sizes, corner, library, window, wiring=(), cell=None):
     """Decision times at both ends of the window for inputs REFERENCE_V and SLOPE_V above the trip point."""
     control = []
     for end in ("cm_low", "cm_high"):
@@ -321,7 +322,7 @@ def latch_deck(sizes, corner, library, window, wiring=()):
         for offset in (REFERENCE_V, *SLOPE_V):
             control += decide_block(end, offset)
     return latch_frame("Latch regeneration near the trip point at both ends of the window", sizes, corner, library,
-                       control, wiring)
+                       control, wiring, cell)
 
 
 def symmetric_deck(sizes, corner, library, end, level, wiring=()):
