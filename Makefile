@@ -21,7 +21,7 @@ $(VENV)/installed: pyproject.toml
 # Netlist of the comparator, written from its sizes file into build/ (signoff compares it with cells/)
 netlist: build/netlist/comparator.spice
 
-build/netlist/comparator.spice: cells/comparator.sizes.json cadris/comparator.py $(VENV)/installed
+build/netlist/comparator.spice: cells/comparator.sizes.json cadris/comparator/schematic.py $(VENV)/installed
 	$(CADRIS) schematic comparator --out build/netlist
 
 # Rewrite the committed schematic and netlist after a change of sizes
@@ -69,13 +69,13 @@ offset-plot: install
 	$(PYTHON) tools/offset_plot.py --title "40 mismatch samples at tt, extracted comparator (signoff run signoff/sar_core.toml)"
 
 # The 10-bit weight set, which every later step of the array reads
-build/w10.json: cadris/weights.py $(VENV)/installed
+build/w10.json: cadris/study/weights.py $(VENV)/installed
 	$(CADRIS) weights --bits 10 --split-msbs 2 -o $@
 
 # Capacitor array of the 10-bit set: layout, and a netlist that signoff compares with cells/cdac.spice
 cdac: build/gds/cdac.gds
 
-build/gds/cdac.gds: build/w10.json cadris/cdac.py cadris/cdac_tiler.py cadris/templates/cdac.spice.j2
+build/gds/cdac.gds: build/w10.json cadris/array/cdac.py cadris/array/tiler.py cadris/array/templates/cdac.spice.j2
 	$(CADRIS) compile cdac build/w10.json --centroid --spice build/netlist/cdac.spice --gds $@
 
 # Rewrite the committed array netlist after a change of weights or compiler
@@ -90,7 +90,7 @@ caps: cdac
 # Traced common-mode window of the 10-bit set (signoff compares it with benches/cm_window.spice)
 window: build/benches/cm_window.spice
 
-build/benches/cm_window.spice: build/w10.json cadris/swing.py cadris/convert.py cells/comparator.sizes.json data/cdac_caps.json
+build/benches/cm_window.spice: build/w10.json cadris/study/swing.py cadris/study/convert.py cells/comparator.sizes.json data/cdac_caps.json
 	$(CADRIS) swing build/w10.json --window $@
 
 # Rewrite the committed window after a change of weights, sizes or trace

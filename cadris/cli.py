@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from cadris import study
+from cadris.study import commands as study
 from cadris.files import InputError
 
 
@@ -113,35 +113,35 @@ def main(argv=None):
         return 0
     try:
         if args.command == "schematic":
-            from cadris import comparator
+            from cadris.comparator import schematic as comparator
             comparator.build(args.sizes, args.out)
         elif args.command == "weights":
             return study.weights_command(args)
         elif args.command == "settle":
             return study.settle_command(args)
         elif args.command == "swing":
-            from cadris import swing as swing_module
+            from cadris.study import swing as swing_module
             return swing_module.swing_command(args)
         elif args.command == "size":
-            from cadris import size as size_module
+            from cadris.comparator import size as size_module
             return size_module.size_command(args)
         elif args.command == "gmid":
-            from cadris import gmid as gmid_module
+            from cadris.comparator import gmid as gmid_module
             return gmid_module.gmid_command(args)
         elif args.command == "compile":
-            from cadris import cdac
+            from cadris.array import cdac
             return cdac.compile_command(args)
         elif args.command == "caps":
-            from cadris import arraycaps
+            from cadris.array import caps as arraycaps
             return arraycaps.caps_command(args)
         elif args.command == "linearity":
-            from cadris import linearity as linearity_module
+            from cadris.study import linearity as linearity_module
             return linearity_module.linearity_command(args)
         elif args.command == "check":
-            from cadris import cdac_check
+            from cadris.array import check as cdac_check
             return cdac_check.check_command(args)
         elif args.command == "prove":
-            from cadris import proofs
+            from cadris.comparator import proofs
             return proofs.prove_command(args)
     except InputError as error:
         print(f"cadris {args.command}: {error}", file=sys.stderr)

@@ -38,7 +38,7 @@ not built yet, the step of the plan that builds it is named and the item stays i
      - high
      - DNL and INL are taken inside the nominal input window, and a code with no width there counts as
        DNL = -1 LSB.
-     - ``cadris/convert.py`` takes edges inside the window only. ``tests/test_convert.py`` applies
+     - ``cadris/study/convert.py`` takes edges inside the window only. ``tests/test_convert.py`` applies
        ``tests/faults/decoder_offset.patch`` to a copy of the package, and the loop reports codes 0 to
        R/2 - 1 (0 to 33) missing on the 10-bit set. The fault's entry held to spec:dnl comes with the
        linearity bench (step 6).

@@ -10,7 +10,9 @@ from pathlib import Path
 
 import pytest
 
-from cadris import arraycaps, gmid, weights as weightset
+from cadris.array import caps as arraycaps
+from cadris.comparator import gmid
+from cadris.study import weights as weightset
 from cadris.files import InputError
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -9,7 +9,9 @@ from pathlib import Path
 
 import pytest
 
-from cadris import arraycaps, cdac, gmid, weights as weightset
+from cadris.array import caps as arraycaps, cdac
+from cadris.comparator import gmid
+from cadris.study import weights as weightset
 
 ROOT = Path(__file__).resolve().parent.parent
 TOOL = ROOT / "tools" / "caps_formula.py"

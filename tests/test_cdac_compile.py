@@ -9,7 +9,8 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from cadris import cdac, cdac_tiler, weights as weightset
+from cadris.array import cdac, tiler as cdac_tiler
+from cadris.study import weights as weightset
 
 ROOT = Path(__file__).resolve().parent.parent
 CAPM = cdac_tiler.LAYERS["capm"]

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cadris import convert, weights as weightset
+from cadris.study import convert, weights as weightset
 from cadris.files import InputError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -142,7 +142,7 @@ def test_offset_shifts_every_edge(ten_bit):
 FAULT_SCRIPT = """
 import json
 import cadris
-from cadris import convert, weights
+from cadris.study import convert, weights
 data = weights.weight_set(10, 2)
 result = convert.linearity(convert.ideal(data))
 print(json.dumps({"package": cadris.__file__, "missing": result.missing, "dnl_max": result.dnl_max,

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cadris import gmid
+from cadris.comparator import gmid
 from cadris.files import InputError
 
 ROOT = Path(__file__).resolve().parent.parent

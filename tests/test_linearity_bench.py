@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cadris import convert, linearity, weights as weightset
+from cadris.study import convert, linearity, weights as weightset
 from cadris.files import InputError
 
 ROOT = Path(__file__).resolve().parent.parent

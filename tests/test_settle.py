@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from cadris import settle, weights as weightset
+from cadris.study import settle, weights as weightset
 
 ROOT = Path(__file__).resolve().parent.parent
 HAND = ROOT / "tests" / "cases" / "w4_hand.json"

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cadris import gmid, predict, size
+from cadris.comparator import gmid, predict, size
 from cadris.files import InputError
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from cadris.comparator import TOPOLOGY, load_sizes
+from cadris.comparator.schematic import TOPOLOGY, load_sizes
 from cadris.files import InputError
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cadris import convert, swing, weights as weightset
+from cadris.study import convert, swing, weights as weightset
 
 ROOT = Path(__file__).resolve().parent.parent
 HAND = ROOT / "tests" / "cases" / "w4_swing_hand.json"
@@ -170,7 +170,7 @@ def hand_caps(parasitic_p=300.0, parasitic_n=340.0, weights=HAND, **changes):
 
 
 def gate_and_routing():
-    from cadris.comparator import load_sizes
+    from cadris.comparator.schematic import load_sizes
     w, l, _ = load_sizes(SIZES)["Min1"]
     return w * l * swing.COX_FF_PER_UM2 + swing.ROUTING_ALLOWANCE_FF
 

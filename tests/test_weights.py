@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from cadris import weights as weightset
+from cadris.study import weights as weightset
 from cadris.files import InputError
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from cadris import arraycaps, cdac  # noqa: E402
+from cadris.array import caps as arraycaps, cdac  # noqa: E402
 from cadris.files import InputError, read_json, read_text  # noqa: E402
 
 LIMIT = 0.01

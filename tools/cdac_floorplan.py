@@ -39,7 +39,7 @@ def marks(gds, weights):
     """Overlay shapes from the layout: each capm by its role, the met4 shields and the met5 top-plate buses."""
     import gdstk
 
-    from cadris import cdac
+    from cadris.array import cdac
 
     data, _ = cdac.read_weights(weights)
     placement = cdac.place(data)

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from cadris import arraycaps, cdac, convert
+from cadris.array import caps as arraycaps, cdac
+from cadris.study import convert
 from cadris.files import InputError, read_text, write_atomic
 
 # Coherent sine for SNDR: a prime number of cycles, so every point falls on its own phase

@@ -1,6 +1,6 @@
 """The weights and settle commands"""
 
-from cadris import settle, weights as weightset
+from cadris.study import settle, weights as weightset
 from cadris.files import InputError
 
 

@@ -8,7 +8,9 @@ import re
 import shutil
 from pathlib import Path
 
-from cadris import cdac, gmid, weights as weightset
+from cadris.array import cdac
+from cadris.comparator import gmid
+from cadris.study import weights as weightset
 from cadris.files import InputError, read_text, write_atomic
 
 FREQUENCY_HZ = 1e6
@@ -235,7 +237,7 @@ def caps_command(args):
     reference = weightset.unit_capacitance(w_um, l_um)[0] * 1e15
     print(f"  unit by the PDK's formula: {ca * 1e15:g} fF/um2 x ({w_um:g} + {dw_um:g}) um x ({l_um:g} + {dw_um:g}) um = "
           f"{unit_fF:.4f} fF ({parameters}, .lib {CORNER})")
-    print(f"  cadris.weights.unit_capacitance gives {reference:.4f} fF ({reference / unit_fF - 1:+.3%}), "
+    print(f"  cadris.study.weights.unit_capacitance gives {reference:.4f} fF ({reference / unit_fF - 1:+.3%}), "
           f"the weights file {data['unit']['capacitance_fF']:g} fF")
 
     # Write the figures before the verdict, because cadris swing reads the top plates whatever the formula says

@@ -10,7 +10,7 @@ from pathlib import Path
 import gdstk
 import numpy as np
 
-from cadris import cdac, cdac_tiler
+from cadris.array import cdac, tiler as cdac_tiler
 from cadris.files import InputError, read_text
 
 CONDUCTORS = ("met1", "met2", "met3", "capm", "met4", "met5")

@@ -11,11 +11,11 @@ from pathlib import Path
 
 from scipy import integrate, special
 
-from cadris import gmid
-from cadris.comparator import TOPOLOGY
+from cadris.comparator import gmid
+from cadris.comparator.schematic import TOPOLOGY
 from cadris.files import InputError
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 
 # Devices whose mismatch moves the trip point; the second of each pair mirrors the first
 MATCHED = ("Min1", "Mmid1", "Mlatn1", "Mlatp1", "Mpre1", "Minvn1", "Minvp1")

@@ -7,7 +7,7 @@ import jinja2
 
 # Routing of the array
 #
-# Positions are those of cadris.cdac.place: grid columns from the left and rows from the bottom, ring
+# Positions are those of cadris.array.cdac.place: grid columns from the left and rows from the bottom, ring
 # included, at a pitch of 3.48 um x 4.04 um for a 2.0 um unit. Every position holds one cap_mim_m3_1 of
 # the weights file's W x L, unit and dummy alike. Its capm (89/44) lies on a met3 bottom plate that
 # overhangs it by 0.14 um on three sides and by 0.70 um at the bottom, where this tab carries the plate's

@@ -8,8 +8,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from cadris import gmid, predict
-from cadris.comparator import TOPOLOGY, load_sizes
+from cadris.comparator import gmid, predict
+from cadris.comparator.schematic import TOPOLOGY, load_sizes
 from cadris.files import InputError, read_json, write_atomic
 
 BOLTZMANN = 1.380649e-23

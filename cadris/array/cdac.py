@@ -7,7 +7,8 @@ import time
 from fractions import Fraction
 from pathlib import Path
 
-from cadris import cdac_tiler, weights as weightset
+from cadris.array import tiler as cdac_tiler
+from cadris.study import weights as weightset
 from cadris.files import InputError
 
 SIDES = ("P", "N")

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from cadris import convert, weights as weightset
+from cadris.study import convert, weights as weightset
 from cadris.files import InputError, read_json, write_atomic
 
 # Oxide capacitance of the 1.8 V devices (toxe 4.148 nm in the PDK's models)
@@ -175,7 +175,7 @@ def extracted_from(data, caps_path=CAPS_FILE):
 def default_parasitic(sizes_path="cells/comparator.sizes.json", caps_path=CAPS_FILE):
     """Top-plate parasitic of each side (fF): the extracted array's own figure, the input device's gate area
     times the oxide capacitance, and a routing allowance. Returns ({side: fF}, how it was found)."""
-    from cadris.comparator import load_sizes
+    from cadris.comparator.schematic import load_sizes
     array = array_parasitic(caps_path)
     w, l, _ = load_sizes(sizes_path)["Min1"]
     gate = w * l * COX_FF_PER_UM2
@@ -223,7 +223,7 @@ class Trace:
 
 def trace(data, parasitic_p, parasitic_n=None, split=None):
     """Common mode before every decision of every decision path. Parasitics are in unit capacitors."""
-    from cadris import decoder
+    from cadris.study import decoder
     split = data["split_msbs"] if split is None else split
     parasitic_n = parasitic_p if parasitic_n is None else parasitic_n
     count = data["decisions"]

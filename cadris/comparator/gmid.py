@@ -17,7 +17,7 @@ import numpy as np
 
 from cadris.files import InputError, write_atomic
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 LIMITS = "signoff/sar_core.limits.toml"
 KIT = "sky130"
 DEVICES = ("nfet_01v8", "pfet_01v8")

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from cadris import decoder, weights as weightset
+from cadris.study import decoder, weights as weightset
 
 
 @dataclass

@@ -1,0 +1,1 @@
+"""The capacitor array"""

@@ -68,7 +68,10 @@ at commit 70ca13a:
 
 | folder | contents |
 |---|---|
-| `cadris/` | the Python package and the `cadris` command (schematic, weights, settle, swing, gmid, size, prove, the decoder and the behavioural loop) |
+| `cadris/` | the `cadris` command (`cli.py`) and the readers that every block shares (`files.py`) |
+| `cadris/study/` | weights, settle, swing, the decoder, the behavioural loop and the linearity bench |
+| `cadris/comparator/` | gm/ID tables, sizing, predictions, proofs and the schematic writer |
+| `cadris/array/` | placement, tiler and netlister of the array, its layout check and its capacitances |
 | `data/` | the gm/ID tables, the Pelgrom coefficients and the wiring estimate that the sizing tool reads, each written by the command it names |
 | `tools/` | the offset cross-check, the offset histogram, the wiring-capacitance reader, the dynamic-offset level spread, the array's floorplan picture and compile benchmark |
 | `cells/` | the comparator's sizes file, its xschem schematic and SPICE netlist (both written by `make schematic` from the sizes file), and the array's netlist (written by `make cdac-update`) |

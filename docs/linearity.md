@@ -3,8 +3,8 @@
 The linearity testbench holds rows 5 (|DNL| at most 0.5 LSB) and 6 (|INL| at most 1 LSB) of the
 specification on the extracted capacitor array. It measures each group's capacitance with `.ac` on
 the netlist that the sign-off run extracted, builds the behavioural loop's array from those
-capacitances, and converts with the product's own loop (`cadris/convert.py`) and decoder
-(`cadris/decoder.py`). Because the run supplies its own netlist and models, the process corner, the
+capacitances, and converts with the product's own loop (`cadris/study/convert.py`) and decoder
+(`cadris/study/decoder.py`). Because the run supplies its own netlist and models, the process corner, the
 capacitor mismatch of a sample and a layout fault all reach the figures.
 
 ## Method
@@ -19,7 +19,7 @@ It takes these steps.
 1. One ngspice process (one thread) includes the header and the extracted `cdac` and puts a 0 V
    source on every port. Each pass of the `.control` loop drives one port with AC 1 V at 1 MHz and
    reads the current into both top plates, so 29 passes give every port's capacitance to TOPP and
-   TOPN. The deck and its parser are those of `cadris caps` (`cadris/arraycaps.py`).
+   TOPN. The deck and its parser are those of `cadris caps` (`cadris/array/caps.py`).
 2. The weight of each group, split half and termination is its capacitance to its own top plate
    minus its capacitance to the other top plate. A group that also
    couples to the opposite plate moves that plate the other way when it switches, and the
@@ -157,7 +157,7 @@ Two faults of the specification are held to row dnl, and `signoff run` plants bo
 
 Run: `taskset -c 2-4 signoff run signoff/sar_core.toml --only faults --out /tmp/lin_faultrun` at commit
 01146ea, which caught all nine faults in 565 s. The one-unit fault is also held to LVS by its entry
-msb_unit_removed. The decoder fault changes only `cadris/decoder.py`, which the bench imports when it
+msb_unit_removed. The decoder fault changes only `cadris/study/decoder.py`, which the bench imports when it
 runs, so its entry has no build.
 
 ### One MSB unit removed

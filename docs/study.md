@@ -105,7 +105,7 @@ totals differ by 0.05 tau because the paper multiplies the rounded largest step 
 
 ## The decoder and the behavioural loop
 
-`cadris/decoder.py` turns a conversion's decisions into the binary code. `cadris/convert.py` is the
+`cadris/study/decoder.py` turns a conversion's decisions into the binary code. `cadris/study/convert.py` is the
 behavioural loop. It takes the capacitance of each group on each side (split groups as their two
 halves), the termination and the top-plate parasitic, samples a differential input on the bottom
 plates around VREF/2, switches the array after each decision as the array does, and decodes. It
