@@ -31,7 +31,7 @@ schematic: install
 layout: build/gds/comparator.gds
 
 build/gds/comparator.gds: layout/comparator.tcl cells/comparator.sizes.json
-	rm -rf build/magic && mkdir -p build/magic build/gds
+	rm -rf build/magic $@ && mkdir -p build/magic build/gds
 	cd build/magic && COMPARATOR_GDS=$(CURDIR)/build/gds/comparator.gds \
 		magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/comparator.tcl > magic.log 2>&1 \
 		|| { tail -20 magic.log; exit 1; }

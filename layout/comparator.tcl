@@ -84,13 +84,21 @@ proc metal_pieces {cell} {
     return $boxes
 }
 
-# Generate a device cell and read its strips and gate pads in cell coordinates
+# Generate a device cell and read its strips and gate pads in cell coordinates. Each cell is renamed
+# after its parameters and made once, because the generator's hashed names can repeat for devices
+# that differ only in their finger count, and a repeat overwrites the first cell.
+set made_cells [dict create]
 proc make_cell {model finger l nf pads} {
+    global made_cells
+    set key [list $model $finger $l $nf $pads]
+    if {[dict exists $made_cells $key]} { return [dict get $made_cells $key] }
     set topc [expr {$pads eq "top"}]
     set botc [expr {$pads ne "top"}]
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $finger l $l nf $nf m 1 guard 0 \
+    set generated [magic::gencell_makecell sky130::sky130_fd_pr__$model w $finger l $l nf $nf m 1 guard 0 \
                   topc $topc botc $botc full_metal 1 viasrc 100 viadrn 100 viagate 100]
-    load $cell
+    set cell [string map {. p} "${model}_w${finger}_l${l}_nf${nf}_$pads"]
+    load $generated
+    cellname rename $generated $cell
     save $cell
     load comparator
     set pieces [metal_pieces $cell]
@@ -118,7 +126,9 @@ proc make_cell {model finger l nf pads} {
             error "cell $cell: gate contacts on both sides (w $finger l $l nf $nf); use nf = 1 at this length"
         }
     }
-    return [dict create cell $cell strips [lsort -real -index 0 $strips] gates [lsort -real -index 0 $gates]]
+    set made [dict create cell $cell strips [lsort -real -index 0 $strips] gates [lsort -real -index 0 $gates]]
+    dict set made_cells $key $made
+    return $made
 }
 
 proc shifted {pieces dx dy} {
