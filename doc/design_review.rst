@@ -40,8 +40,9 @@ not built yet, the step of the plan that builds it is named and the item stays i
        DNL = -1 LSB.
      - ``cadris/study/convert.py`` takes edges inside the window only. ``tests/test_convert.py`` applies
        ``tests/faults/decoder_offset.patch`` to a copy of the package, and the loop reports codes 0 to
-       R/2 - 1 (0 to 33) missing on the 10-bit set. The fault's entry held to spec:dnl comes with the
-       linearity bench (step 6).
+       R/2 - 1 (0 to 33) missing on the 10-bit set. The linearity bench (``cadris linearity``) runs
+       the product's loop and decoder on each sign-off run's extracted array, and the fault entry
+       decoder_offset_dnl fails row dnl with 1 LSB at every corner in every ``signoff run``.
    * - R3
      - Lone edges at binary carry codes give no code width, and for a non-binary set the binary carries
        lie about 8 LSB from the inputs where decision 3 flips.
@@ -123,7 +124,7 @@ not built yet, the step of the plan that builds it is named and the item stays i
        LVS.
      - The removed-unit fault (``tests/faults/msb_unit_removed.patch``) fails lvs of the array in every
        sign-off run: the merged group has 508 um2 of capm in the layout against 512 um2 in the netlist.
-       Its entry held to spec:dnl comes with the linearity bench.
+       Its second entry, msb_unit_removed_dnl, fails row dnl with about 0.8 LSB at every corner.
 
 Second review
 -------------
@@ -158,8 +159,9 @@ shortest simulation that shows it, where the part exists.
      - high
      - The ``.ac`` run measures each group's capacitance to both top plates, and the behavioural loop
        weights the group by own-side minus opposite-side capacitance.
-     - The linearity bench is step 6, not built yet; the rule stands in the reasons of
-       ``sar_core:spec:dnl*`` and ``sar_core:spec:inl*``.
+     - ``cadris linearity`` (the linearity bench of ``signoff run``) drives each bottom-plate port of
+       the run's own extracted array with ``.ac``, reads both top-plate currents and weights each group
+       by the difference. ``tests/test_linearity_bench.py`` holds the weighting on hand-written arrays.
    * - C3
      - The static noise case holds the latch tail off, so the latch adds nothing to ``.noise``. A first
        stage at 0.60 mV and a latch at 0.60 mV input-referred give 0.85 mV, yet the row reads 0.60 mV.
@@ -251,3 +253,66 @@ its layout check), found before those steps were built.
        instances in one deck with a fixed seed, and fails beyond 15 % (``tests/test_gmid.py`` holds
        the limit just inside and just past on both sides). The run that made the committed tables
        (commit 800eebd) lies within 6 % at all four points.
+
+Review of steps 6 to 10
+-----------------------
+
+The findings below are those that the design review gives for steps 6 to 10 (linearity, the central
+block, the SAR logic with the carry bench, and the views), found before those steps were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Held by
+   * - E1
+     - A settling allowance of the redundancy plus half an LSB is about twice too generous: the move
+       after decision k is seen by decision k+1, which tolerates only q(k+1)/2. A driver at 2.08 tau
+       leaves 32 LSB at decision 2 where 18 are tolerated, and the loop gives a largest DNL of 14 LSB.
+     - high
+     - The settling rule becomes C_k e^(-t/tau) at most q(k+1)/2 less 0.5 LSB, and 0.1 LSB where that
+       leaves less. The drivers are sized to it at ss_hot and a dacsettle bench holds it at every corner.
+     - Step 7, being built: ``cadris settle`` prints the rule, the drivers are sized to it, and the
+       dacsettle bench with its weak-driver fault holds it. Until it lands the item stands as
+       ``cadris:cell:sar_core`` in ``signoff/pending``.
+   * - E2
+     - The carry bench never simulates its bracket ends, so it cannot report a DNL above about 0.5 LSB,
+       and a missing code under a common 0.6 LSB offset reads 0.
+     - high
+     - Both bracket ends are converted first and must straddle the edge, a bracket that does not is
+       widened once to +-3 LSB and then gives no figure, and the common shift is printed.
+     - Step 8, not built yet. The rule stands in the reason of ``sar_core:spec:dnl_carry``.
+   * - E3
+     - OpenVAF on this machine runs ``@(cross())`` statements on every evaluation, ignores the delay of
+       ``transition()`` and crashes ngspice in ``absdelay``, so a comparator model written to the
+       standard follows its input while CLK is high.
+     - medium
+     - The comparator is modelled as a continuous-time latch with a ``ddt`` regeneration node and a
+       reset conductance, checked at three points against the transistor level.
+     - Step 9, not built yet (``cadris:view:verilog_a``).
+   * - E4
+     - At ss, 1.62 V, -40 C the first comparator gave no decision within about 0.07 mV of its trip
+       point, and logic that steps only on valid leaves the group unswitched.
+     - medium
+     - The SAR logic takes d_k = 0 at the falling CLK edge when no output is low, steps the group and
+       counts the event. The comparator itself was resized for that crossing (latch PMOS at
+       L = 0.18 um), so an input 0.01 mV from its trip point decides there in about 5.4 ns.
+     - The comparator's part: row cm_shift_ss_cold (8 samples at ss_cold) in ``signoff run`` and the
+       fault latch_pmos_long, which puts the latch PMOS back at 8 um by 0.5 um and must fail that row.
+       The logic's part is step 8, not built yet.
+   * - E5
+     - The plan's CI budget lines added up to 56 minutes, and 3 minutes of linearity cannot hold 46
+       command runs that each load the models.
+     - low
+     - Linearity is budgeted at 5 minutes and the total is restated from the lines.
+     - The README's CI table gives each step's measured minutes from one ``.ci/run`` on two cores.
+
+The same review checked two cases and found them sound: one MSB unit removed gives a DNL of about
+-0.87 LSB in a per-side charge model, and the decoder without its offset leaves codes 0 to 33 without
+width. The linearity bench gives -0.80 LSB for the first (faults msb_unit_removed_dnl, the clean
+array's code 512 being 0.09 LSB wide already) and 1 LSB with codes 0 to 33 missing for the second
+(fault decoder_offset_dnl), in every ``signoff run``.

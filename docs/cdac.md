@@ -132,9 +132,10 @@ and in that run every row of the clean array read 0.
 
 `cadris caps cdac` simulates the extracted array with `.ac` at 1 MHz (tt models). It drives each
 bottom-plate port in turn with every other port held at AC ground, and reads the current into both
-top plates. It writes `data/cdac_caps.json`, which `cadris swing` reads for its top-plate parasitic
-and the linearity testbench will read for each group's weight (own side minus opposite side). After
-a change of the layout, run `make caps` and commit the file.
+top plates. It writes `data/cdac_caps.json`, which `cadris swing` reads for its top-plate parasitic.
+The linearity testbench runs the same `.ac` deck on each sign-off run's own extracted array instead,
+so it never reads this file (docs/linearity.md). After a change of the layout, run `make caps` and
+commit the file.
 
 Run: `make caps` at commit ed0e9ea.
 
@@ -160,9 +161,10 @@ Run: `make caps` at commit ed0e9ea.
 | TOPN | 5652.8 | 5281.9 | 370.9 |
 
 The PDK's formula gives 9.245 fF a unit (2 fF/um2 on 2.15 um by 2.15 um, the drawn 2.0 um plus
-the model's 0.15 um). Every group lies 4.57 % to 4.66 % above it, outside the 2 % that the
-cross-check allows, so the check fails. The miss is written in the reason of `sar_core:spec:dnl*` in
-`signoff/pending`, the row of the linearity testbench that will read these capacitances. The excess is the
+the model's 0.15 um). Every group lies 4.57 % to 4.66 % above it. `tools/caps_formula.py` therefore
+compares the `.ac` figure with the formula plus the extracted coupling between the group's bottom-plate
+net and its own top plate, summed from the netlist, within 1 % (docs/linearity.md gives the run). The
+formula alone is printed beside it. The excess is the
 same 0.43 fF on every unit: Magic extracts a wiring capacitor between each bottom plate and its own top
 plate (54.65 fF between BPA1 and TOPP over 128 units), in addition to the device. Because it is the
 same on every unit, the ratios between groups, which set the linearity, move by less than 0.1 %.
