@@ -34,6 +34,8 @@ def main(argv=None):
     settle = commands.add_parser("settle", help="settling requirement of each step of a weight set")
     settle.add_argument("weights", help="weights file")
     settle.add_argument("--binary", action="store_true", help="also the binary set of the same resolution")
+    settle.add_argument("--demo", action="store_true",
+                        help="also show the design rule with the behavioural loop (threshold errors, first-order settling)")
 
     swing = commands.add_parser("swing", help="trace the top-plate common mode and the switching energy of a weight set")
     swing.add_argument("weights", help="weights file")

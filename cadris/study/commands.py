@@ -1,5 +1,7 @@
 """The weights and settle commands"""
 
+import math
+
 from cadris.study import settle, weights as weightset
 from cadris.files import InputError
 
@@ -58,4 +60,51 @@ def settle_command(args):
             print(f"  {name:30s} rebuilt {value:6.2f} tau, published {published:6.2f} tau, difference {value - published:+.2f} tau")
         print("  The published totals are the rounded largest step times the cycle count (4.16 x 11 and 7.62 x 10),")
         print("  so the rebuilt totals, from the unrounded steps, differ from them by that rounding only.")
+    print("\n".join(rule_lines(data)))
+    if args.demo:
+        print("\n".join(demo_lines(data)))
     return 0
+
+
+def rule_lines(data):
+    """The design rule of review E1 beside the paper's, per step."""
+    rule = settle.driver_rule(data)
+    available, period = rule["available_ns"], rule["period_ns"]
+    lines = ["Design rule (review E1): the move after decision k, C_k = w_k/2, is seen first by decision k+1, which",
+             f"  tolerates q(k+1)/2; it must settle to C_k e^(-t/tau) <= q(k+1)/2 - {settle.COMPARATOR_LSB:g} LSB (the comparator's noise and",
+             f"  dynamic offset), at least {settle.FLOOR_LSB:g} LSB (*), with t = {available:g} ns of a {period:g} ns clock",
+             f"  step  C_k (LSB)  seen by  tolerance (LSB)  allowance (LSB)  t/tau  tau_max at {available:g} ns  older moves (LSB)"]
+    for step in rule["steps"]:
+        allowance = f"{step['allowance']:g}{'*' if step['floor'] else ' '}"
+        tau_max = f"{step['tau_max_ns']:.2f} ns" if math.isfinite(step["tau_max_ns"]) else "any"
+        lines.append(f"  {step['step']:4d}  {step['move']:9g}  {step['decision']:7d}  {step['tolerance']:15g}  {allowance:>16s}"
+                     f"  {step['n_tau']:5.2f}  {tau_max:>15s}  {step['older_lsb']:17.2f}")
+    steps = rule["steps"]
+    worst = max(steps, key=lambda step: step["older_lsb"])
+    lines.append(f"  the rule needs {rule['largest']:.2f} tau at most (step {rule['largest_step']}, tau_max {rule['tau_max_ns']:.2f} ns), "
+                 f"{min(step['n_tau'] for step in steps):.2f} tau at least; "
+                 f"the paper's rule {settle.requirement(data)['largest']:.2f} tau at most")
+    lines.append("  older moves: what the earlier moves still leave at the decision, of one sign, with every group at its")
+    lines.append(f"  own limit: up to {worst['older_lsb']:.2f} LSB (decision {worst['decision']}), taken from the "
+                 f"{settle.COMPARATOR_LSB:g} LSB kept for the comparator")
+    if worst["older_lsb"] >= settle.COMPARATOR_LSB:
+        lines.append(f"  more than the {settle.COMPARATOR_LSB:g} LSB kept for the comparator: the groups before decision "
+                     f"{worst['decision']} need to settle beyond their own limit")
+    return lines
+
+
+def demo_lines(data):
+    """The behavioural loop's demonstration of the rule on ideal capacitances."""
+    demo = settle.demo(data)
+    lines = [f"Loop demonstration (ideal capacitances): a fixed threshold error at decision {demo['decision']}, "
+             f"tolerance q/2 = {demo['tolerance']:g} LSB",
+             "  error (LSB)  inside  edges moved  DNL max (LSB)  INL max (LSB)  missing codes"]
+    for row in demo["errors"]:
+        lines.append(f"  {row['error']:+11.2f}  {'yes' if row['inside'] else 'no':>6s}  {row['edges_moved']:11d}"
+                     f"  {row['dnl_max']:13.3f}  {row['inl_max']:13.3f}  {row['missing']:13d}")
+    lines.append(f"First-order settling of every group, {demo['available_ns']:g} ns from a move to the next decision, "
+                 f"decisions {demo['period_ns']:g} ns apart unless said")
+    lines.append(f"  {'case':50s}  DNL max (LSB)  INL max (LSB)  missing codes")
+    for row in demo["settling"]:
+        lines.append(f"  {row['case']:50s}  {row['dnl_max']:13.3f}  {row['inl_max']:13.3f}  {row['missing']:13d}")
+    return lines
