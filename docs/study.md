@@ -79,6 +79,81 @@ Run: `cadris settle build/w10.json --binary` at commit 70ca13a.
 The non-binary set needs a third of the binary set's synchronous settling time. Its largest step
 moves to decision 9, the first step with no redundancy left below it.
 
+## The design's settling rule
+
+The rule above is the paper's, kept for the comparison with its published figures. It is about twice
+too generous for this switching (review E1). The move after decision k, C_k = w_k/2 LSB on the
+differential threshold, is seen first by decision k+1, and a threshold error there is corrected by
+the later decisions only up to q(k+1)/2. The design's rule is therefore C_k e^(-t/tau) at most
+q(k+1)/2 less 0.5 LSB, which is kept for the comparator's noise and dynamic offset, and at most
+0.1 LSB where that leaves less. On the 10-bit set the floor applies where q(k+1) is 0 (steps 8 to
+10). Where q(k+1) is 2, the allowance is 0.5 LSB, above the floor. The drivers get t = 11 ns of a
+16 ns clock, so the largest time constant of a group is tau_max = 11 ns / n_tau. `cadris settle FILE`
+prints this table below the paper's. `cadris/study/settle.py` gives it to the driver sizing as
+`driver_rule(data, available_ns=11.0, period_ns=16.0)` and checks chosen or measured time constants
+with `check_taus(data, tau_ns, available_ns=11.0, period_ns=16.0)`.
+
+Run: `cadris weights --bits 10 --split-msbs 2 -o build/w10.json` and `cadris settle build/w10.json
+--demo` at commit bde3124.
+
+| step k | C_k (LSB) | seen by decision | tolerance q(k+1)/2 (LSB) | allowance (LSB) | n_tau = t/tau | tau_max at 11 ns | older moves (LSB) |
+|---|---|---|---|---|---|---|---|
+| 1 | 256 | 2 | 18 | 17.5 | 2.68 | 4.10 ns | 0.00 |
+| 2 | 136 | 3 | 10 | 9.5 | 2.66 | 4.13 ns | 0.35 |
+| 3 | 72 | 4 | 6 | 5.5 | 2.57 | 4.28 ns | 0.21 |
+| 4 | 38 | 5 | 4 | 3.5 | 2.38 | 4.61 ns | 0.13 |
+| 5 | 20 | 6 | 2 | 1.5 | 2.59 | 4.25 ns | 0.11 |
+| 6 | 11 | 7 | 1 | 0.5 | 3.09 | 3.56 ns | 0.04 |
+| 7 | 6 | 8 | 1 | 0.5 | 2.48 | 4.43 ns | 0.01 |
+| 8 | 3 | 9 | 0 | 0.1 (floor) | 3.40 | 3.23 ns | 0.01 |
+| 9 | 2 | 10 | 0 | 0.1 (floor) | 3.00 | 3.67 ns | 0.00 |
+| 10 | 1 | 11 | 0 | 0.1 (floor) | 2.30 | 4.78 ns | 0.00 |
+
+The large groups need 2.57 to 2.68 tau and step 8 needs the most, 3.40 tau (tau_max 3.23 ns), where
+the paper's rule asks 2.08 tau at most. A single time constant of 3.3 ns for every group misses only
+step 8, by 2 %. The last column is what the earlier moves still leave at the same decision, taken
+all of one sign, with every group exactly at its own limit and the decisions 16 ns apart. It comes
+out of the 0.5 LSB kept for the comparator: 0.35 LSB at decision 3 (the rest of step 1, 256
+e^-(2.68 (1 + 16/11))) leaves 0.15 LSB there. The drivers should therefore not sit exactly at every
+limit, or `check_taus` should be held to the whole tolerance.
+
+### The rule in the behavioural loop
+
+The loop (`cadris/study/convert.py`) takes two options for this, both off by default. `errors={k: e}`
+adds e LSB to what the comparator sees at decision k (positive favours a positive decision).
+`n_tau` (one figure, or one per group) makes each bottom plate follow its move as a first-order RC:
+e^(-n_tau) of the move is still missing at the next decision, and the rest decays by
+e^(-period n_tau) per later decision, where `period` is the decision period in units of t (16/11
+below; the default of 1 is the pessimistic reading). The plates are settled before decision 1. Same
+run as the table, ideal capacitances of the 10-bit set.
+
+A fixed threshold error at decision 2 (tolerance q(2)/2 = 18 LSB):
+
+| error (LSB) | code edges moved | largest DNL (LSB) | missing codes |
+|---|---|---|---|
+| +17.75 and -17.75 | 0 | 0.000 | 0 |
+| +18.25 and -18.25 | 2 | 0.250 | 0 |
+| +19.00 and -19.00 | 2 | 1.000 | 2 |
+
+Inside the tolerance no code changes. Past it, the excess comes out as DNL, and a whole LSB of excess
+as missing codes. tests/test_settling_rule.py checks this at decisions 2 and 5, with both signs,
+0.05 LSB inside and 0.05 LSB and 1 LSB past.
+
+First-order settling, 11 ns from a move to the next decision and decisions 16 ns apart:
+
+| settling | largest DNL (LSB) | largest INL (LSB) | missing codes |
+|---|---|---|---|
+| paper's rule, 2.08 tau for every group | 14.142 | 13.940 | 76 |
+| design rule, 3.40 tau for every group | 0.134 | 0.135 | 0 |
+| design rule, every group at its own n_tau | 0.215 | 0.213 | 0 |
+| the same, rest decaying by only e^(-n_tau) per decision | 0.802 | 0.618 | 0 |
+
+At 2.08 tau the move of group 1 leaves 256 e^-2.08 = 32 LSB at decision 2, which tolerates 18, and
+the loop gives review E1's 14 LSB of DNL. The design rule keeps the DNL below 0.5 LSB, with every
+group at 3.40 tau or at its own limit. The last row shows the limit of the per-step rule. If the
+older moves decay by only e^(-n_tau) per decision, they add about 1.2 LSB at decision 3 and the DNL
+reaches 0.8 LSB. The loop's cases come from `settle.demo(data)`.
+
 ## The paper's set rebuilt
 
 `cadris weights --paper` rebuilds the paper's 11-bit set with units of 8 LSB and the same rule. It
