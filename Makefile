@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CADRIS := $(PYTHON) -m cadris.cli
 
-.PHONY: all install netlist schematic layout cdac cdac-update caps window window-update gmid size signoff demo test unit cross-check prove offset-plot clean
+.PHONY: all install netlist schematic layout drivers sar_core size-drivers cdac cdac-update caps window window-update gmid size signoff demo test unit cross-check prove offset-plot clean
 
 all: netlist layout cdac window
 
@@ -19,16 +19,20 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 # Netlist of the comparator, written from its sizes file into build/ (signoff compares it with cells/)
-netlist: build/netlist/comparator.spice
+netlist: build/netlist/comparator.spice build/netlist/sar_core.spice
 
 build/netlist/comparator.spice: cells/comparator.sizes.json cadris/comparator/schematic.py $(VENV)/installed
 	$(CADRIS) schematic comparator --out build/netlist
 
-# Rewrite the committed schematic and netlist after a change of sizes
-schematic: install
-	$(CADRIS) schematic comparator --out cells
+build/netlist/sar_core.spice: cells/drivers.sizes.json build/w10.json cadris/core/netlist.py cadris/core/sizes.py $(VENV)/installed
+	$(CADRIS) schematic sar_core --out build/netlist
 
-layout: build/gds/comparator.gds
+# Rewrite the committed schematic and netlist after a change of sizes
+schematic: install build/w10.json
+	$(CADRIS) schematic comparator --out cells
+	$(CADRIS) schematic sar_core --out cells
+
+layout: build/gds/comparator.gds build/gds/sar_core.gds
 
 build/gds/comparator.gds: layout/comparator.tcl cells/comparator.sizes.json
 	rm -rf build/magic $@ && mkdir -p build/magic build/gds
@@ -37,6 +41,24 @@ build/gds/comparator.gds: layout/comparator.tcl cells/comparator.sizes.json
 		|| { tail -20 magic.log; exit 1; }
 	@test -s build/gds/comparator.gds || { echo "layout: magic wrote no GDS; see build/magic/magic.log"; exit 1; }
 	@echo "layout: wrote build/gds/comparator.gds"
+
+# Drivers, top-plate switches and inverters of sar_core, drawn from their sizes file (KLayout)
+drivers: build/gds/drivers.gds
+
+build/gds/drivers.gds: layout/drivers.py cells/drivers.sizes.json build/w10.json cadris/core/sizes.py $(VENV)/installed
+	$(PYTHON) layout/drivers.py
+
+# The central block: array, comparator and drawn cells assembled (KLayout)
+sar_core: build/gds/sar_core.gds
+
+build/gds/sar_core.gds: layout/sar_core.py build/gds/drivers.gds build/gds/comparator.gds build/gds/cdac.gds
+	$(PYTHON) layout/sar_core.py
+
+# Size the drivers and top-plate switches at ss_hot from the extracted array (outside CI, about 2 minutes
+# on 3 cores; make caps first), then rewrite the committed netlist
+size-drivers: install build/w10.json
+	$(CADRIS) size drivers $(if $(JOBS),--jobs $(JOBS))
+	$(CADRIS) schematic sar_core --out cells
 
 signoff: netlist layout
 	signoff run signoff/sar_core.toml

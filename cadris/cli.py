@@ -20,8 +20,9 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", metavar="COMMAND", parser_class=Parser)
 
     schematic = commands.add_parser("schematic", help="write a cell's xschem schematic and SPICE netlist from its sizes file")
-    schematic.add_argument("cell", choices=["comparator"])
-    schematic.add_argument("--sizes", default="cells/comparator.sizes.json")
+    schematic.add_argument("cell", choices=["comparator", "sar_core"])
+    schematic.add_argument("--sizes", help="sizes file (default: cells/comparator.sizes.json, or cells/drivers.sizes.json for sar_core)")
+    schematic.add_argument("--weights", default="build/w10.json", help="weights file of the array (sar_core)")
     schematic.add_argument("--out", default="cells", help="folder for CELL.sch and CELL.spice")
 
     weights = commands.add_parser("weights", help="derive a non-binary weight set and write its weights file")
@@ -64,7 +65,7 @@ def main(argv=None):
     prove.add_argument("--limit", type=float, default=0.30, help="largest difference as a fraction of the measured figure")
 
     size = commands.add_parser("size", help="size a cell from the gm/ID tables and write its sizes file")
-    size.add_argument("cell", choices=["comparator"])
+    size.add_argument("cell", choices=["comparator", "drivers"])
     size.add_argument("--sigma-os", default="4m", help="offset sigma limit, such as 4m (V)")
     size.add_argument("--noise", default="0.6m", help="rms input noise limit, such as 0.6m (V)")
     size.add_argument("--shift", default="1m", help="common-mode shift limit, such as 1m (V)")
@@ -72,9 +73,14 @@ def main(argv=None):
     size.add_argument("--tables", default="data/gmid", help="folder of the gm/ID tables and pelgrom.json")
     size.add_argument("--wiring", default="data/comparator_wiring.spice", help="wiring capacitance estimate")
     size.add_argument("--limits", default="signoff/sar_core.limits.toml", help="specification with the corners")
-    size.add_argument("--work", default="build/size", help="folder for the ngspice run folders")
+    size.add_argument("--work", help="folder for the ngspice run folders (default: build/size, or build/size_drivers)")
     size.add_argument("--jobs", type=int, help="ngspice runs at a time (default: the CPUs of the affinity mask)")
-    size.add_argument("--out", default="cells/comparator.sizes.json", help="sizes file to write")
+    size.add_argument("--out", help="sizes file to write (default: cells/comparator.sizes.json, or cells/drivers.sizes.json)")
+    size.add_argument("--weights", default="build/w10.json", help="drivers: weights file of the array")
+    size.add_argument("--caps", default="data/cdac_caps.json", help="drivers: group and top-plate capacitances of the extracted array")
+    size.add_argument("--netlist", default="build/extracted/cdac.spice", help="drivers: the extracted array, for the bottom plates' ground capacitance")
+    size.add_argument("--corner", default="ss_hot", help="drivers: corner that the time constants are sized at")
+    size.add_argument("--samples", type=int, default=40, help="drivers: mismatch pairs of top-plate switches")
 
     compile_parser = commands.add_parser("compile", help="compile a cell from its weights file: netlist and layout")
     compile_parser.add_argument("cell", choices=["cdac"])
@@ -114,9 +120,12 @@ def main(argv=None):
         parser.print_help()
         return 0
     try:
-        if args.command == "schematic":
+        if args.command == "schematic" and args.cell == "sar_core":
+            from cadris.core import netlist as core_netlist
+            core_netlist.build(args.sizes or "cells/drivers.sizes.json", args.weights, args.out)
+        elif args.command == "schematic":
             from cadris.comparator import schematic as comparator
-            comparator.build(args.sizes, args.out)
+            comparator.build(args.sizes or "cells/comparator.sizes.json", args.out)
         elif args.command == "weights":
             return study.weights_command(args)
         elif args.command == "settle":
@@ -124,8 +133,15 @@ def main(argv=None):
         elif args.command == "swing":
             from cadris.study import swing as swing_module
             return swing_module.swing_command(args)
+        elif args.command == "size" and args.cell == "drivers":
+            from cadris.core import size as drivers_size
+            args.out = args.out or "cells/drivers.sizes.json"
+            args.work = args.work or "build/size_drivers"
+            return drivers_size.size_command(args)
         elif args.command == "size":
             from cadris.comparator import size as size_module
+            args.out = args.out or "cells/comparator.sizes.json"
+            args.work = args.work or "build/size"
             return size_module.size_command(args)
         elif args.command == "gmid":
             from cadris.comparator import gmid as gmid_module

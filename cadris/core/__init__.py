@@ -1,0 +1,1 @@
+"""The central block: drivers, top-plate switches and the sar_core netlist"""

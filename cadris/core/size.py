@@ -1,0 +1,632 @@
+"""Sizing of the bottom-plate drivers, top-plate switches and inverters"""
+
+import hashlib
+import json
+import math
+import os
+import re
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from cadris.array.cdac import read_weights
+from cadris.comparator import gmid
+from cadris.core import netlist as core_netlist
+from cadris.core import sizes as core_sizes
+from cadris.files import InputError, read_json, read_text, write_atomic
+from cadris.study import settle
+
+CORNER = "ss_hot"
+LENGTH = 0.15
+
+# Aims: every group's time constant at most this share of its limit
+TAU_MARGIN = 0.9
+# SAMPLE falls 8 ns before the first decision; the switches need about 1 ns to open and the enables to
+# turn on, which leaves 7 ns for the start step that every driver takes at once
+START_NS = 7.0
+# Wiring from a driver to its bus in sar_core, added to every bottom plate
+ROUTE_FF = 20.0
+DRIVER_FINGER_MAX = 2.0
+SWITCH_FINGER_MAX = 5.0
+FINGER_STEP = 0.05
+
+# Top-plate switch: the largest kick of a new sample must settle within one clock period
+PERIOD_NS = 16.0
+SWITCH_ACCURACY_LSB = 0.1
+# Edges of the inverters' loads, as a time constant at the sizing corner
+INVERTER_TAU_NS = 0.2
+INVERTER_FINGER_MAX = 2.0
+
+# Each row is scaled until its slowest step uses between LOWEST_FILL and all of its time, aiming at FILL
+ROUNDS = 8
+FILL = 0.85
+LOWEST_FILL = 0.7
+STEP_NS = 0.01
+CONTROL_NS = 1.0
+EDGE_NS = 0.05
+
+# Charge-injection mismatch of the two switches, measured at tt
+MISMATCH_CORNER = "tt"
+MISMATCH_SAMPLES = 40
+MISMATCH_SEED = 1
+SAMPLE_FALL_NS = 2.0
+SAMPLE_EDGE_NS = 0.1
+MISMATCH_READ_NS = 6.0
+
+VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+# Loads
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?\w*", text.strip().lower())
+    if not match:
+        raise ValueError(text)
+    return float(match.group(1)) * SUFFIX.get(match.group(2) or "", 1.0)
+
+
+def ground_caps(path, names):
+    """Capacitance (fF) of each named net to every net but the top plates, from an extracted netlist."""
+    caps = {name: 0.0 for name in names}
+    for number, line in enumerate(read_text(path, "extracted netlist").splitlines(), 1):
+        fields = line.split()
+        if not fields or not fields[0][:1].upper() == "C" or len(fields) < 4:
+            continue
+        try:
+            value = spice_number(fields[3]) * 1e15
+        except ValueError:
+            raise InputError(f"{path}: line {number}: capacitance {fields[3]!r} is not a number") from None
+        first, second = fields[1], fields[2]
+        for net, other in ((first, second), (second, first)):
+            if net in caps and other not in ("TOPP", "TOPN"):
+                caps[net] += value
+    return caps
+
+
+def read_caps(path, names):
+    caps = read_json(path, "capacitance file")
+    try:
+        ports = {name: float(caps["ports"][name]["own_fF"]) for name in names}
+        tops = {side: float(caps["tops"][f"TOP{side}"]["total_fF"]) for side in "PN"}
+        bottoms = {side: float(caps["tops"][f"TOP{side}"]["own_bottom_fF"]) for side in "PN"}
+    except (KeyError, TypeError, ValueError) as error:
+        raise InputError(f"{path}: key {error} is missing or not a number") from None
+    return caps, ports, tops, bottoms
+
+
+def loads(data, caps_path, netlist_path):
+    """Per bottom-plate port: the series capacitance through its top plate, the ground capacitance
+    and the total that its driver sees (fF)."""
+    names = core_sizes.bottom_ports(data)
+    caps, own, tops, _bottoms = read_caps(caps_path, names)
+    digest = hashlib.sha256(Path(netlist_path).read_bytes()).hexdigest() if Path(netlist_path).is_file() else None
+    if digest is None:
+        raise InputError(f"{netlist_path}: no such extracted netlist (signoff extract signoff/sar_core.toml cdac)")
+    if caps.get("netlist_sha256") not in (None, digest):
+        raise InputError(f"{caps_path}: was taken from another extraction than {netlist_path} (netlist_sha256 differs); run make caps")
+    ground = ground_caps(netlist_path, names)
+    result = {}
+    for name in names:
+        top = tops[name[1]]
+        series = own[name] * (top - own[name]) / top
+        result[name] = {"own_fF": own[name], "top_fF": top, "series_fF": series, "ground_fF": ground[name],
+                        "route_fF": ROUTE_FF, "load_fF": series + ground[name] + ROUTE_FF}
+    return result, digest
+
+
+# Aims
+
+def start_rule(data):
+    """The step that every driver takes when SAMPLE falls is seen first by decision 1."""
+    allowance = max(data["redundancy"][0] / 2 - settle.COMPARATOR_LSB, settle.FLOOR_LSB)
+    n_tau = math.log(data["total_units"] / allowance)
+    return {"move": data["total_units"], "allowance": allowance, "n_tau": n_tau, "tau_max_ns": START_NS / n_tau}
+
+
+def group_of(port):
+    digits = re.sub(r"\D", "", port)
+    return int(digits) if digits else None
+
+
+def aims(data, rule, start):
+    """Per kind: the groups it drives, its aim (ns) and the limit that sets it."""
+    kinds = core_sizes.driver_kinds(data)
+    steps = {step["step"]: step for step in rule["steps"]}
+    result = {}
+    for kind, names in kinds.items():
+        groups = sorted({group_of(name) for name in names if group_of(name) is not None})
+        limits = [(steps[group]["tau_max_ns"], f"group {group}") for group in groups if group in steps]
+        limits.append((start["tau_max_ns"], "start step"))
+        tau_max, reason = min(limits)
+        result[kind] = {"groups": groups, "ports": names, "tau_max_ns": tau_max, "set_by": reason,
+                        "aim_ns": TAU_MARGIN * tau_max}
+    return result
+
+
+# Devices
+
+def snap_up(value, step=FINGER_STEP):
+    return math.ceil(value / step - 1e-9) * step
+
+
+def pair_for(w_p, w_n, finger_max):
+    """Equal finger counts for both rows, fingers on the 50 nm grid and at least the kit's 0.42 um."""
+    nf = max(1, math.ceil(max(w_p, w_n) / finger_max - 1e-9))
+    pair = {}
+    for side, width in (("p", w_p), ("n", w_n)):
+        finger = max(core_sizes.MIN_FINGER_W, snap_up(width / nf))
+        pair[side] = {"w": round(finger * nf, 4), "l": LENGTH, "nf": nf}
+    return pair
+
+
+def scaled(pair, factor, finger_max):
+    return pair_for(pair["p"]["w"] * factor, pair["n"]["w"] * factor, finger_max)
+
+
+def needs_change(ratio, size):
+    """A row is resized when it misses its time, or uses too little of it and is not already the smallest."""
+    smallest = size["w"] / size["nf"] <= core_sizes.MIN_FINGER_W + 1e-9 and size["nf"] == 1
+    return ratio > 1.0 or (ratio < LOWEST_FILL and not smallest)
+
+
+def instance(name, model, drain, gate, source, bulk, size):
+    return core_netlist.device(name, model, drain, gate, source, bulk, size)
+
+
+# Decks
+
+def header(library, process, corner):
+    return f".lib {library} {process}\n.temp {corner.temp:g}\n.param vdd = {corner.vdd:g}\n"
+
+
+def resistance_deck(library, corner, drivers, switch, inverters):
+    """On-resistance of every driver's stacks near either rail, of the switch at VCM and of each
+    inverter's devices, from 10 mV across each at DC."""
+    lines = [f"* On-resistance at {corner.name}", header(library, corner.process, corner).rstrip(), "Vdd vdd 0 {vdd}",
+             "Vlow low 0 0.01", "Vhigh high 0 {vdd - 0.01}", "Vcm cm 0 {vdd / 2}", "Vcm2 cm2 0 {vdd / 2 + 0.01}"]
+    measures = []
+    for kind, pair in drivers.items():
+        lines.append(instance(f"Mpd_{kind}", "pfet_01v8", f"mp_{kind}", "0", "vdd", "vdd", pair["p"]))
+        lines.append(instance(f"Mpe_{kind}", "pfet_01v8", f"ph_{kind}", "0", f"mp_{kind}", "vdd", pair["p"]))
+        lines.append(f"Vp_{kind} ph_{kind} high 0")
+        lines.append(instance(f"Mne_{kind}", "nfet_01v8", f"nl_{kind}", "vdd", f"mn_{kind}", "0", pair["n"]))
+        lines.append(instance(f"Mnd_{kind}", "nfet_01v8", f"mn_{kind}", "vdd", "0", "0", pair["n"]))
+        lines.append(f"Vn_{kind} nl_{kind} low 0")
+        measures += [f"let rp_{kind} = 0.01 / abs(i(vp_{kind}))", f"let rn_{kind} = 0.01 / abs(i(vn_{kind}))"]
+    lines.append(instance("Msn", "nfet_01v8", "sw", "vdd", "cm", "0", switch["n"]))
+    lines.append(instance("Msp", "pfet_01v8", "sw", "0", "cm", "vdd", switch["p"]))
+    lines.append("Vsw sw cm2 0")
+    measures.append("let r_switch = 0.01 / abs(i(vsw))")
+    for name, pair in inverters.items():
+        lines.append(instance(f"Mip_{name}", "pfet_01v8", f"ip_{name}", "0", "vdd", "vdd", pair["p"]))
+        lines.append(f"Vip_{name} ip_{name} high 0")
+        lines.append(instance(f"Min_{name}", "nfet_01v8", f"in_{name}", "vdd", "0", "0", pair["n"]))
+        lines.append(f"Vin_{name} in_{name} low 0")
+        measures += [f"let rp_inv_{name} = 0.01 / abs(i(vip_{name}))", f"let rn_inv_{name} = 0.01 / abs(i(vin_{name}))"]
+    names = [measure.split()[1] for measure in measures]
+    lines += [".control", "op", *measures, *[f"echo \"{name} = $&{name}\"" for name in names], ".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def step_deck(library, corner, drivers, cases, stop_ns):
+    """Each case: its kind's driver on the series capacitance of its group and the group's ground
+    capacitance, stepped once each way by its control. The control falls at 1 ns (the plate rises) and
+    rises at stop_ns / 2 (the plate falls). Measures the last time the plate crosses each threshold."""
+    vdd = corner.vdd
+    lines = [f"* Driver steps at {corner.name}", header(library, corner.process, corner).rstrip(), "Vdd vdd 0 {vdd}",
+             "Ven_p enp 0 0", "Ven_n enn 0 {vdd}",
+             f"Vd d 0 pwl(0 {vdd:g} {CONTROL_NS:g}n {vdd:g} {CONTROL_NS + EDGE_NS:g}n 0 {stop_ns / 2:g}n 0 "
+             f"{stop_ns / 2 + EDGE_NS:g}n {vdd:g})"]
+    measures = []
+    for index, case in enumerate(cases):
+        pair = drivers[case["kind"]]
+        node = f"b{index}"
+        lines.append(instance(f"Mpd{index}", "pfet_01v8", f"mp{index}", "d", "vdd", "vdd", pair["p"]))
+        lines.append(instance(f"Mpe{index}", "pfet_01v8", node, "enp", f"mp{index}", "vdd", pair["p"]))
+        lines.append(instance(f"Mne{index}", "nfet_01v8", node, "enn", f"mn{index}", "0", pair["n"]))
+        lines.append(instance(f"Mnd{index}", "nfet_01v8", f"mn{index}", "d", "0", "0", pair["n"]))
+        lines.append(f"Cs{index} {node} t{index} {case['series_source_fF']:.6g}f")
+        lines.append(f"Ct{index} t{index} 0 {case['top_rest_fF']:.6g}f")
+        lines.append(f"Cg{index} {node} 0 {case['ground_fF']:.6g}f")
+        for label, fraction in case["fractions"].items():
+            rise, fall = f"r{index}_{label}", f"f{index}_{label}"
+            lines.append(f".meas tran {rise} when v({node}) = {vdd * (1 - fraction):.9g} rise=last")
+            lines.append(f".meas tran {fall} when v({node}) = {vdd * fraction:.9g} fall=last")
+            measures += [rise, fall]
+    lines += [f".tran {STEP_NS:g}n {stop_ns:g}n", ".end"]
+    return "\n".join(lines) + "\n", measures
+
+
+def switch_deck(library, corner, switch, top_fF, kick_v, accuracy_v):
+    """The top plate starts one kick above and one below VCM with the switch closed; measures the last
+    time it crosses the accuracy band."""
+    middle = corner.vdd / 2
+    lines = [f"* Top-plate switch settling at {corner.name}", header(library, corner.process, corner).rstrip(),
+             "Vdd vdd 0 {vdd}", f"Vcm cm 0 {middle:g}"]
+    measures = []
+    for index, sign in enumerate((1, -1)):
+        node = f"top{index}"
+        lines.append(instance(f"Mn{index}", "nfet_01v8", node, "vdd", "cm", "0", switch["n"]))
+        lines.append(instance(f"Mp{index}", "pfet_01v8", node, "0", "cm", "vdd", switch["p"]))
+        lines.append(f"C{index} {node} 0 {top_fF:.6g}f")
+        lines.append(f".ic v({node}) = {middle + sign * kick_v:.6g}")
+        direction = "fall" if sign > 0 else "rise"
+        lines.append(f".meas tran settle{index} when v({node}) = {middle + sign * accuracy_v:.9g} {direction}=last")
+        measures.append(f"settle{index}")
+    lines += [f".tran {STEP_NS:g}n {2 * PERIOD_NS:g}n uic", ".end"]
+    return "\n".join(lines) + "\n", measures
+
+
+def opening(corner, inverter, prefix, suffix=""):
+    """SAMPLE falling once, and the sample inverter that makes the switches' PMOS gate."""
+    return [instance(f"Mi{suffix}n", "nfet_01v8", f"sb{suffix}", "s", "0", "0", inverter["n"]),
+            instance(f"Mi{suffix}p", "pfet_01v8", f"sb{suffix}", "s", "vdd", "vdd", inverter["p"])]
+
+
+def mismatch_deck(library, corner, switch, inverter, top_fF, samples):
+    """Pairs of switches, each pair on its own two top plates held at VCM, opened once by SAMPLE
+    through a sample inverter of its own. Every device draws its own mismatch."""
+    lines = [f"* Top-plate switch mismatch at {corner.name}, {samples} pairs; ideal sources and plates (a bench)",
+             f".lib {library} {corner.process}_mm", f".option seed={MISMATCH_SEED}", f".temp {corner.temp:g}",
+             f".param vdd = {corner.vdd:g}", "Vdd vdd 0 {vdd}", f"Vcm cm 0 {corner.vdd / 2:g}",
+             f"Vs s 0 pwl(0 {corner.vdd:g} {SAMPLE_FALL_NS:g}n {corner.vdd:g} {SAMPLE_FALL_NS + SAMPLE_EDGE_NS:g}n 0)"]
+    measures = []
+    for index in range(samples):
+        lines += opening(corner, inverter, "", str(index))
+        for side in "pn":
+            node = f"t{side}{index}"
+            lines.append(instance(f"M{side}{index}n", "nfet_01v8", node, "s", "cm", "0", switch["n"]))
+            lines.append(instance(f"M{side}{index}p", "pfet_01v8", node, f"sb{index}", "cm", "vdd", switch["p"]))
+            lines.append(f"C{side}{index} {node} 0 {top_fF:.6g}f")
+            lines.append(f".ic v({node}) = {corner.vdd / 2:g}")
+            lines.append(f".meas tran v{side}{index} find v({node}) at={MISMATCH_READ_NS:g}n")
+            measures.append(f"v{side}{index}")
+    lines += [f".tran {STEP_NS:g}n {MISMATCH_READ_NS:g}n", ".end"]
+    return "\n".join(lines) + "\n", measures
+
+
+def nominal_deck(library, corner, switch, inverter, top_fF):
+    lines = [f"* Top-plate switch charge injection at {corner.name}, nominal devices; ideal sources and plate (a bench)",
+             header(library, corner.process, corner).rstrip(), "Vdd vdd 0 {vdd}", f"Vcm cm 0 {corner.vdd / 2:g}",
+             f"Vs s 0 pwl(0 {corner.vdd:g} {SAMPLE_FALL_NS:g}n {corner.vdd:g} {SAMPLE_FALL_NS + SAMPLE_EDGE_NS:g}n 0)",
+             *opening(corner, inverter, ""),
+             instance("Mn", "nfet_01v8", "top", "s", "cm", "0", switch["n"]),
+             instance("Mp", "pfet_01v8", "top", "sb", "cm", "vdd", switch["p"]),
+             f"C1 top 0 {top_fF:.6g}f", f".ic v(top) = {corner.vdd / 2:g}",
+             f".meas tran top find v(top) at={MISMATCH_READ_NS:g}n",
+             f".tran {STEP_NS:g}n {MISMATCH_READ_NS:g}n", ".end"]
+    return "\n".join(lines) + "\n", ["top"]
+
+
+# Runs
+
+def run_decks(ngspice, work, decks, jobs):
+    """Run {name: (deck, measures)} in parallel, one thread each, and read the printed values."""
+    runs = [gmid.Job(name, Path(work) / name, deck, ()) for name, (deck, _measures) in decks.items()]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        codes = list(pool.map(lambda job: gmid.run_job(ngspice, job), runs))
+    results = {}
+    for job, code, (name, (_deck, measures)) in zip(runs, codes, decks.items()):
+        log = job.folder / "run.log"
+        if code != 0:
+            raise InputError(f"ngspice failed on {name} (exit {code}); see {log}")
+        values = {}
+        for line in read_text(log, "ngspice log", errors="replace").splitlines():
+            match = VALUE.match(line)
+            if match and match.group(1) in measures:
+                values[match.group(1)] = float(match.group(2))
+        missing = [measure for measure in measures if measure not in values]
+        if missing:
+            raise InputError(f"ngspice gave no {missing[0]} in {name}; see {log}")
+        results[name] = values
+    return results
+
+
+def sigma(values):
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1)), mean
+
+
+def kit_sigma_vt(device, w, l, tables):
+    """The kit's threshold sigma (mV) of one device of total width w and length l, from its own
+    expression with every corner shift at zero and the mismatch draw at one sigma."""
+    path = Path(tables) / "pelgrom.json"
+    record = read_json(path, "Pelgrom file")
+    try:
+        expressions = record["devices"][device]["expressions"]
+        text = expressions["delvto"].strip("{} ")
+    except (KeyError, TypeError, AttributeError) as error:
+        raise InputError(f"{path}: devices.{device} has no expression {error}") from None
+    for name, value in expressions.items():
+        if name != "delvto" and name in text:
+            text = text.replace(name, f"({str(value).strip('{} ')})")
+    text = re.sub(r"AGAUSS\(0,1\.0,1\)", "1", text, flags=re.IGNORECASE)
+
+    def value(match):
+        name = match.group(0)
+        if name in ("w", "l", "sqrt"):
+            return name
+        if name in ("mult", "mismatch_factor", "MC_MM_SWITCH"):
+            return "1"
+        if name.startswith("sw_mm_"):
+            return repr(float(str(expressions.get(name, "nan")).strip("{} ")))
+        if name.startswith("sw_"):
+            return "0"
+        raise InputError(f"{path}: devices.{device}.expressions.delvto uses {name}, which has no value")
+
+    text = re.sub(r"(?<![\d.])[A-Za-z_]\w*", value, text)
+    if not re.fullmatch(r"[0-9.eE*/+\-() wlsqrtna]+", text):
+        raise InputError(f"{path}: devices.{device}.expressions.delvto is not a size expression")
+    result = eval(text, {"__builtins__": {}}, {"w": w, "l": l, "sqrt": math.sqrt})
+    if not math.isfinite(result) or result <= 0:
+        raise InputError(f"{path}: devices.{device}: the mismatch expression gives {result!r}")
+    return 1e3 * result
+
+
+def gate_capacitance(table, vdd, width, length=LENGTH):
+    """Gate capacitance (fF) of a device of this width, on at full gate drive."""
+    # The tables stop at the last 25 mV step below VDD
+    gate = min(vdd, float(table["vgs_v"].max()))
+    return 1e15 * width * gmid.lookup(table, length, 0.1, "cgg_per_w", ("vgs_v", gate))
+
+
+# Command
+
+def size_command(args):
+    data, _unit = read_weights(args.weights)
+    corners, kit = gmid.read_corners(args.limits)
+    corner = gmid.corner_named(corners, args.corner, args.limits)
+    typical = gmid.corner_named(corners, MISMATCH_CORNER, args.limits)
+    library = gmid.kit_library(kit or gmid.KIT, os.environ.get("PDK_ROOT"))
+    ngspice = shutil.which("ngspice")
+    if not ngspice:
+        raise InputError("ngspice: not found on PATH")
+    if args.jobs is not None and args.jobs < 1:
+        raise InputError(f"--jobs = {args.jobs} must be at least 1")
+    jobs = args.jobs or len(os.sched_getaffinity(0))
+    work = Path(args.work)
+    if work.exists():
+        shutil.rmtree(work)
+
+    rule = settle.driver_rule(data)
+    start = start_rule(data)
+    kind_aims = aims(data, rule, start)
+    port_loads, digest = loads(data, args.caps, args.netlist)
+    tables = {device: gmid.load_table(device, corner.name, args.tables, args.limits) for device in ("nfet_01v8", "pfet_01v8")}
+    print(f"cadris size drivers: {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C), "
+          f"start step {start['n_tau']:.2f} tau in {START_NS:g} ns, tau at most {start['tau_max_ns']:.2f} ns")
+
+    # Size from per-um resistances, then check the drawn sizes and grow any that miss
+    unit = {kind: pair_for(1.0, 1.0, DRIVER_FINGER_MAX) for kind in kind_aims}
+    reference, names = resistance_deck(library, corner, unit, pair_for(1.0, 1.0, SWITCH_FINGER_MAX),
+                                       {name: pair_for(1.0, 1.0, 1.0) for name in core_sizes.INVERTERS})
+    per_um = run_decks(ngspice, work / "round0", {"resistance": (reference, names)}, jobs)["resistance"]
+    drivers = {}
+    for kind, aim in kind_aims.items():
+        load = max(port_loads[name]["load_fF"] for name in aim["ports"])
+        resistance = aim["aim_ns"] * 1e-9 / (load * 1e-15)
+        drivers[kind] = pair_for(per_um[f"rp_{kind}"] / resistance, per_um[f"rn_{kind}"] / resistance, DRIVER_FINGER_MAX)
+    top_fF = max(float(value) for value in (port_loads[name]["top_fF"] for name in port_loads))
+    kick_v = corner.vdd * max(read_caps(args.caps, [])[3].values()) / top_fF
+    lsb_top_v = corner.vdd / data["total_units"] * max(read_caps(args.caps, [])[3].values()) / top_fF
+    accuracy_v = SWITCH_ACCURACY_LSB * lsb_top_v
+    switch_tau_ns = PERIOD_NS / math.log(kick_v / accuracy_v)
+    switch_r = switch_tau_ns * 1e-9 / (top_fF * 1e-15)
+    switch = pair_for(per_um["r_switch"] / switch_r, per_um["r_switch"] / switch_r, SWITCH_FINGER_MAX)
+
+    for round_number in range(1, ROUNDS + 1):
+        inverters = size_inverters(data, drivers, switch, tables, corner, per_um)
+        cases = step_cases(data, rule, start, kind_aims, port_loads)
+        stop_ns = 2 * (PERIOD_NS + 4)
+        decks = {"resistance": resistance_deck(library, corner, drivers, switch, inverters),
+                 "steps": step_deck(library, corner, drivers, cases, stop_ns),
+                 "switch": switch_deck(library, corner, switch, top_fF, kick_v, accuracy_v)}
+        results = run_decks(ngspice, work / f"round{round_number}", decks, jobs)
+        report = judge(cases, results, kind_aims, port_loads, drivers, stop_ns)
+        switch_ns = max(results["switch"].values()) * 1e9
+        print(f"  round {round_number}: " + ", ".join(f"{kind} p {pair['p']['w']:g}/n {pair['n']['w']:g} um x{pair['p']['nf']}"
+                                                      for kind, pair in drivers.items())
+              + f"; switch {switch['n']['w']:g} um settles in {switch_ns:.2f} ns")
+
+        # Scale each row by how much of its time it uses, toward FILL of it
+        changed = False
+        for kind, pair in drivers.items():
+            rows = [row for row in report if row["kind"] == kind]
+            ratios = {"p": max(row["rise_ns"] / row["available_ns"] for row in rows),
+                      "n": max(row["fall_ns"] / row["available_ns"] for row in rows)}
+            factors = {side: ratio / FILL if needs_change(ratio, pair[side]) else 1.0 for side, ratio in ratios.items()}
+            if factors != {"p": 1.0, "n": 1.0}:
+                drivers[kind] = pair_for(pair["p"]["w"] * factors["p"], pair["n"]["w"] * factors["n"], DRIVER_FINGER_MAX)
+                changed = changed or drivers[kind] != pair
+        ratio = switch_ns / PERIOD_NS
+        if needs_change(ratio, switch["n"]):
+            resized = scaled(switch, ratio / FILL, SWITCH_FINGER_MAX)
+            changed = changed or resized != switch
+            switch = resized
+        if not changed:
+            break
+    else:
+        raise InputError(f"the sizes did not settle between {LOWEST_FILL:g} and 1 of their time in {ROUNDS} rounds; see {work}")
+
+    # Charge injection of the chosen switch: nominal shift and the pair's mismatch
+    mismatch = {"mismatch": mismatch_deck(library, typical, switch, inverters["sample"], top_fF, args.samples),
+                "nominal": nominal_deck(library, typical, switch, inverters["sample"], top_fF)}
+    injected = run_decks(ngspice, work / "mismatch", mismatch, jobs)
+    differences = [injected["mismatch"][f"vp{index}"] - injected["mismatch"][f"vn{index}"] for index in range(args.samples)]
+    spread, mean = sigma(differences)
+    hand = switch_error_hand(switch, top_fF, typical, args.tables)
+
+    text = sizes_text(args, data, corner, typical, drivers, switch, inverters, kind_aims, port_loads, digest, rule, start,
+                      report, results, per_um, {"kick_v": kick_v, "accuracy_v": accuracy_v, "lsb_top_v": lsb_top_v,
+                                                "tau_aim_ns": switch_tau_ns, "settle_ns": switch_ns, "top_fF": top_fF},
+                      {"sigma_uv": spread * 1e6, "mean_uv": mean * 1e6, "samples": args.samples,
+                       "nominal_shift_mv": (injected["nominal"]["top"] - typical.vdd / 2) * 1e3, "hand": hand})
+    for row in report:
+        print(f"  {row['case']:24s} tau {row['tau_ns']:5.2f} ns (R x C {row['tau_rc_ns']:5.2f} ns) against {row['tau_max_ns']:5.2f} ns, "
+              f"settles in {row['settle_ns']:5.2f} ns of {row['available_ns']:g}")
+    print(f"  top-plate switch: {switch['n']['w']:g} um each, {switch_ns:.2f} ns to {SWITCH_ACCURACY_LSB:g} LSB from a {kick_v:.2f} V kick; "
+          f"mismatch {spread * 1e6:.1f} uV rms over {args.samples} pairs (hand {hand['sigma_uv']:.1f} uV), "
+          f"common-mode shift {(injected['nominal']['top'] - typical.vdd / 2) * 1e3:.2f} mV")
+    write_atomic(args.out, text)
+    print(f"cadris size drivers: wrote {args.out}")
+    return 0
+
+
+def size_inverters(data, drivers, switch, tables, corner, per_um):
+    """Each inverter drives its gates with a time constant of INVERTER_TAU_NS at the corner."""
+    count = {kind: len(names) for kind, names in core_sizes.driver_kinds(data).items()}
+    p_table, n_table = tables["pfet_01v8"], tables["nfet_01v8"]
+    enable_n = sum(count[kind] * gate_capacitance(n_table, corner.vdd, pair["n"]["w"]) for kind, pair in drivers.items())
+    enable_p = sum(count[kind] * gate_capacitance(p_table, corner.vdd, pair["p"]["w"]) for kind, pair in drivers.items())
+    sample = 2 * gate_capacitance(p_table, corner.vdd, switch["p"]["w"])
+    inverters = {}
+    for name, load in (("enable_n", enable_n), ("enable_p", enable_p), ("sample", sample)):
+        resistance = INVERTER_TAU_NS * 1e-9 / (load * 1e-15)
+        inverters[name] = pair_for(per_um["rp_inv_enable_n"] / resistance, per_um["rn_inv_enable_n"] / resistance, INVERTER_FINGER_MAX)
+    # Each inverter also drives the next one's input
+    enable_p += gate_capacitance(p_table, corner.vdd, inverters["enable_n"]["p"]["w"]) + gate_capacitance(n_table, corner.vdd, inverters["enable_n"]["n"]["w"])
+    sample += gate_capacitance(p_table, corner.vdd, inverters["enable_p"]["p"]["w"]) + gate_capacitance(n_table, corner.vdd, inverters["enable_p"]["n"]["w"])
+    for name, load in (("enable_p", enable_p), ("sample", sample)):
+        resistance = INVERTER_TAU_NS * 1e-9 / (load * 1e-15)
+        inverters[name] = pair_for(per_um["rp_inv_enable_n"] / resistance, per_um["rn_inv_enable_n"] / resistance, INVERTER_FINGER_MAX)
+    for name, load in (("enable_n", enable_n), ("enable_p", enable_p), ("sample", sample)):
+        inverters[name]["load_fF"] = round(load, 2)
+    return inverters
+
+
+def step_cases(data, rule, start, kind_aims, port_loads):
+    """One transient case per group (its larger side's load) and the termination."""
+    cases = []
+    steps = {step["step"]: step for step in rule["steps"]}
+    for kind, aim in kind_aims.items():
+        by_group = {}
+        for name in aim["ports"]:
+            by_group.setdefault(group_of(name), []).append(name)
+        for group, names in by_group.items():
+            worst = max(names, key=lambda name: port_loads[name]["load_fF"])
+            load = port_loads[worst]
+            fractions = {"start": start["allowance"] / start["move"]}
+            if group in steps:
+                fractions["own"] = steps[group]["allowance"] / steps[group]["move"]
+            cases.append({"kind": kind, "group": group, "port": worst, "fractions": fractions,
+                          "series_source_fF": load["own_fF"], "top_rest_fF": load["top_fF"] - load["own_fF"],
+                          "ground_fF": load["ground_fF"] + load["route_fF"]})
+    return cases
+
+
+def judge(cases, results, kind_aims, port_loads, drivers, stop_ns):
+    """Per case and direction, the time to settle against the time available, and the time constant
+    that the measured time gives."""
+    report = []
+    resistance = results["resistance"]
+    for index, case in enumerate(cases):
+        load = port_loads[case["port"]]["load_fF"]
+        tau_rc = max(resistance[f"rp_{case['kind']}"], resistance[f"rn_{case['kind']}"]) * load * 1e-6
+        for label, fraction in case["fractions"].items():
+            rise = results["steps"][f"r{index}_{label}"] * 1e9 - (CONTROL_NS + EDGE_NS / 2)
+            fall = results["steps"][f"f{index}_{label}"] * 1e9 - (stop_ns / 2 + EDGE_NS / 2)
+            settle_ns = max(rise, fall)
+            available = settle.AVAILABLE_NS if label == "own" else START_NS
+            n_tau = math.log(1 / fraction)
+            name = f"group {case['group']}" if case["group"] else "termination"
+            report.append({"case": f"{name} ({case['port']}){' start' if label == 'start' else ''}", "kind": case["kind"],
+                           "port": case["port"], "step": label, "load_fF": round(load, 2), "tau_rc_ns": tau_rc,
+                           "tau_ns": settle_ns / n_tau, "n_tau": n_tau, "tau_max_ns": available / n_tau,
+                           "settle_ns": settle_ns, "available_ns": available, "ok": settle_ns <= available,
+                           "rise_ns": rise, "fall_ns": fall})
+    return report
+
+
+def switch_error_hand(switch, top_fF, corner, tables):
+    """Differential error that the two switches leave on the top plates when they open: each device's
+    channel charge moves with its threshold, half of it goes to the plate, and the four devices of the
+    two switches are independent."""
+    n_table = gmid.load_table("nfet_01v8", corner.name, tables)
+    p_table = gmid.load_table("pfet_01v8", corner.name, tables)
+    drive = corner.vdd / 2
+    parts = {}
+    for side, device, table in (("n", "nfet_01v8", n_table), ("p", "pfet_01v8", p_table)):
+        size = switch[side]
+        gate_fF = gate_capacitance(table, drive, size["w"], size["l"])
+        sigma_vt = kit_sigma_vt(device, size["w"], size["l"], tables)
+        parts[side] = {"gate_fF": gate_fF, "sigma_vt_mv": sigma_vt, "sigma_charge_fc": gate_fF * sigma_vt * 1e-3}
+    one = 0.5 * math.hypot(parts["n"]["sigma_charge_fc"], parts["p"]["sigma_charge_fc"]) / top_fF
+    return {"sigma_uv": math.sqrt(2) * one * 1e6, "devices": parts, "share_to_plate": 0.5}
+
+
+def sizes_text(args, data, corner, typical, drivers, switch, inverters, kind_aims, port_loads, digest, rule, start,
+               report, results, per_um, switch_figures, mismatch):
+    resistance = results["resistance"]
+    kinds = {}
+    for kind, aim in kind_aims.items():
+        rows = [row for row in report if row["kind"] == kind]
+        kinds[kind] = {
+            "ports": aim["ports"], "tau_max_ns": round(aim["tau_max_ns"], 4), "set_by": aim["set_by"],
+            "aim_ns": round(aim["aim_ns"], 4),
+            "r_on_p_ohm": round(resistance[f"rp_{kind}"], 1), "r_on_n_ohm": round(resistance[f"rn_{kind}"], 1),
+            "steps": [{key: (round(value, 4) if isinstance(value, float) else value) for key, value in row.items() if key != "kind"}
+                      for row in rows]}
+    loads = {name: {key: round(value, 3) for key, value in load.items()} for name, load in port_loads.items()}
+    hand = mismatch["hand"]
+    record = {
+        "cell": "sar_core",
+        "source": "cadris size drivers",
+        "generated": f"Written by `cadris size drivers` from {args.weights}, {args.caps} and {args.netlist}; rerun it rather than edit.",
+        "unit": "um",
+        "drivers": {kind: {"p": pair["p"], "n": pair["n"]} for kind, pair in drivers.items()},
+        "switch": {"p": switch["p"], "n": switch["n"]},
+        "inverters": {name: {"p": pair["p"], "n": pair["n"]} for name, pair in inverters.items()},
+        "derivation": {
+            "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
+            "method": ("Each driver sees its group's capacitance in series with the rest of its top plate "
+                       "(C_k (C_top - C_k) / C_top, the top plate floats after sampling), plus the bottom plate's "
+                       "capacitance to ground from the extracted array and an allowance for the route in sar_core. "
+                       "R_on is the larger of the two stacks' resistances near their rail at DC, tau = R_on C. "
+                       "The settling time is measured with a transient of the driver on that load, both ways, and "
+                       "divided by ln(C_k / allowance) to give the time constant listed against tau_max."),
+            "rule": ("C_k e^(-t/tau) <= q(k+1)/2 - 0.5 LSB, at least 0.1 LSB, in 11 ns of a 16 ns clock "
+                     "(cadris.study.settle.driver_rule); the start step, all groups at once when SAMPLE falls, "
+                     f"is seen by decision 1 and gets {START_NS:g} ns"),
+            "start_step": {key: round(value, 4) for key, value in start.items()},
+            "tau_margin": TAU_MARGIN,
+            "route_fF": ROUTE_FF,
+            "extracted_netlist_sha256": digest,
+            "per_um_ohm": {key: round(value, 2) for key, value in per_um.items()},
+            "kinds": kinds,
+            "loads": loads,
+            "inverter_loads_fF": {name: pair["load_fF"] for name, pair in inverters.items()},
+            "inverter_tau_ns": INVERTER_TAU_NS,
+            "switch": {
+                "top_fF": round(switch_figures["top_fF"], 2),
+                "kick_v": round(switch_figures["kick_v"], 4),
+                "lsb_on_top_plate_mv": round(switch_figures["lsb_top_v"] * 1e3, 4),
+                "accuracy_lsb": SWITCH_ACCURACY_LSB,
+                "tau_aim_ns": round(switch_figures["tau_aim_ns"], 4),
+                "r_on_ohm": round(resistance["r_switch"], 1),
+                "tau_ns": round(resistance["r_switch"] * switch_figures["top_fF"] * 1e-6, 4),
+                "settle_ns": round(switch_figures["settle_ns"], 3),
+                "period_ns": PERIOD_NS,
+            },
+            "switch_error": {
+                "corner": typical.name,
+                "hand_sigma_uv": round(hand["sigma_uv"], 2),
+                "hand": {side: {key: round(value, 4) for key, value in part.items()} for side, part in hand["devices"].items()},
+                "measured_sigma_uv": round(mismatch["sigma_uv"], 2),
+                "measured_mean_uv": round(mismatch["mean_uv"], 2),
+                "samples": mismatch["samples"],
+                "seed": MISMATCH_SEED,
+                "nominal_common_mode_shift_mv": round(mismatch["nominal_shift_mv"], 4),
+            },
+        },
+        "notes": [
+            "The drivers are tri-state inverters between VREF and VSS: the control devices sit at the rails and the "
+            "enable devices at the output, both of the size listed (w is each device's total width).",
+            "The enables come from sample_b through two inverters on VREF, so the switches open before a driver turns on.",
+            f"The switch error by hand: half of each device's channel charge change (gate capacitance at VDD/2 "
+            f"drive times the kit's threshold sigma) goes to its plate, four independent devices, "
+            f"{hand['sigma_uv']:.1f} uV rms differential; measured on {mismatch['samples']} mismatch pairs at "
+            f"{typical.name}: {mismatch['sigma_uv']:.1f} uV rms, mean {mismatch['mean_uv']:.1f} uV.",
+        ],
+    }
+    return json.dumps(record, indent=2) + "\n"

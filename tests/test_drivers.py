@@ -1,0 +1,277 @@
+"""Drivers' sizes file, their sizing checks and the sar_core netlist"""
+
+import copy
+import json
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from cadris.core import netlist as core_netlist
+from cadris.core import size as core_size
+from cadris.core import sizes as core_sizes
+from cadris.files import InputError
+from cadris.study import settle
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZES = ROOT / "cells" / "drivers.sizes.json"
+NETLIST = ROOT / "cells" / "sar_core.spice"
+PELGROM = ROOT / "data" / "gmid"
+
+# The weight set of the 10-bit core, as cadris weights --bits 10 --split-msbs 2 writes it
+WEIGHTS = {
+    "bits": 10, "split_msbs": 2, "decisions": 11, "unit_lsb": 1,
+    "groups": [256, 136, 72, 38, 20, 11, 6, 3, 2, 1], "termination": 1, "total_units": 546, "total_lsb": 546,
+    "weights": [512, 272, 144, 76, 40, 22, 12, 6, 4, 2, 1], "redundancy": [68, 36, 20, 12, 8, 4, 2, 2, 0, 0, 0],
+    "total_redundancy": 68, "decoder_offset": 34, "kind": "non-binary",
+    "unit": {"device": "sky130_fd_pr__cap_mim_m3_1", "w_um": 2.0, "l_um": 2.0},
+}
+
+# Port order of .subckt sar_core fixed by issue 17
+PORTS = ("BPA1 BPB1 BNA1 BNB1 BPA2 BPB2 BNA2 BNB2 BP3 BN3 BP4 BN4 BP5 BN5 BP6 BN6 BP7 BN7 BP8 BN8 BP9 BN9 BP10 BN10 "
+         "BPT BNT VCM VREF SAMPLE DPA1 DPB1 DNA1 DNB1 DPA2 DPB2 DNA2 DNB2 DP3 DN3 DP4 DN4 DP5 DN5 DP6 DN6 DP7 DN7 DP8 DN8 "
+         "DP9 DN9 DP10 DN10 DPT DNT CLK CLKB OUTP OUTN VDD VSS").split()
+
+
+@pytest.fixture
+def sizes():
+    return copy.deepcopy(json.loads(SIZES.read_text()))
+
+
+def write(folder, data):
+    path = folder / "drivers.sizes.json"
+    path.write_text(data if isinstance(data, str) else json.dumps(data, indent=2))
+    return path
+
+
+def one_line(error):
+    text = str(error.value)
+    print(f"  refused: {text}")
+    assert "\n" not in text
+    return text
+
+
+# Sizes file
+
+def test_committed_sizes_load():
+    loaded = core_sizes.load(SIZES, WEIGHTS)
+    print(f"committed sizes: {len(loaded['drivers'])} driver kinds, switch {loaded['switch']['n']['w']} um")
+
+    assert list(loaded["drivers"]) == ["split1", "split2", "group3", "group4", "small", "termination"]
+    assert sorted(loaded["ports"]) == sorted(PORTS[:26])
+
+
+@pytest.mark.parametrize("path, key", [
+    (("drivers", "split1"), "drivers.split1"),
+    (("drivers", "small", "n"), "drivers.small.n"),
+    (("switch",), "switch"),
+    (("inverters", "enable_p"), "inverters.enable_p"),
+    (("drivers", "group3", "p", "nf"), "drivers.group3.p.nf"),
+])
+def test_missing_key_fails(tmp_path, sizes, path, key):
+    entry = sizes
+    for name in path[:-1]:
+        entry = entry[name]
+    del entry[path[-1]]
+
+    with pytest.raises(InputError) as error:
+        core_sizes.load(write(tmp_path, sizes), WEIGHTS)
+    assert key in one_line(error)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda data: data["drivers"]["split1"]["p"].update(w="wide"), "drivers.split1.p.w = 'wide'"),
+    (lambda data: data["drivers"]["split1"]["p"].update(nf=2.5), "nf = 2.5"),
+    (lambda data: data["drivers"]["group4"]["n"].update(w=0.8, nf=2), "finger width 0.4 um"),
+    (lambda data: data["drivers"]["group4"]["n"].update(l=0.1), "l = 0.1 um"),
+    (lambda data: data["drivers"]["split2"]["n"].update(nf=1, w=2.25), "same nf"),
+    (lambda data: data["drivers"].update(group11={}), "drivers.group11"),
+    (lambda data: data.update(unit="nm"), "unit"),
+])
+def test_garbled_value_fails(tmp_path, sizes, change, words):
+    change(sizes)
+
+    with pytest.raises(InputError) as error:
+        core_sizes.load(write(tmp_path, sizes), WEIGHTS)
+    assert words in one_line(error)
+
+
+def test_not_json_fails(tmp_path):
+    with pytest.raises(InputError) as error:
+        core_sizes.load(write(tmp_path, "{\"drivers\": "), WEIGHTS)
+    assert "not JSON" in one_line(error)
+
+
+def test_finger_at_kit_minimum_passes(tmp_path, sizes):
+    sizes["drivers"]["small"]["n"] = {"w": 0.84, "l": 0.15, "nf": 2}
+
+    loaded = core_sizes.load(write(tmp_path, sizes), WEIGHTS)
+    print(f"  small n at 0.42 um fingers: accepted, w {loaded['drivers']['small']['n']['w']}")
+
+
+# Time constants against the rule
+
+def rule_rows(settle_ns, label="own", group=1):
+    """judge() on one made-up group-1 case whose plate settles in settle_ns both ways."""
+    rule = settle.driver_rule(WEIGHTS)
+    start = core_size.start_rule(WEIGHTS)
+    step = rule["steps"][group - 1]
+    fraction = step["allowance"] / step["move"] if label == "own" else start["allowance"] / start["move"]
+    cases = [{"kind": "split1", "group": group, "port": "BPA1", "fractions": {label: fraction}}]
+    stop = 40.0
+    results = {"resistance": {"rp_split1": 1000.0, "rn_split1": 800.0},
+               "steps": {f"r0_{label}": (settle_ns + core_size.CONTROL_NS + core_size.EDGE_NS / 2) * 1e-9,
+                         f"f0_{label}": (settle_ns + stop / 2 + core_size.EDGE_NS / 2) * 1e-9}}
+    loads = {"BPA1": {"load_fF": 1000.0}}
+    return core_size.judge(cases, results, {}, loads, {}, stop)[0]
+
+
+@pytest.mark.parametrize("label, available", [("own", settle.AVAILABLE_NS), ("start", core_size.START_NS)])
+def test_tau_just_inside_passes(label, available):
+    row = rule_rows(available * 0.999, label)
+    print(f"  {label}: tau {row['tau_ns']:.4f} ns against {row['tau_max_ns']:.4f} ns, ok {row['ok']}")
+
+    assert row["ok"]
+    assert row["tau_ns"] < row["tau_max_ns"]
+
+
+@pytest.mark.parametrize("label, available", [("own", settle.AVAILABLE_NS), ("start", core_size.START_NS)])
+def test_tau_just_past_fails(label, available):
+    row = rule_rows(available * 1.001, label)
+    print(f"  {label}: tau {row['tau_ns']:.4f} ns against {row['tau_max_ns']:.4f} ns, ok {row['ok']}")
+
+    assert not row["ok"]
+    assert row["tau_ns"] > row["tau_max_ns"]
+
+
+def test_group_one_limit_from_rule():
+    row = rule_rows(5.0)
+    print(f"  group 1: n_tau {row['n_tau']:.3f}, tau_max {row['tau_max_ns']:.3f} ns")
+
+    assert row["n_tau"] == pytest.approx(math.log(256 / 17.5))
+    assert row["tau_max_ns"] == pytest.approx(11.0 / math.log(256 / 17.5))
+    assert row["tau_rc_ns"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("first, second", [(4.0, 3.0), (3.0, 4.0)])
+def test_kind_takes_least_limit(first, second):
+    rule = {"steps": [{"step": 5, "tau_max_ns": first}, {"step": 6, "tau_max_ns": second}]}
+    data = dict(WEIGHTS, groups=[256, 136, 72, 38, 20, 11], termination=1)
+    found = core_size.aims(data, rule, {"tau_max_ns": 9.0})["small"]
+    print(f"  limits {first} and {second} ns: aim from {found['set_by']}, {found['tau_max_ns']} ns")
+
+    assert found["tau_max_ns"] == min(first, second)
+    assert found["set_by"] == ("group 6" if second < first else "group 5")
+
+
+def test_committed_derivation_meets_rule(sizes):
+    rows = [row for kind in sizes["derivation"]["kinds"].values() for row in kind["steps"]]
+    worst = max(rows, key=lambda row: row["tau_ns"] / row["tau_max_ns"])
+    print(f"  {len(rows)} steps; closest {worst['case']}: {worst['tau_ns']} ns of {worst['tau_max_ns']} ns")
+
+    assert rows
+    assert all(row["ok"] and row["tau_ns"] <= row["tau_max_ns"] for row in rows)
+    assert sizes["derivation"]["switch"]["settle_ns"] <= sizes["derivation"]["switch"]["period_ns"]
+
+
+# Helpers of the sizing
+
+def test_pair_rounds_up_to_common_fingers():
+    pair = core_size.pair_for(4.3, 1.45, 2.0)
+    print(f"  4.3/1.45 um: {pair}")
+
+    assert pair["p"]["nf"] == pair["n"]["nf"] == 3
+    assert pair["p"]["w"] == pytest.approx(4.35)
+    assert pair["n"]["w"] == pytest.approx(1.5)
+    assert core_size.pair_for(0.1, 0.1, 2.0)["n"]["w"] == pytest.approx(0.42)
+
+
+def test_ground_caps_read_suffixes(tmp_path):
+    path = tmp_path / "cdac.spice"
+    path.write_text("* test\nC1 BPA1 VSS 2.5f\nC2 BPA1 TOPP 1e-12\nC3 BPB1 BPA1 3.0e-16\n")
+    caps = core_size.ground_caps(path, ["BPA1", "BPB1"])
+    print(f"  {caps}")
+
+    assert caps["BPA1"] == pytest.approx(2.8)
+    assert caps["BPB1"] == pytest.approx(0.3)
+
+
+def test_ground_caps_garbled_fails(tmp_path):
+    path = tmp_path / "cdac.spice"
+    path.write_text("C1 BPA1 VSS big\n")
+    with pytest.raises(InputError) as error:
+        core_size.ground_caps(path, ["BPA1"])
+    assert "line 1" in one_line(error)
+
+
+def test_kit_sigma_of_both_devices():
+    n = core_size.kit_sigma_vt("nfet_01v8", 1.0, 1.0, PELGROM)
+    p = core_size.kit_sigma_vt("pfet_01v8", 4.0, 1.0, PELGROM)
+    print(f"  nfet 1 x 1 um: {n:.3f} mV, pfet 4 x 1 um: {p:.3f} mV")
+
+    assert n == pytest.approx(3.356 * 1.0 * 1.0 * 1.0 * (0.008 * 8 + 0.992) * (0.035 * 7 + 0.965) * (0.001 * 56 + 0.999), rel=1e-6)
+    assert p == pytest.approx(5.856 / 2.0, rel=1e-6)
+
+
+def test_kit_sigma_garbled_fails(tmp_path):
+    record = json.loads((PELGROM / "pelgrom.json").read_text())
+    record["devices"]["nfet_01v8"]["expressions"]["delvto"] = "{swx_vth*__import__('os')}"
+    (tmp_path / "pelgrom.json").write_text(json.dumps(record))
+    with pytest.raises(InputError) as error:
+        core_size.kit_sigma_vt("nfet_01v8", 1.0, 1.0, tmp_path)
+    one_line(error)
+
+
+# Netlist
+
+def subckt_ports(text, name):
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", name]:
+            return fields[2:]
+    raise AssertionError(f"no .subckt {name}")
+
+
+def test_netlist_port_order():
+    ports = subckt_ports(NETLIST.read_text(), "sar_core")
+    print(f"  sar_core: {len(ports)} ports, {ports[:3]} ... {ports[-3:]}")
+
+    assert ports == PORTS
+    assert core_netlist.ports(WEIGHTS) == PORTS
+
+
+def test_netlist_instances():
+    text = NETLIST.read_text()
+    body = text[text.index(".subckt sar_core"):]
+    drivers = [line.split() for line in body.splitlines() if line.startswith("Xdriver_")]
+    print(f"  {len(drivers)} drivers")
+
+    assert "Xcomparator TOPP TOPN CLK CLKB OUTP OUTN VDD VSS comparator" in body
+    assert len(drivers) == 26
+    assert all(fields[1] == "D" + fields[2][1:] for fields in drivers)
+    assert any(line.startswith("Xswitch_p TOPP VCM SAMPLE") for line in body.splitlines())
+    assert any(line.startswith("Xswitch_n TOPN VCM SAMPLE") for line in body.splitlines())
+
+
+def test_generator_equals_committed(tmp_path):
+    command = [sys.executable, "-m", "cadris.cli", "schematic", "sar_core", "--out", str(tmp_path)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(f"  {done.stdout.strip()}")
+
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "sar_core.spice").read_text() == NETLIST.read_text()
+
+
+def test_generator_bad_sizes_writes_nothing(tmp_path, sizes):
+    del sizes["drivers"]["termination"]
+    path = write(tmp_path, sizes)
+    out = tmp_path / "out"
+    command = [sys.executable, "-m", "cadris.cli", "schematic", "sar_core", "--sizes", str(path), "--out", str(out)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(f"  exit {done.returncode}: {done.stderr.strip()}")
+
+    assert done.returncode != 0
+    assert done.stderr.count("\n") == 1 and "drivers.termination" in done.stderr
+    assert not (out / "sar_core.spice").exists()
