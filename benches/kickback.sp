@@ -11,9 +11,11 @@
 * to settle for 40 ns, so the start levels' own settling does not read as kick.
 .param t_fall = 40n
 .param t_decide = 80n
+.param t_reset = 88n
 .param t_next = 96n
 .param t_edge = 20p
 .csparam t_decide = t_decide
+.csparam t_reset = t_reset
 .csparam t_next = t_next
 .csparam vin = vin
 
@@ -22,8 +24,8 @@ Vss vss 0 0
 Vref vref 0 {vdd}
 Vcm vcm 0 {vdd / 2}
 Vsample sample 0 pwl(0 {vdd} {t_fall} {vdd} {t_fall + 100p} 0)
-Vclk clk 0 pulse(0 {vdd} {t_decide} {t_edge} {t_edge} 8n 1)
-Vclkb clkb 0 pulse({vdd} 0 {t_decide} {t_edge} {t_edge} 8n 1)
+Vclk clk 0 pulse(0 {vdd} {t_decide} {t_edge} {t_edge} {t_reset - t_decide} 1)
+Vclkb clkb 0 pulse({vdd} 0 {t_decide} {t_edge} {t_edge} {t_reset - t_decide} 1)
 
 * Ideal input sampling switches of the bench, standing in for the converter's own. They open 100 ps
 * before SAMPLE falls, so the plates keep the input while the top-plate switches open.
@@ -123,7 +125,7 @@ if held > 1.5
 end
 
 * Check both outputs reset before the edge, exactly one falls in the decision, and both reset again
-let t_read = t_decide + 7.9n
+let t_read = t_reset - 0.1n
 meas tran outp_edge find v(outp) at = $&t_decide
 meas tran outn_edge find v(outn) at = $&t_decide
 meas tran outp_decided find v(outp) at = $&t_read
@@ -162,18 +164,28 @@ if outn_next < half
   let valid = 0
 end
 
-* Peaks from the edge to the next edge, so the reset's kick counts as well
-meas tran diff_high max diff from = $&t_decide to = $&t_next
-meas tran diff_low min diff from = $&t_decide to = $&t_next
-meas tran common_high max common from = $&t_decide to = $&t_next
-meas tran common_low min common from = $&t_decide to = $&t_next
+* Peaks in the decision (CLK high) and in the reset that follows, against the levels at the edge
+meas tran diff_high max diff from = $&t_decide to = $&t_reset
+meas tran diff_low min diff from = $&t_decide to = $&t_reset
+meas tran common_high max common from = $&t_decide to = $&t_reset
+meas tran common_low min common from = $&t_decide to = $&t_reset
+meas tran reset_high max diff from = $&t_reset to = $&t_next
+meas tran reset_low min diff from = $&t_reset to = $&t_next
+meas tran reset_common_high max common from = $&t_reset to = $&t_next
+meas tran reset_common_low min common from = $&t_reset to = $&t_next
 meas tran diff_end find diff at = $&t_next
 let rise_mv = (diff_high - diff_edge) * 1e3
 let fall_mv = (diff_edge - diff_low) * 1e3
 let up_mv = (common_high - common_edge) * 1e3
 let down_mv = (common_edge - common_low) * 1e3
+let reset_rise_mv = (reset_high - diff_edge) * 1e3
+let reset_fall_mv = (diff_edge - reset_low) * 1e3
+let reset_up_mv = (reset_common_high - common_edge) * 1e3
+let reset_down_mv = (common_edge - reset_common_low) * 1e3
 let residue_mv = (diff_end - diff_edge) * 1e3
-echo "kickback: differential +$&rise_mv mV and -$&fall_mv mV, common mode +$&up_mv mV and -$&down_mv mV, residue $&residue_mv mV"
+echo "kickback: decision, differential +$&rise_mv mV and -$&fall_mv mV, common mode +$&up_mv mV and -$&down_mv mV"
+echo "kickback: reset, differential +$&reset_rise_mv mV and -$&reset_fall_mv mV, common mode +$&reset_up_mv mV and -$&reset_down_mv mV"
+echo "kickback: residue at the next clock edge $&residue_mv mV"
 
 if valid = 1
   let kick_mv = rise_mv
@@ -184,9 +196,17 @@ if valid = 1
   if down_mv > up_mv
     let kick_cm_mv = down_mv
   end
+  let kick_reset_mv = reset_rise_mv
+  if reset_fall_mv > reset_rise_mv
+    let kick_reset_mv = reset_fall_mv
+  end
+  let kick_reset_cm_mv = reset_up_mv
+  if reset_down_mv > reset_up_mv
+    let kick_reset_cm_mv = reset_down_mv
+  end
   let kick_residue_mv = abs(residue_mv)
   print sampled_mv
-  print kick_cm_mv kick_residue_mv
+  print kick_cm_mv kick_reset_mv kick_reset_cm_mv kick_residue_mv
   print kick_mv
 end
 .endc

@@ -43,16 +43,16 @@ def coupling(step_mv, other_f=1e-15, side="p"):
     return ratio * rest / (1 - ratio)
 
 
-def kicks(first_mv, second_mv):
-    """Stub parameters for two kicks on TOPP alone, one just after the clock edge and one in reset.
-    Both capacitors are sized together so each kick moves TOPP by its own figure."""
+def kicks(first_mv, second_mv, second_at=5e-9):
+    """Stub parameters for two kicks on TOPP alone, 1 ns and second_at after the clock edge. Both
+    capacitors are sized together so each kick moves TOPP by its own figure."""
     first_f, second_f = 1e-15, 1e-15
     for _ in range(20):
         first_f, second_f = coupling(first_mv, second_f), coupling(second_mv, first_f)
     edge = deck_time("t_decide")
     return {"stub_t1": f"{edge + 1e-9:.6e}", "stub_a1": 1 if first_mv >= 0 else -1, "stub_c1p": f"{first_f:.6e}",
             "stub_c1n": "1e-18",
-            "stub_t2": f"{edge + 9e-9:.6e}", "stub_a2": 1 if second_mv >= 0 else -1, "stub_c2p": f"{second_f:.6e}",
+            "stub_t2": f"{edge + second_at:.6e}", "stub_a2": 1 if second_mv >= 0 else -1, "stub_c2p": f"{second_f:.6e}",
             "stub_c2n": "1e-18"}
 
 
@@ -94,9 +94,10 @@ def test_peak_near_limit(bench, peak_mv):
     assert result.figure("kick_mv") == pytest.approx(peak_mv, abs=TOLERANCE_MV), result.output[-2000:]
     assert (result.figure("kick_mv") > 0.5) == (peak_mv > 0.5)
 
-    # TOPP alone moves, so the common mode moves by half as much; the reset takes it all back
+    # TOPP alone moves, so the common mode moves by half as much; the second kick takes it all back
     assert result.figure("kick_cm_mv") == pytest.approx(peak_mv / 2, abs=TOLERANCE_MV)
     assert result.figure("kick_residue_mv") == pytest.approx(0, abs=TOLERANCE_MV)
+    assert result.figure("kick_reset_mv") == pytest.approx(0, abs=TOLERANCE_MV)
 
 
 @pytest.mark.parametrize("first_mv, second_mv", [(0.30, -0.75), (-0.30, 0.75)], ids=["fall larger", "rise larger"])
@@ -107,6 +108,16 @@ def test_larger_excursion_is_taken(bench, first_mv, second_mv):
     assert result.figure("kick_mv") == pytest.approx(0.45, abs=TOLERANCE_MV), result.output[-2000:]
     assert result.figure("kick_residue_mv") == pytest.approx(0.45, abs=TOLERANCE_MV)
     assert result.figure("kick_cm_mv") == pytest.approx(0.225, abs=TOLERANCE_MV)
+
+
+def test_reset_kick_is_kept_apart(bench):
+    # A kick in the decision and a larger one in the reset, which leaves a residue
+    result = bench(kicks(0.2, 0.4, second_at=9e-9))
+
+    assert result.figure("kick_mv") == pytest.approx(0.2, abs=TOLERANCE_MV), result.output[-2000:]
+    assert result.figure("kick_reset_mv") == pytest.approx(0.6, abs=TOLERANCE_MV)
+    assert result.figure("kick_reset_cm_mv") == pytest.approx(0.3, abs=TOLERANCE_MV)
+    assert result.figure("kick_residue_mv") == pytest.approx(0.6, abs=TOLERANCE_MV)
 
 
 @pytest.mark.parametrize("decides, message", [(0, "neither output fell"), (2, "both outputs fell")])
