@@ -339,12 +339,12 @@ def run(folder, text, conversions):
     return output, log
 
 
-def measure(data, netlist, header, work, weights):
+def measure(data, netlist, header, work, weights, inputs=INPUTS):
     """Run the deck and judge every decision of every conversion."""
     vref = header_vdd(header)
     check_ports(data, netlist, weights)
     bottoms, _ = core_ports(data)
-    cases = [plan(data, vref, fraction) for fraction in INPUTS]
+    cases = [plan(data, vref, fraction) for fraction in inputs]
 
     folder = Path(work)
     text, log = run(folder, deck(data, netlist, header, [(vin, steps) for vin, _, _, steps in cases]), len(cases))
@@ -389,7 +389,7 @@ def dacsettle_command(args):
     data, _ = cdac.read_weights(args.weights)
     print(f"dacsettle: {args.netlist} with {args.header}; SAMPLE falls at {SAMPLE_FALL * 1e9:g} ns, decisions every "
           f"{settle.PERIOD_NS:g} ns from {FIRST_EDGE * 1e9:g} ns, drivers step {STEP_DELAY * 1e9:g} ns after each")
-    vref, lsb, transfers, results = measure(data, args.netlist, args.header, work, args.weights)
+    vref, lsb, transfers, results = measure(data, args.netlist, args.header, work, args.weights, args.inputs)
     print(f"dacsettle: VREF {vref:g} V, one LSB moves the top plates by {lsb * 1e3:.4f} mV")
 
     # Print every decision of both conversions
@@ -442,6 +442,8 @@ def main(argv=None):
     parser.add_argument("--header", required=True, help="models, temperature and .param vdd of the run ($SIGNOFF_HEADER)")
     parser.add_argument("--work", required=True, help="folder for the deck, its log and waveforms ($SIGNOFF_DIR)")
     parser.add_argument("--weights", required=True, help="weights file")
+    parser.add_argument("--inputs", type=float, nargs="+", default=list(INPUTS),
+                        help=f"inputs as fractions of the nominal window, each a conversion (default: {' '.join(map(str, INPUTS))})")
     args = parser.parse_args(argv)
     try:
         return dacsettle_command(args)
