@@ -288,6 +288,7 @@ def build(args):
     taps = {"SAMPLE": [(trans_p, shape, "S"), (trans_n, shape, "S"), (trans_i, ishape, "A")],
             "VCM": [(trans_p, shape, "VCM"), (trans_n, shape, "VCM")],
             "sample_b": [(trans_p, shape, "SB"), (trans_n, shape, "SB"), (trans_i, ishape, "Y")]}
+    switch_low = moved(trans_n, shape["outline"])[1]
     strap_low = array.top + STRAP_LOW
     y_sample_b = strap_low + STRAP + SAMPLE_B_ABOVE
     block_top = y_sample_b + 0.8
@@ -301,8 +302,9 @@ def build(args):
                 top.hwire("met2", min(x, box[2] - 0.2), max(x, box[0] + 0.2), y_tap, 0.3)
             top.stack(x, y_tap, "met2", "met5")
             ys.append(y_tap)
-        end = y_sample_b if net == "sample_b" else block_top
-        top.vwire("met5", x, min(ys) - 1.0, max(end, max(ys)) + (1.0 if net == "sample_b" else 0.0), 1.6)
+        # Every control line crosses both switches whole, so each top plate's track sees the same coupling
+        end = y_sample_b + 1.0 if net == "sample_b" else block_top
+        top.vwire("met5", x, switch_low - 1.0, end, 1.6)
     top.label("met5", "SAMPLE", controls["SAMPLE"] - 0.8, block_top - 2.0, controls["SAMPLE"] + 0.8, block_top)
     top.label("met5", "VCM", controls["VCM"] - 0.8, block_top - 2.0, controls["VCM"] + 0.8, block_top)
 
