@@ -1,0 +1,219 @@
+# The central block sar_core
+
+sar_core is what a converter team places: the double-tail comparator, the capacitor array, two
+top-plate switches and one tri-state driver for each of the array's 26 bottom-plate ports. You add
+the input sampling switches and the SAR logic around it. TOPP is joined to the comparator's INP and
+TOPN to INN. While SAMPLE is high, a transmission gate holds each top plate at VCM and every driver is
+off, so the input can be sampled onto the bottom plates. When SAMPLE falls, the switches open first,
+then every driver puts its plate on the level that its control asks for.
+
+Each driver is an inverter between VREF and VSS with an enable. Its control devices sit at the rails
+and its enable devices at the output. A control held low puts VREF on the plate, and a control held
+high puts VSS on it. The enables are two inverters behind the switches' own gate signal (sample_b),
+so a driver can't turn on before the top plates float. The enable inverters run from VREF, and the
+sample inverter runs from VDD.
+
+The schematic `cells/sar_core.spice` is hierarchical. It instantiates `comparator` and `cdac` from
+their own netlists, and it holds the drivers, the switch and the inverters as subcircuits
+(`sar_driver_<kind>`, `sar_switch`, `sar_inverter_<name>`). It is written from the sizes file
+`cells/drivers.sizes.json` and the weights file:
+
+    cadris schematic sar_core --out cells
+
+`make netlist` writes the same file to `build/netlist/sar_core.spice`, which sign-off's `rebuilt`
+check compares with the committed one. After a change of sizes, run `make schematic` and commit the
+netlist.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| BPA1, BPB1, BNA1, BNB1 | inout | bottom plates of split group 1 (P and N side, halves A and B) |
+| BPA2, BPB2, BNA2, BNB2 | inout | bottom plates of split group 2 |
+| BP3 to BP10, BN3 to BN10 | inout | bottom plates of the monotonic groups 3 to 10 |
+| BPT, BNT | inout | bottom plates of the termination units |
+| VCM | input | common-mode level of the top plates while SAMPLE is high, VDD/2 |
+| VREF | input | the drivers' high level and the supply of the enable inverters; tie it to VDD |
+| SAMPLE | input | high while the input is sampled |
+| DPA1 ... DNT | input | one control per bottom-plate port, named with D for B; low gives VREF, high gives VSS |
+| CLK, CLKB | input | comparator clock and its complement |
+| OUTP, OUTN | output | comparator outputs, high in reset; a decision pulls one low |
+| VDD, VSS | supply | supply of the comparator, the switches and the sample inverter; ground |
+
+The port order of `.subckt sar_core` is the table's: the 26 bottom-plate ports in the array's port
+order without TOPP, TOPN and VSS, then VCM VREF SAMPLE, the 26 controls in the same order, and
+CLK CLKB OUTP OUTN VDD VSS. TOPP and TOPN are labelled in the layout as inner nets. In the extracted
+netlist they are `topp` and `topn`, which a testbench can probe.
+
+## Timing
+
+A conversion takes 13 clock periods of 16 ns (208 ns). Times are from the rising edge of SAMPLE.
+
+| time (ns) | SAMPLE | CLK | what happens |
+|---|---|---|---|
+| 0 to 32 | high | rises at 8 and 24 | top plates at VCM, drivers off, the input is tracked on the bottom plates |
+| 32 | falls | falls | the switches open, then the drivers take their start levels (the start step) |
+| 40 + 16 (k - 1), k = 1 to 11 | low | rises | decision k; the comparator decides within 4 ns |
+| about 5 ns after each decision | low | high | the logic steps group k's drivers, which leaves 11 ns before decision k + 1 |
+| 208 | rises | falls | the next conversion starts |
+
+The start levels are VREF for half A of a split group and for every monotonic group, and VSS for
+half B and for the termination. The logic sets them on the controls before SAMPLE falls.
+
+## Sizes
+
+Every device has L = 0.15 um. W is the total width of all fingers, and a stack's two devices have the
+same W.
+
+| driver | ports | PMOS W (um) | NMOS W (um) | fingers |
+|---|---|---|---|---|
+| split1 | BPA1 BPB1 BNA1 BNB1 | 8.75 | 3.50 | 5 |
+| split2 | BPA2 BPB2 BNA2 BNB2 | 5.40 | 2.25 | 3 |
+| group3 | BP3 BN3 | 5.70 | 2.25 | 3 |
+| group4 | BP4 BN4 | 3.60 | 1.50 | 2 |
+| small | BP5 to BP10, BN5 to BN10 | 2.10 | 0.90 | 2 |
+| termination | BPT BNT | 0.42 | 0.42 | 1 |
+
+| cell | PMOS W (um) | NMOS W (um) | fingers | load |
+|---|---|---|---|---|
+| top-plate switch | 64.35 | 64.35 | 13 | a top plate, 5653 fF |
+| sample inverter (SAMPLE to sample_b) | 4.20 | 1.35 | 3 | 158 fF |
+| enable_p inverter (sample_b to the PMOS enables) | 3.20 | 1.00 | 2 | 122 fF |
+| enable_n inverter (to the NMOS enables) | 1.10 | 0.42 | 1 | 42 fF |
+
+The sizes come from one run at ss_hot (ss, 1.62 V, 125 C):
+
+    make size-drivers        # cadris size drivers, then cadris schematic sar_core --out cells
+
+It reads the weights file, the group and top-plate capacitances of the extracted array
+(`data/cdac_caps.json`) and the extracted array itself (`build/extracted/cdac.spice`, for each bottom
+plate's capacitance to ground), and it refuses a capacitance file that was taken from another
+extraction. It writes the sizes and the whole derivation to `cells/drivers.sizes.json`. The figures
+below are from `cadris size drivers --jobs 3`, whose output was committed in 5ab302d.
+
+### Settling rule
+
+The move after decision k, C_k LSB, is seen first by decision k + 1, which tolerates q(k+1)/2 LSB.
+A driver must settle its step to C_k e^(-t/tau) at most q(k+1)/2 less 0.5 LSB, and to 0.1 LSB where
+that leaves less, within the 11 ns that a 16 ns clock leaves after a decision and the logic
+(`cadris.study.settle.driver_rule`). The start step, every driver at once when SAMPLE falls, is seen
+first by decision 1, which tolerates 34 LSB of a move of up to C_T = 546 LSB. It needs 2.79 tau, and
+it gets 7 ns of the 8 ns before decision 1, because the switches take about 1 ns to open and the
+enables to turn on. That makes tau at most 2.51 ns, which is tighter than any group's own limit, so
+every driver is sized for the start step with 10 % margin.
+
+### Loads
+
+After sampling the top plate floats, so a group's driver sees the group's capacitance C_k in series
+with the rest of its top plate, C_k (C_top - C_k) / C_top, and in parallel the bottom plate's
+capacitance to ground. The latter is summed from the extracted array, and 20 fF are added for the
+route in sar_core. The larger of the two sides is taken.
+
+| port | C_k (fF) | C_top (fF) | in series (fF) | to ground (fF) | load (fF) |
+|---|---|---|---|---|---|
+| BNA1 | 1238.3 | 5652.8 | 967.0 | 279.8 | 1266.8 |
+| BP5 | 193.4 | 5650.1 | 186.7 | 92.8 | 299.5 |
+| BPT | 9.7 | 5650.1 | 9.7 | 24.3 | 54.0 |
+
+### Time constants
+
+R_on is the larger of the two stacks' resistances near their rail at DC. A transient of each driver
+on its group's load, stepped both ways, gives the time until the plate stays within the rule's
+error. That time divided by the rule's ln(C_k / allowance) is the time constant listed against
+tau_max. It is about 1.5 times R_on C, because the stack starts its step in saturation. Each row was
+resized until its slowest step used between 70 % and all of its time.
+
+| group | driver | R_on P / N (ohm) | R_on C (ns) | tau, own step (ns) | tau_max (ns) | tau, start step (ns) | tau_max, start (ns) |
+|---|---|---|---|---|---|---|---|
+| 1 | split1 | 1118 / 950 | 1.42 | 2.13 | 4.10 | 2.10 | 2.51 |
+| 2 | split2 | 1809 / 1453 | 1.43 | 2.15 | 4.13 | 2.12 | 2.51 |
+| 3 | group3 | 1709 / 1453 | 1.41 | 2.15 | 4.28 | 2.10 | 2.51 |
+| 4 | group4 | 2715 / 2188 | 1.41 | 2.20 | 4.61 | 2.10 | 2.51 |
+| 5 | small | 4858 / 4057 | 1.46 | 2.18 | 4.25 | 2.13 | 2.51 |
+| 6 | small | | 1.13 | 1.62 | 3.56 | 1.67 | 2.51 |
+| 7 | small | | 0.69 | 1.07 | 4.43 | 1.04 | 2.51 |
+| 8 | small | | 0.57 | 0.82 | 3.23 | 0.86 | 2.51 |
+| 9 | small | | 0.47 | 0.70 | 3.67 | 0.71 | 2.51 |
+| 10 | small | | 0.28 | 0.48 | 4.78 | 0.45 | 2.51 |
+| termination | termination | 27394 / 9084 | 1.56 | | | 2.29 | 2.51 |
+
+The slowest steps settle in 5.95 ns of the start step's 7 ns and in 5.73 ns of a decision's 11 ns.
+In every row the rising step, through the PMOS stack, is the slower one.
+
+### Top-plate switch
+
+A new sample kicks a top plate by up to VREF C_b / C_top = 1.51 V at 1.62 V, where C_b is the
+plate's bottom-plate capacitance, when the input moves by its full range between two samples. The
+switch must bring the plate back to VCM within 0.1 LSB (0.28 mV on the top plate) within one 16 ns
+period, which leaves the second period of sampling to the input's own tracking. That needs
+tau = 16 ns / ln(1.51 V / 0.28 mV) = 1.86 ns at most. At ss_hot the switch measures 273 ohm at VCM,
+tau = 1.54 ns on 5653 fF, and the transient from either side settles in 12.3 ns.
+
+When the switches open, each device's channel charge follows its threshold, and about half of it
+goes to the plate. By hand, the kit's threshold sigma of each device (1.49 mV for the NMOS and
+1.88 mV for the PMOS, from `data/gmid/pelgrom.json`) times its gate capacitance at VDD/2 of drive
+(57 fF and 62 fF, from the gm/ID tables at tt), halved, over 5653 fF, with four independent devices,
+gives 18.1 uV rms of differential error between TOPP and TOPN. A transient of 40 pairs of switches
+with the kit's mismatch (tt, seed 1), each opened by its own sample inverter, measured 16.3 uV rms
+with a mean of -2.4 uV. Both are about 0.005 LSB. The common mode of both plates moves by -3.91 mV
+when they open (nominal devices, tt).
+
+## Layout
+
+`make layout` builds the block in three steps. `layout/drivers.py` (KLayout) draws the drivers, the
+switch and the inverters from the sizes file into `build/gds/drivers.gds`, and it writes their
+outlines and metal-2 tracks to `build/gds/drivers.json`. `layout/sar_core.py` (KLayout) reads that
+file, `build/gds/comparator.gds` and `build/gds/cdac.gds`, and writes `build/gds/sar_core.gds`. The
+comparator and the array are placed as they are, unchanged.
+
+Each drawn cell has one NMOS row above a VSS rail and one PMOS row below a VREF or VDD rail, with
+vertical gates at a pitch of 0.43 um and a contact on every strip. A driver's row alternates its
+two devices' gates (control, enable, enable, control), so both devices share one diffusion. The gates
+of one net join on a poly bar above, between or below the rows, contacted at the cell's left end.
+Every net of a cell has its own metal-2 track.
+
+| part | place |
+|---|---|
+| array | at its own origin, 136.1 um x 156.1 um |
+| drivers | a column left of the array, P drivers from the P buses up, N drivers from the N buses down, cells mirrored in pairs so they share their rails and wells |
+| enable inverters | enable_n below the column, enable_p on top of it |
+| spines | VSS, VREF, enable_p and enable_n on met3 down the column, with a via onto every cell's track of their net |
+| output channel | one met3 line per bus between the column and the array, down or up to its bus's pin at the array's left edge |
+| comparator | right of the array, between the TOPP route (left) and the TOPN route (right) |
+| TOPP and TOPN routes | met5 from the array's top-plate bus, then met4 0.6 um down (TOPP) or up (TOPN) to INP or INN; both 90.76 um from the array's edge |
+| top-plate switches | TOPP's above the comparator, TOPN's below it turned half a turn, each on its route |
+| SAMPLE, VCM, sample_b | met5 over the comparator, across both switches whole, so SAMPLE and sample_b couple alike into both top plates |
+| sample inverter | above TOPP's switch, sharing its VDD rail and well |
+| top strip | a met4 VSS strap above the array's TOPP bus, joined to the array's VSS plane, with sample_b on met2 above it to the enable_p inverter |
+
+Ports are labelled on metal in the top cell: the controls on met2 at the left edge, the bottom-plate
+ports on met2 next to the array's pins, VREF on met3 under the column, SAMPLE and VCM on met5 at the
+top edge, CLK, CLKB, OUTP and OUTN on met3 at the right edge, and VDD and VSS on met4.
+
+### Area
+
+The block measures 176.36 um x 161.42 um, 28468 um2, against the stretch row's 20000 um2
+(`sar_core.area_um2` from `signoff run signoff/sar_core.toml --only drc,lvs,pex` at commit 2fcec17).
+The array alone is 21251 um2, 75 % of the block. The strip left of the array (drivers and their
+output channel, 15.5 um wide) takes 2496 um2, the strip right of it (comparator, top-plate routes and
+supplies, 24.8 um wide) 4000 um2, and the strip above it 721 um2.
+
+The array is set by its unit pitch of 3.48 um x 4.04 um, 14.06 um2 per position, of which the 2 um
+by 2 um capacitor covers 4 um2. The rest is the 1.2 um spacing between MiM bottom plates (capm.2b)
+and the 0.7 um via tab under each plate. Its 1287 positions, dummies included, take 18094 um2, and
+every 1 um2 off the pitch area saves 1287 um2. Even a pitch set by the capm spacing alone (2.84 um x
+2.84 um, if neighbouring units shared a bottom plate) would leave the block at about 20760 um2, so
+20000 um2 also needs a smaller unit or fewer dummies.
+
+## Sign-off
+
+    make netlist layout cdac
+    signoff run signoff/sar_core.toml --only drc,lvs,pex
+
+| check | result |
+|---|---|
+| drc | no violation of the kit's KLayout deck or Magic's full rules in sar_core, comparator or cdac |
+| lvs | sar_core matches its schematic through the whole hierarchy: 217 devices after merging, 124 nets, every port |
+| pex | extracted netlist written (`build/extracted/sar_core.spice` with `signoff extract signoff/sar_core.toml sar_core`) |
+
+Run at commit 2fcec17 (12 s on three cores for the three cells), where `sar_core.area_um2` = 28468.
