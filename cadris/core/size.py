@@ -24,8 +24,9 @@ TAU_MARGIN = 0.9
 # SAMPLE falls 8 ns before the first decision; the switches need about 1 ns to open and the enables to
 # turn on, which leaves 7 ns for the start step that every driver takes at once
 START_NS = 7.0
-# Wiring from a driver to its bus in sar_core, added to every bottom plate
-ROUTE_FF = 20.0
+# What sar_core adds to a bottom plate beyond the array (the driver's diffusion and its route), the
+# largest that the extracted block showed (group 1, 60 to 65 fF)
+ROUTE_FF = 65.0
 DRIVER_FINGER_MAX = 2.0
 SWITCH_FINGER_MAX = 5.0
 FINGER_STEP = 0.05
