@@ -67,19 +67,19 @@ same W.
 
 | driver | ports | PMOS W (um) | NMOS W (um) | fingers |
 |---|---|---|---|---|
-| split1 | BPA1 BPB1 BNA1 BNB1 | 8.75 | 3.50 | 5 |
-| split2 | BPA2 BPB2 BNA2 BNB2 | 5.40 | 2.25 | 3 |
-| group3 | BP3 BN3 | 5.70 | 2.25 | 3 |
-| group4 | BP4 BN4 | 3.60 | 1.50 | 2 |
-| small | BP5 to BP10, BN5 to BN10 | 2.10 | 0.90 | 2 |
-| termination | BPT BNT | 0.42 | 0.42 | 1 |
+| split1 | BPA1 BPB1 BNA1 BNB1 | 9.00 | 3.50 | 5 |
+| split2 | BPA2 BPB2 BNA2 BNB2 | 5.70 | 2.25 | 3 |
+| group3 | BP3 BN3 | 6.00 | 2.40 | 3 |
+| group4 | BP4 BN4 | 3.90 | 1.60 | 2 |
+| small | BP5 to BP10, BN5 to BN10 | 2.40 | 1.00 | 2 |
+| termination | BPT BNT | 0.80 | 0.42 | 1 |
 
 | cell | PMOS W (um) | NMOS W (um) | fingers | load |
 |---|---|---|---|---|
 | top-plate switch | 64.35 | 64.35 | 13 | a top plate, 5653 fF |
 | sample inverter (SAMPLE to sample_b) | 4.20 | 1.35 | 3 | 158 fF |
-| enable_p inverter (sample_b to the PMOS enables) | 3.20 | 1.00 | 2 | 122 fF |
-| enable_n inverter (to the NMOS enables) | 1.10 | 0.42 | 1 | 42 fF |
+| enable_p inverter (sample_b to the PMOS enables) | 3.40 | 1.10 | 2 | 132 fF |
+| enable_n inverter (to the NMOS enables) | 1.15 | 0.42 | 1 | 44 fF |
 
 The sizes come from one run at ss_hot (ss, 1.62 V, 125 C):
 
@@ -89,7 +89,7 @@ It reads the weights file, the group and top-plate capacitances of the extracted
 (`data/cdac_caps.json`) and the extracted array itself (`build/extracted/cdac.spice`, for each bottom
 plate's capacitance to ground), and it refuses a capacitance file that was taken from another
 extraction. It writes the sizes and the whole derivation to `cells/drivers.sizes.json`. The figures
-below are from `cadris size drivers --jobs 3`, whose output was committed in 5ab302d.
+below are from `cadris size drivers --jobs 3`, whose output was committed in 17a04e1.
 
 ### Settling rule
 
@@ -106,14 +106,17 @@ every driver is sized for the start step with 10 % margin.
 
 After sampling the top plate floats, so a group's driver sees the group's capacitance C_k in series
 with the rest of its top plate, C_k (C_top - C_k) / C_top, and in parallel the bottom plate's
-capacitance to ground. The latter is summed from the extracted array, and 20 fF are added for the
-route in sar_core. The larger of the two sides is taken.
+capacitance to ground. The latter is summed from the extracted array, and 65 fF are added for the
+driver's own diffusion and its route, the most that the extracted sar_core adds to a bottom plate
+(60 fF to 65 fF on group 1 and 14 fF to 20 fF on the small groups, summed from the capacitors of
+`build/extracted/sar_core.spice`, less the array's own, after `signoff extract signoff/sar_core.toml
+sar_core` at commit 2fcec17). The larger of the two sides is taken.
 
 | port | C_k (fF) | C_top (fF) | in series (fF) | to ground (fF) | load (fF) |
 |---|---|---|---|---|---|
-| BNA1 | 1238.3 | 5652.8 | 967.0 | 279.8 | 1266.8 |
-| BP5 | 193.4 | 5650.1 | 186.7 | 92.8 | 299.5 |
-| BPT | 9.7 | 5650.1 | 9.7 | 24.3 | 54.0 |
+| BNA1 | 1238.3 | 5652.8 | 967.0 | 279.8 | 1311.8 |
+| BP5 | 193.4 | 5650.1 | 186.7 | 92.8 | 344.5 |
+| BNT | 9.7 | 5652.8 | 9.7 | 27.3 | 101.9 |
 
 ### Time constants
 
@@ -125,19 +128,19 @@ resized until its slowest step used between 70 % and all of its time.
 
 | group | driver | R_on P / N (ohm) | R_on C (ns) | tau, own step (ns) | tau_max (ns) | tau, start step (ns) | tau_max, start (ns) |
 |---|---|---|---|---|---|---|---|
-| 1 | split1 | 1118 / 950 | 1.42 | 2.13 | 4.10 | 2.10 | 2.51 |
-| 2 | split2 | 1809 / 1453 | 1.43 | 2.15 | 4.13 | 2.12 | 2.51 |
-| 3 | group3 | 1709 / 1453 | 1.41 | 2.15 | 4.28 | 2.10 | 2.51 |
-| 4 | group4 | 2715 / 2188 | 1.41 | 2.20 | 4.61 | 2.10 | 2.51 |
-| 5 | small | 4858 / 4057 | 1.46 | 2.18 | 4.25 | 2.13 | 2.51 |
-| 6 | small | | 1.13 | 1.62 | 3.56 | 1.67 | 2.51 |
-| 7 | small | | 0.69 | 1.07 | 4.43 | 1.04 | 2.51 |
-| 8 | small | | 0.57 | 0.82 | 3.23 | 0.86 | 2.51 |
-| 9 | small | | 0.47 | 0.70 | 3.67 | 0.71 | 2.51 |
-| 10 | small | | 0.28 | 0.48 | 4.78 | 0.45 | 2.51 |
-| termination | termination | 27394 / 9084 | 1.56 | | | 2.29 | 2.51 |
+| 1 | split1 | 1085 / 950 | 1.42 | 2.14 | 4.10 | 2.11 | 2.51 |
+| 2 | split2 | 1709 / 1453 | 1.43 | 2.15 | 4.13 | 2.12 | 2.51 |
+| 3 | group3 | 1620 / 1340 | 1.41 | 2.15 | 4.28 | 2.10 | 2.51 |
+| 4 | group4 | 2496 / 2016 | 1.41 | 2.20 | 4.61 | 2.10 | 2.51 |
+| 5 | small | 4191 / 3591 | 1.44 | 2.17 | 4.25 | 2.12 | 2.51 |
+| 6 | small | | 1.17 | 1.67 | 3.56 | 1.72 | 2.51 |
+| 7 | small | | 0.79 | 1.21 | 4.43 | 1.17 | 2.51 |
+| 8 | small | | 0.68 | 0.97 | 3.23 | 1.03 | 2.51 |
+| 9 | small | | 0.59 | 0.88 | 3.67 | 0.89 | 2.51 |
+| 10 | small | | 0.43 | 0.71 | 4.78 | 0.67 | 2.51 |
+| termination | termination | 13065 / 9084 | 1.33 | | | 1.95 | 2.51 |
 
-The slowest steps settle in 5.95 ns of the start step's 7 ns and in 5.73 ns of a decision's 11 ns.
+The slowest steps settle in 5.93 ns of the start step's 7 ns and in 5.74 ns of a decision's 11 ns.
 In every row the rising step, through the PMOS stack, is the slower one.
 
 ### Top-plate switch
@@ -193,7 +196,7 @@ top edge, CLK, CLKB, OUTP and OUTN on met3 at the right edge, and VDD and VSS on
 ### Area
 
 The block measures 176.36 um x 161.42 um, 28468 um2, against the stretch row's 20000 um2
-(`sar_core.area_um2` from `signoff run signoff/sar_core.toml --only drc,lvs,pex` at commit 2fcec17).
+(`sar_core.area_um2` from `signoff run signoff/sar_core.toml --only drc,lvs,pex` at commit 17a04e1).
 The array alone is 21251 um2, 75 % of the block. The strip left of the array (drivers and their
 output channel, 15.5 um wide) takes 2496 um2, the strip right of it (comparator, top-plate routes and
 supplies, 24.8 um wide) 4000 um2, and the strip above it 721 um2.
@@ -208,12 +211,13 @@ every 1 um2 off the pitch area saves 1287 um2. Even a pitch set by the capm spac
 ## Sign-off
 
     make netlist layout cdac
-    signoff run signoff/sar_core.toml --only drc,lvs,pex
+    signoff run signoff/sar_core.toml --only drc,lvs,pex,rebuilt
 
 | check | result |
 |---|---|
 | drc | no violation of the kit's KLayout deck or Magic's full rules in sar_core, comparator or cdac |
 | lvs | sar_core matches its schematic through the whole hierarchy: 217 devices after merging, 124 nets, every port |
 | pex | extracted netlist written (`build/extracted/sar_core.spice` with `signoff extract signoff/sar_core.toml sar_core`) |
+| rebuilt | `cells/sar_core.spice` equals the netlist that `make netlist` writes |
 
-Run at commit 2fcec17 (12 s on three cores for the three cells), where `sar_core.area_um2` = 28468.
+Run at commit 17a04e1 (18 s on three cores for the three cells), where `sar_core.area_um2` = 28468.
