@@ -7,12 +7,13 @@
 * Gear integration, because the trapezoidal rule rings on stiff nodes and the ringing reads as kick
 .option method=gear
 
-* SAMPLE falls half a period before a clock edge, as in a conversion, and the plates are then left
-* to settle for 40 ns, so the start levels' own settling does not read as kick.
-.param t_fall = 40n
-.param t_decide = 80n
-.param t_reset = 88n
-.param t_next = 96n
+* The operating point holds the plates at VCM, so a short sampling phase does. SAMPLE falls half a
+* period before a clock edge, as in a conversion, and the plates are then left to settle for 32 ns,
+* so the start levels' own settling does not read as kick.
+.param t_fall = 8n
+.param t_decide = 40n
+.param t_reset = 48n
+.param t_next = 56n
 .param t_edge = 20p
 .csparam t_decide = t_decide
 .csparam t_reset = t_reset
@@ -99,7 +100,8 @@ Cloadp outp vss 10f
 Cloadn outn vss 10f
 
 .control
-tran 5p $&t_next
+* The kick's sharpest edges last about 100 ps, and a 20 ps step reads their peak within 1 %
+tran 20p $&t_next
 let half = v(vdd)[0] / 2
 let diff = v(xdut.topp) - v(xdut.topn)
 let common = (v(xdut.topp) + v(xdut.topn)) / 2

@@ -199,10 +199,11 @@ def deck(data, netlist, header, cases):
               "set wr_vecnames",
               "option numdgt=12",
               "",
-              "* Transfer from each bottom plate to the floating top plates, SAMPLE low, CLK low",
+              "* Transfer from each bottom plate to the floating top plates, SAMPLE low, CLK low. One reset",
+              "* serves every source, because a reset re-reads the netlist, which takes a second or two.",
               "alterparam ac_mode = 1",
+              "reset",
               f"foreach source {' '.join(f'vin_{port.lower()}' for port in bottoms)}",
-              "  reset",
               "  alter $source acmag = 1",
               f"  ac lin 1 {AC_HZ:g} {AC_HZ:g}",
               f"  let p = real(v(xdut.{TOPS[0]}))",
@@ -210,6 +211,7 @@ def deck(data, netlist, header, cases):
               '  echo "transfer $source"',
               "  print p",
               "  print n",
+              "  alter $source acmag = 0",
               "  destroy all",
               "end",
               "alterparam ac_mode = 0"]
@@ -286,18 +288,22 @@ def lsb_volts(data, transfers, vref):
 def time_constant(time, error, start, stop, size):
     """Time constant (s) of the error's decay after a step of size (V), from a straight line through
     ln|error| between its first fall below half the step and a twentieth of it (or stop). None when the
-    error never falls below half."""
-    window = (time >= start) & (time <= stop)
-    t, e = time[window], np.abs(error[window])
-    below = np.nonzero(e <= 0.5 * abs(size))[0]
+    error never falls below half, or when it overshoots by more than a tenth of the step, which no first
+    order settling does."""
+    # Resample at 10 ps, because the simulator's own steps are few where the error falls fastest
+    t = np.arange(start, stop, 10e-12)
+    rest = -np.interp(t, time, error) / size
+    if rest.min() < -0.1:
+        return None
+    below = np.nonzero(rest <= 0.5)[0]
     if below.size == 0:
         return None
     first = below[0]
-    floor = np.nonzero(e[first:] <= 0.05 * abs(size))[0]
+    floor = np.nonzero(rest[first:] <= 0.05)[0]
     last = first + floor[0] if floor.size else len(t) - 1
-    if last - first < 2 or np.any(e[first:last + 1] <= 0):
+    if last - first < 2 or np.any(rest[first:last + 1] <= 0):
         return None
-    slope = np.polyfit(t[first:last + 1], np.log(e[first:last + 1]), 1)[0]
+    slope = np.polyfit(t[first:last + 1], np.log(rest[first:last + 1]), 1)[0]
     return -1 / slope if slope < 0 else None
 
 
@@ -375,11 +381,11 @@ def measure(data, netlist, header, work, weights, inputs=INPUTS):
 
 
 def group_taus(data, results):
-    """Largest measured time constant of each step 1 .. M-1 over the conversions (ns), None where one is missing."""
+    """Largest measured time constant of each step 1 .. M-1 over the conversions (ns), None where none was fitted."""
     taus = []
     for step in range(1, data["decisions"]):
-        found = [result["rows"][step]["tau_ns"] for result in results]
-        taus.append(None if any(tau is None for tau in found) else max(found))
+        found = [result["rows"][step]["tau_ns"] for result in results if result["rows"][step]["tau_ns"] is not None]
+        taus.append(max(found) if found else None)
     return taus
 
 
@@ -408,21 +414,27 @@ def dacsettle_command(args):
     print(f"dacsettle: least margin at decision {row['decision']} of input {result['vin'] * 1e3:+.2f} mV, "
           f"error {row['error_lsb']:+.4f} LSB against {row['allowance_lsb']:g} LSB")
 
-    # Run the behavioural loop with first-order settling at the measured time constants
+    # Run the behavioural loop with first-order settling at the measured time constants. A step whose
+    # error overshoots has no first-order time constant, and takes the largest of the others.
     taus = group_taus(data, results)
     loop = None
-    if all(tau is not None for tau in taus):
+    fitted = [tau for tau in taus if tau is not None]
+    if fitted:
+        missing = [str(step) for step, tau in enumerate(taus, 1) if tau is None]
+        used = [tau if tau is not None else max(fitted) for tau in taus]
+        if missing:
+            print(f"dacsettle: steps {' '.join(missing)} overshoot or settle too fast to fit, and take the largest "
+                  f"time constant of the others, {max(fitted):.3f} ns")
         settled = convert.linearity(loop_array(data, transfers, vref))
-        slow = convert.linearity(loop_array(data, transfers, vref, n_tau=[settle.AVAILABLE_NS / tau for tau in taus]))
-        loop = {"taus_ns": taus, "dnl_lsb": slow.dnl_max, "inl_lsb": slow.inl_max, "missing": len(slow.missing),
-                "settled_dnl_lsb": settled.dnl_max, "settled_inl_lsb": settled.inl_max}
+        slow = convert.linearity(loop_array(data, transfers, vref, n_tau=[settle.AVAILABLE_NS / tau for tau in used]))
+        loop = {"taus_ns": taus, "used_ns": used, "dnl_lsb": slow.dnl_max, "inl_lsb": slow.inl_max,
+                "missing": len(slow.missing), "settled_dnl_lsb": settled.dnl_max, "settled_inl_lsb": settled.inl_max}
         print(f"dacsettle: behavioural loop with first-order settling at these time constants "
-              f"({' '.join(f'{tau:.2f}' for tau in taus)} ns, {settle.AVAILABLE_NS:g} ns to settle): largest |DNL| "
+              f"({' '.join(f'{tau:.3f}' for tau in used)} ns, {settle.AVAILABLE_NS:g} ns to settle): largest |DNL| "
               f"{slow.dnl_max:.4f} LSB, |INL| {slow.inl_max:.4f} LSB, {len(slow.missing)} missing codes; "
               f"fully settled {settled.dnl_max:.4f} and {settled.inl_max:.4f} LSB")
     else:
-        missing = [str(step) for step, tau in enumerate(taus, 1) if tau is None]
-        print(f"dacsettle: no time constant for steps {' '.join(missing)}, so no behavioural loop with settling")
+        print("dacsettle: no step settles as a first-order lag, so no behavioural loop with settling")
 
     record = {"source": f"dacsettle --netlist {args.netlist} --header {args.header} --weights {args.weights}",
               "vref": vref, "lsb_mv": lsb * 1e3, "transfers": {port: list(values) for port, values in transfers.items()},
