@@ -125,7 +125,7 @@ def rule_rows(settle_ns, label="own", group=1):
                "steps": {f"r0_{label}": (settle_ns + core_size.CONTROL_NS + core_size.EDGE_NS / 2) * 1e-9,
                          f"f0_{label}": (settle_ns + stop / 2 + core_size.EDGE_NS / 2) * 1e-9}}
     loads = {"BPA1": {"load_fF": 1000.0}}
-    return core_size.judge(cases, results, {}, loads, {}, stop)[0]
+    return core_size.judge(cases, results, loads, stop)[0]
 
 
 @pytest.mark.parametrize("label, available", [("own", settle.AVAILABLE_NS), ("start", core_size.START_NS)])
@@ -275,3 +275,56 @@ def test_generator_bad_sizes_writes_nothing(tmp_path, sizes):
     assert done.returncode != 0
     assert done.stderr.count("\n") == 1 and "drivers.termination" in done.stderr
     assert not (out / "sar_core.spice").exists()
+
+
+# Sizing command's inputs
+
+def size_command(tmp_path, *extra):
+    out = tmp_path / "sizes.json"
+    command = [sys.executable, "-m", "cadris.cli", "size", "drivers", "--out", str(out), "--work", str(tmp_path / "work"), *extra]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(f"  exit {done.returncode}: {done.stderr.strip()}")
+    return done, out
+
+
+def test_size_missing_caps_fails(tmp_path):
+    done, out = size_command(tmp_path, "--caps", str(tmp_path / "none.json"))
+
+    assert done.returncode != 0 and done.stderr.count("\n") == 1
+    assert "none.json" in done.stderr
+    assert not out.exists()
+
+
+def test_size_caps_of_another_extraction_fails(tmp_path):
+    caps = json.loads((ROOT / "data" / "cdac_caps.json").read_text())
+    caps["netlist_sha256"] = "0" * 64
+    (tmp_path / "caps.json").write_text(json.dumps(caps))
+    netlist = tmp_path / "cdac.spice"
+    netlist.write_text("* stand-in\n")
+    done, out = size_command(tmp_path, "--caps", str(tmp_path / "caps.json"), "--netlist", str(netlist))
+
+    assert done.returncode != 0 and "another extraction" in done.stderr
+    assert not out.exists()
+
+
+def test_size_one_sample_fails(tmp_path):
+    done, out = size_command(tmp_path, "--samples", "1")
+
+    assert done.returncode != 0 and "--samples" in done.stderr
+    assert not out.exists()
+
+
+# Drawn cells
+
+def test_cell_tracks_apart():
+    sys.path.insert(0, str(ROOT / "layout"))
+    import drivers as drawn
+
+    _layout, cells = drawn.build(SIZES, ROOT / "build" / "w10.json")
+    for name, cell in cells.items():
+        boxes = [(net, port["box"]) for net, port in cell.ports.items()]
+        for index, (net, box) in enumerate(boxes):
+            for other, second in boxes[index + 1:]:
+                apart = box[2] + 0.14 <= second[0] or second[2] + 0.14 <= box[0] or box[3] + 0.14 <= second[1] or second[3] + 0.14 <= box[1]
+                assert apart, f"{name}: tracks {net} and {other} touch"
+        print(f"  {name}: {len(boxes)} tracks apart, {cell.right - cell.left:.2f} um x {cell.height:.2f} um")

@@ -16,7 +16,6 @@ from cadris.core import sizes as core_sizes
 from cadris.files import InputError, read_json, read_text, write_atomic
 from cadris.study import settle
 
-CORNER = "ss_hot"
 LENGTH = 0.15
 
 # Aims: every group's time constant at most this share of its limit
@@ -32,7 +31,6 @@ SWITCH_FINGER_MAX = 5.0
 FINGER_STEP = 0.05
 
 # Top-plate switch: the largest kick of a new sample must settle within one clock period
-PERIOD_NS = 16.0
 SWITCH_ACCURACY_LSB = 0.1
 # Edges of the inverters' loads, as a time constant at the sizing corner
 INVERTER_TAU_NS = 0.2
@@ -48,7 +46,6 @@ EDGE_NS = 0.05
 
 # Charge-injection mismatch of the two switches, measured at tt
 MISMATCH_CORNER = "tt"
-MISMATCH_SAMPLES = 40
 MISMATCH_SEED = 1
 SAMPLE_FALL_NS = 2.0
 SAMPLE_EDGE_NS = 0.1
@@ -171,10 +168,6 @@ def needs_change(ratio, size):
     return ratio > 1.0 or (ratio < LOWEST_FILL and not smallest)
 
 
-def instance(name, model, drain, gate, source, bulk, size):
-    return core_netlist.device(name, model, drain, gate, source, bulk, size)
-
-
 # Decks
 
 def header(library, process, corner):
@@ -188,21 +181,21 @@ def resistance_deck(library, corner, drivers, switch, inverters):
              "Vlow low 0 0.01", "Vhigh high 0 {vdd - 0.01}", "Vcm cm 0 {vdd / 2}", "Vcm2 cm2 0 {vdd / 2 + 0.01}"]
     measures = []
     for kind, pair in drivers.items():
-        lines.append(instance(f"Mpd_{kind}", "pfet_01v8", f"mp_{kind}", "0", "vdd", "vdd", pair["p"]))
-        lines.append(instance(f"Mpe_{kind}", "pfet_01v8", f"ph_{kind}", "0", f"mp_{kind}", "vdd", pair["p"]))
+        lines.append(core_netlist.device(f"Mpd_{kind}", "pfet_01v8", f"mp_{kind}", "0", "vdd", "vdd", pair["p"]))
+        lines.append(core_netlist.device(f"Mpe_{kind}", "pfet_01v8", f"ph_{kind}", "0", f"mp_{kind}", "vdd", pair["p"]))
         lines.append(f"Vp_{kind} ph_{kind} high 0")
-        lines.append(instance(f"Mne_{kind}", "nfet_01v8", f"nl_{kind}", "vdd", f"mn_{kind}", "0", pair["n"]))
-        lines.append(instance(f"Mnd_{kind}", "nfet_01v8", f"mn_{kind}", "vdd", "0", "0", pair["n"]))
+        lines.append(core_netlist.device(f"Mne_{kind}", "nfet_01v8", f"nl_{kind}", "vdd", f"mn_{kind}", "0", pair["n"]))
+        lines.append(core_netlist.device(f"Mnd_{kind}", "nfet_01v8", f"mn_{kind}", "vdd", "0", "0", pair["n"]))
         lines.append(f"Vn_{kind} nl_{kind} low 0")
         measures += [f"let rp_{kind} = 0.01 / abs(i(vp_{kind}))", f"let rn_{kind} = 0.01 / abs(i(vn_{kind}))"]
-    lines.append(instance("Msn", "nfet_01v8", "sw", "vdd", "cm", "0", switch["n"]))
-    lines.append(instance("Msp", "pfet_01v8", "sw", "0", "cm", "vdd", switch["p"]))
+    lines.append(core_netlist.device("Msn", "nfet_01v8", "sw", "vdd", "cm", "0", switch["n"]))
+    lines.append(core_netlist.device("Msp", "pfet_01v8", "sw", "0", "cm", "vdd", switch["p"]))
     lines.append("Vsw sw cm2 0")
     measures.append("let r_switch = 0.01 / abs(i(vsw))")
     for name, pair in inverters.items():
-        lines.append(instance(f"Mip_{name}", "pfet_01v8", f"ip_{name}", "0", "vdd", "vdd", pair["p"]))
+        lines.append(core_netlist.device(f"Mip_{name}", "pfet_01v8", f"ip_{name}", "0", "vdd", "vdd", pair["p"]))
         lines.append(f"Vip_{name} ip_{name} high 0")
-        lines.append(instance(f"Min_{name}", "nfet_01v8", f"in_{name}", "vdd", "0", "0", pair["n"]))
+        lines.append(core_netlist.device(f"Min_{name}", "nfet_01v8", f"in_{name}", "vdd", "0", "0", pair["n"]))
         lines.append(f"Vin_{name} in_{name} low 0")
         measures += [f"let rp_inv_{name} = 0.01 / abs(i(vip_{name}))", f"let rn_inv_{name} = 0.01 / abs(i(vin_{name}))"]
     names = [measure.split()[1] for measure in measures]
@@ -223,10 +216,10 @@ def step_deck(library, corner, drivers, cases, stop_ns):
     for index, case in enumerate(cases):
         pair = drivers[case["kind"]]
         node = f"b{index}"
-        lines.append(instance(f"Mpd{index}", "pfet_01v8", f"mp{index}", "d", "vdd", "vdd", pair["p"]))
-        lines.append(instance(f"Mpe{index}", "pfet_01v8", node, "enp", f"mp{index}", "vdd", pair["p"]))
-        lines.append(instance(f"Mne{index}", "nfet_01v8", node, "enn", f"mn{index}", "0", pair["n"]))
-        lines.append(instance(f"Mnd{index}", "nfet_01v8", f"mn{index}", "d", "0", "0", pair["n"]))
+        lines.append(core_netlist.device(f"Mpd{index}", "pfet_01v8", f"mp{index}", "d", "vdd", "vdd", pair["p"]))
+        lines.append(core_netlist.device(f"Mpe{index}", "pfet_01v8", node, "enp", f"mp{index}", "vdd", pair["p"]))
+        lines.append(core_netlist.device(f"Mne{index}", "nfet_01v8", node, "enn", f"mn{index}", "0", pair["n"]))
+        lines.append(core_netlist.device(f"Mnd{index}", "nfet_01v8", f"mn{index}", "d", "0", "0", pair["n"]))
         lines.append(f"Cs{index} {node} t{index} {case['series_source_fF']:.6g}f")
         lines.append(f"Ct{index} t{index} 0 {case['top_rest_fF']:.6g}f")
         lines.append(f"Cg{index} {node} 0 {case['ground_fF']:.6g}f")
@@ -248,21 +241,21 @@ def switch_deck(library, corner, switch, top_fF, kick_v, accuracy_v):
     measures = []
     for index, sign in enumerate((1, -1)):
         node = f"top{index}"
-        lines.append(instance(f"Mn{index}", "nfet_01v8", node, "vdd", "cm", "0", switch["n"]))
-        lines.append(instance(f"Mp{index}", "pfet_01v8", node, "0", "cm", "vdd", switch["p"]))
+        lines.append(core_netlist.device(f"Mn{index}", "nfet_01v8", node, "vdd", "cm", "0", switch["n"]))
+        lines.append(core_netlist.device(f"Mp{index}", "pfet_01v8", node, "0", "cm", "vdd", switch["p"]))
         lines.append(f"C{index} {node} 0 {top_fF:.6g}f")
         lines.append(f".ic v({node}) = {middle + sign * kick_v:.6g}")
         direction = "fall" if sign > 0 else "rise"
         lines.append(f".meas tran settle{index} when v({node}) = {middle + sign * accuracy_v:.9g} {direction}=last")
         measures.append(f"settle{index}")
-    lines += [f".tran {STEP_NS:g}n {2 * PERIOD_NS:g}n uic", ".end"]
+    lines += [f".tran {STEP_NS:g}n {2 * settle.PERIOD_NS:g}n uic", ".end"]
     return "\n".join(lines) + "\n", measures
 
 
-def opening(corner, inverter, prefix, suffix=""):
+def opening(inverter, suffix=""):
     """SAMPLE falling once, and the sample inverter that makes the switches' PMOS gate."""
-    return [instance(f"Mi{suffix}n", "nfet_01v8", f"sb{suffix}", "s", "0", "0", inverter["n"]),
-            instance(f"Mi{suffix}p", "pfet_01v8", f"sb{suffix}", "s", "vdd", "vdd", inverter["p"])]
+    return [core_netlist.device(f"Mi{suffix}n", "nfet_01v8", f"sb{suffix}", "s", "0", "0", inverter["n"]),
+            core_netlist.device(f"Mi{suffix}p", "pfet_01v8", f"sb{suffix}", "s", "vdd", "vdd", inverter["p"])]
 
 
 def mismatch_deck(library, corner, switch, inverter, top_fF, samples):
@@ -274,11 +267,11 @@ def mismatch_deck(library, corner, switch, inverter, top_fF, samples):
              f"Vs s 0 pwl(0 {corner.vdd:g} {SAMPLE_FALL_NS:g}n {corner.vdd:g} {SAMPLE_FALL_NS + SAMPLE_EDGE_NS:g}n 0)"]
     measures = []
     for index in range(samples):
-        lines += opening(corner, inverter, "", str(index))
+        lines += opening(inverter, str(index))
         for side in "pn":
             node = f"t{side}{index}"
-            lines.append(instance(f"M{side}{index}n", "nfet_01v8", node, "s", "cm", "0", switch["n"]))
-            lines.append(instance(f"M{side}{index}p", "pfet_01v8", node, f"sb{index}", "cm", "vdd", switch["p"]))
+            lines.append(core_netlist.device(f"M{side}{index}n", "nfet_01v8", node, "s", "cm", "0", switch["n"]))
+            lines.append(core_netlist.device(f"M{side}{index}p", "pfet_01v8", node, f"sb{index}", "cm", "vdd", switch["p"]))
             lines.append(f"C{side}{index} {node} 0 {top_fF:.6g}f")
             lines.append(f".ic v({node}) = {corner.vdd / 2:g}")
             lines.append(f".meas tran v{side}{index} find v({node}) at={MISMATCH_READ_NS:g}n")
@@ -291,9 +284,9 @@ def nominal_deck(library, corner, switch, inverter, top_fF):
     lines = [f"* Top-plate switch charge injection at {corner.name}, nominal devices; ideal sources and plate (a bench)",
              header(library, corner.process, corner).rstrip(), "Vdd vdd 0 {vdd}", f"Vcm cm 0 {corner.vdd / 2:g}",
              f"Vs s 0 pwl(0 {corner.vdd:g} {SAMPLE_FALL_NS:g}n {corner.vdd:g} {SAMPLE_FALL_NS + SAMPLE_EDGE_NS:g}n 0)",
-             *opening(corner, inverter, ""),
-             instance("Mn", "nfet_01v8", "top", "s", "cm", "0", switch["n"]),
-             instance("Mp", "pfet_01v8", "top", "sb", "cm", "vdd", switch["p"]),
+             *opening(inverter),
+             core_netlist.device("Mn", "nfet_01v8", "top", "s", "cm", "0", switch["n"]),
+             core_netlist.device("Mp", "pfet_01v8", "top", "sb", "cm", "vdd", switch["p"]),
              f"C1 top 0 {top_fF:.6g}f", f".ic v(top) = {corner.vdd / 2:g}",
              f".meas tran top find v(top) at={MISMATCH_READ_NS:g}n",
              f".tran {STEP_NS:g}n {MISMATCH_READ_NS:g}n", ".end"]
@@ -385,10 +378,10 @@ def size_command(args):
         raise InputError("ngspice: not found on PATH")
     if args.jobs is not None and args.jobs < 1:
         raise InputError(f"--jobs = {args.jobs} must be at least 1")
+    if args.samples < 2:
+        raise InputError(f"--samples = {args.samples} must be at least 2 for a sigma")
     jobs = args.jobs or len(os.sched_getaffinity(0))
     work = Path(args.work)
-    if work.exists():
-        shutil.rmtree(work)
 
     rule = settle.driver_rule(data)
     start = start_rule(data)
@@ -408,23 +401,25 @@ def size_command(args):
         load = max(port_loads[name]["load_fF"] for name in aim["ports"])
         resistance = aim["aim_ns"] * 1e-9 / (load * 1e-15)
         drivers[kind] = pair_for(per_um[f"rp_{kind}"] / resistance, per_um[f"rn_{kind}"] / resistance, DRIVER_FINGER_MAX)
-    top_fF = max(float(value) for value in (port_loads[name]["top_fF"] for name in port_loads))
-    kick_v = corner.vdd * max(read_caps(args.caps, [])[3].values()) / top_fF
-    lsb_top_v = corner.vdd / data["total_units"] * max(read_caps(args.caps, [])[3].values()) / top_fF
+    # The switch: a new sample kicks a plate by up to VREF C_b / C_top, which must settle to 0.1 LSB
+    _caps, _own, tops, bottoms = read_caps(args.caps, [])
+    top_fF = max(tops.values())
+    kick_v = corner.vdd * max(bottoms.values()) / top_fF
+    lsb_top_v = kick_v / data["total_units"]
     accuracy_v = SWITCH_ACCURACY_LSB * lsb_top_v
-    switch_tau_ns = PERIOD_NS / math.log(kick_v / accuracy_v)
+    switch_tau_ns = settle.PERIOD_NS / math.log(kick_v / accuracy_v)
     switch_r = switch_tau_ns * 1e-9 / (top_fF * 1e-15)
     switch = pair_for(per_um["r_switch"] / switch_r, per_um["r_switch"] / switch_r, SWITCH_FINGER_MAX)
 
     for round_number in range(1, ROUNDS + 1):
         inverters = size_inverters(data, drivers, switch, tables, corner, per_um)
         cases = step_cases(data, rule, start, kind_aims, port_loads)
-        stop_ns = 2 * (PERIOD_NS + 4)
+        stop_ns = 2 * (settle.PERIOD_NS + 4)
         decks = {"resistance": resistance_deck(library, corner, drivers, switch, inverters),
                  "steps": step_deck(library, corner, drivers, cases, stop_ns),
                  "switch": switch_deck(library, corner, switch, top_fF, kick_v, accuracy_v)}
         results = run_decks(ngspice, work / f"round{round_number}", decks, jobs)
-        report = judge(cases, results, kind_aims, port_loads, drivers, stop_ns)
+        report = judge(cases, results, port_loads, stop_ns)
         switch_ns = max(results["switch"].values()) * 1e9
         print(f"  round {round_number}: " + ", ".join(f"{kind} p {pair['p']['w']:g}/n {pair['n']['w']:g} um x{pair['p']['nf']}"
                                                       for kind, pair in drivers.items())
@@ -440,7 +435,7 @@ def size_command(args):
             if factors != {"p": 1.0, "n": 1.0}:
                 drivers[kind] = pair_for(pair["p"]["w"] * factors["p"], pair["n"]["w"] * factors["n"], DRIVER_FINGER_MAX)
                 changed = changed or drivers[kind] != pair
-        ratio = switch_ns / PERIOD_NS
+        ratio = switch_ns / settle.PERIOD_NS
         if needs_change(ratio, switch["n"]):
             resized = scaled(switch, ratio / FILL, SWITCH_FINGER_MAX)
             changed = changed or resized != switch
@@ -516,7 +511,7 @@ def step_cases(data, rule, start, kind_aims, port_loads):
     return cases
 
 
-def judge(cases, results, kind_aims, port_loads, drivers, stop_ns):
+def judge(cases, results, port_loads, stop_ns):
     """Per case and direction, the time to settle against the time available, and the time constant
     that the measured time gives."""
     report = []
@@ -607,7 +602,7 @@ def sizes_text(args, data, corner, typical, drivers, switch, inverters, kind_aim
                 "r_on_ohm": round(resistance["r_switch"], 1),
                 "tau_ns": round(resistance["r_switch"] * switch_figures["top_fF"] * 1e-6, 4),
                 "settle_ns": round(switch_figures["settle_ns"], 3),
-                "period_ns": PERIOD_NS,
+                "period_ns": settle.PERIOD_NS,
             },
             "switch_error": {
                 "corner": typical.name,
