@@ -115,6 +115,10 @@ def main(argv=None):
     check.add_argument("--figures", action="store_true",
                        help="exit 0 once the check has decided, and leave the verdict to the printed figures (for signoff)")
 
+    logic = commands.add_parser("logic", help="write the SAR logic in Verilog for a weights file")
+    logic.add_argument("--weights", default="build/w10.json", help="weights file of the array")
+    logic.add_argument("-o", "--output", default="rtl/sar_logic.v", help="Verilog file to write")
+
     args = parser.parse_args(argv)
     if args.command is None:
         parser.print_help()
@@ -158,6 +162,9 @@ def main(argv=None):
         elif args.command == "check":
             from cadris.array import check as cdac_check
             return cdac_check.check_command(args)
+        elif args.command == "logic":
+            from cadris.core import logic as sar_logic
+            return sar_logic.logic_command(args)
         elif args.command == "prove":
             from cadris.comparator import proofs
             return proofs.prove_command(args)
