@@ -119,13 +119,17 @@ build/benches/cm_window.spice: build/w10.json cadris/study/swing.py cadris/study
 window-update: build/w10.json
 	$(CADRIS) swing build/w10.json --window benches/cm_window.spice
 
+# SAR logic of the 10-bit set, which signoff compares with rtl/sar_logic.v (rewrite that with `cadris logic`)
+build/rtl/sar_logic.v: build/w10.json cadris/core/logic.py cadris/core/templates/sar_logic.v.j2 $(VENV)/installed
+	$(CADRIS) logic --weights build/w10.json -o $@
+
 demo: netlist layout build/w10.json
 	$(CADRIS) settle build/w10.json --binary
 	$(CADRIS) swing build/w10.json
 	signoff sim signoff/sar_core.toml tdec --corner tt
 
 test:
-	@tools/timed "netlists, layouts and window" $(MAKE) --no-print-directory netlist layout cdac window
+	@tools/timed "netlists, layouts, window and logic" $(MAKE) --no-print-directory netlist layout cdac window build/rtl/sar_logic.v
 	@tools/timed "unit tests" $(MAKE) --no-print-directory unit
 	@tools/timed "signoff run" $(MAKE) --no-print-directory signoff
 	@tools/timed "capacitance cross-check" $(PYTHON) tools/caps_formula.py build/signoff/sar_core/spec/linearity/tt
