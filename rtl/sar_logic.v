@@ -100,31 +100,32 @@ module sar_logic (
         end
 
     // Drive the bottom plates
-    // A control high puts VSS on its plate. Each control is an OR of registers that are never set
-    // together, so it changes once per conversion each way and cannot glitch.
-    assign DPA1 = down[10] | skip[10];
+    // A control high puts VSS on its plate. A decision that arrives as CLK falls can set both up and
+    // skip. It then counts as a default but switches as the 1 that D holds, so the plates match D.
+    wire [10:0] zero = down | (skip & ~up);
+    assign DPA1 = zero[10];
     assign DPB1 = ~up[10];
     assign DNA1 = up[10];
-    assign DNB1 = ~(down[10] | skip[10]);
-    assign DPA2 = down[9] | skip[9];
+    assign DNB1 = ~zero[10];
+    assign DPA2 = zero[9];
     assign DPB2 = ~up[9];
     assign DNA2 = up[9];
-    assign DNB2 = ~(down[9] | skip[9]);
-    assign DP3 = down[8] | skip[8];
+    assign DNB2 = ~zero[9];
+    assign DP3 = zero[8];
     assign DN3 = up[8];
-    assign DP4 = down[7] | skip[7];
+    assign DP4 = zero[7];
     assign DN4 = up[7];
-    assign DP5 = down[6] | skip[6];
+    assign DP5 = zero[6];
     assign DN5 = up[6];
-    assign DP6 = down[5] | skip[5];
+    assign DP6 = zero[5];
     assign DN6 = up[5];
-    assign DP7 = down[4] | skip[4];
+    assign DP7 = zero[4];
     assign DN7 = up[4];
-    assign DP8 = down[3] | skip[3];
+    assign DP8 = zero[3];
     assign DN8 = up[3];
-    assign DP9 = down[2] | skip[2];
+    assign DP9 = zero[2];
     assign DN9 = up[2];
-    assign DP10 = down[1] | skip[1];
+    assign DP10 = zero[1];
     assign DN10 = up[1];
     assign DPT = 1'b1;
     assign DNT = 1'b1;

@@ -28,7 +28,7 @@ DECIDE = 3.0
 LATE_DECIDE = 7.5
 
 # Comparator codes of the testbench
-NEGATIVE, POSITIVE, STALL, BOTH_LOW, FLIP_THROUGH_RESET, FLIP, LATE, RESIDUE, FLIP_UP = range(9)
+NEGATIVE, POSITIVE, STALL, BOTH_LOW, FLIP_THROUGH_RESET, FLIP, LATE, RESIDUE, FLIP_UP, AT_FALL, RACE = range(11)
 TAKEN = {NEGATIVE: 0, POSITIVE: 1, FLIP_THROUGH_RESET: 1, FLIP: 1, LATE: 1, FLIP_UP: 0}
 
 
@@ -127,12 +127,12 @@ class Conversion:
 
     @property
     def defaults(self):
-        return sum(code in (STALL, BOTH_LOW) for code in self.codes)
+        return sum(code in (STALL, BOTH_LOW, AT_FALL) for code in self.codes)
 
     def change_time(self, number):
         """When the controls of decision number change, after the rising edge of its period."""
         code = self.codes[number - 1]
-        if code in (STALL, BOTH_LOW):
+        if code in (STALL, BOTH_LOW, AT_FALL):
             return HIGH
         return LATE_DECIDE if code == LATE else DECIDE
 
@@ -335,6 +335,30 @@ def test_first_decision_holds(ten_bit, tmp_path):
 
     check_run(ten_bit, run, conversions)
     assert [done[1] for done in run.dones[:3]] == ["1" * decisions, "1" * decisions, "0" * decisions]
+
+
+def test_decision_at_falling_edge(ten_bit, tmp_path):
+    decisions = ten_bit["decisions"]
+    conversion = Conversion([0] * decisions, [AT_FALL] * decisions)
+    run = simulate(ten_bit, compile_bench(ten_bit, COMMITTED, tmp_path), [conversion], tmp_path)
+    conversion.decisions = [int(bit) for bit in run.dones[0][1]]
+    print(f"decisions with the falling edge: D = {run.dones[0][1]}, DEFAULTS = {run.dones[0][2]}")
+
+    check_run(ten_bit, run, [conversion])
+
+
+def test_decision_racing_the_falling_edge(ten_bit, tmp_path):
+    decisions = ten_bit["decisions"]
+    expected = [1] * (decisions - 1) + [0]
+    conversion = Conversion(expected, [RACE] * (decisions - 1) + [STALL])
+    run = simulate(ten_bit, compile_bench(ten_bit, COMMITTED, tmp_path), [conversion], tmp_path)
+    fall = sample_falls(run)[0][0]
+    print(f"decisions racing the falling edge: D = {run.dones[0][1]}, DEFAULTS = {run.dones[0][2]}")
+
+    assert run.ended and run.dones[0][1:] == ("".join(map(str, expected)), decisions)
+    for number, levels in enumerate(levels_after(ten_bit, expected), start=1):
+        before_next = [state for state in run.states if state[0] < fall + HIGH + number * PERIOD]
+        assert before_next[-1][3] == control_word(levels), f"decision {number}: the plates do not follow D"
 
 
 # Hand case

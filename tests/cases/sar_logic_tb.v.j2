@@ -5,8 +5,9 @@ module sar_logic_tb;
 
     // Comparator codes, one per decision of a stimulus line
     localparam NEGATIVE = 0, POSITIVE = 1, STALL = 2, BOTH_LOW = 3, FLIP_THROUGH_RESET = 4, FLIP = 5,
-               LATE = 6, RESIDUE = 7, FLIP_UP = 8;
-    localparam real DECIDE = 3.0, LATE_DECIDE = 7.5, FLIP_AFTER = 1.0, RESET_AFTER = 0.3;
+               LATE = 6, RESIDUE = 7, FLIP_UP = 8, AT_FALL = 9, RACE = 10;
+    localparam real DECIDE = 3.0, LATE_DECIDE = 7.5, FLIP_AFTER = 1.0, RESET_AFTER = 0.3, HIGH = 8.0,
+               RACE_AFTER = 0.1;
 
     reg CLK = 1'b0;
     reg RST = 1'b1;
@@ -79,6 +80,7 @@ module sar_logic_tb;
                 case (codes[index])
                     NEGATIVE: #(DECIDE) {OUTP, OUTN} = 2'b10;
                     POSITIVE: #(DECIDE) {OUTP, OUTN} = 2'b01;
+                    STALL: ;
                     BOTH_LOW: #(DECIDE) {OUTP, OUTN} = 2'b00;
                     FLIP_THROUGH_RESET: begin
                         #(DECIDE) {OUTP, OUTN} = 2'b01;
@@ -89,15 +91,22 @@ module sar_logic_tb;
                         #(DECIDE) {OUTP, OUTN} = 2'b01;
                         #(FLIP_AFTER) {OUTP, OUTN} = 2'b10;
                     end
-                    STALL: ;
                     FLIP_UP: begin
                         #(DECIDE) {OUTP, OUTN} = 2'b10;
                         #(FLIP_AFTER) {OUTP, OUTN} = 2'b01;
                     end
                     LATE: #(LATE_DECIDE) {OUTP, OUTN} = 2'b01;
+                    AT_FALL: #(HIGH) {OUTP, OUTN} = 2'b01;
                     RESIDUE: #(DECIDE) {OUTP, OUTN} = seen > 0 ? 2'b01 : 2'b10;
                 endcase
-                @(negedge CLK);
+
+                // Wait for the falling edge unless the decision came with it
+                if (CLK)
+                    @(negedge CLK);
+
+                // Set the positive register just after the default, as a strobe racing the edge would
+                if (codes[index] == RACE)
+                    #(RACE_AFTER) logic_under_test.up[{{ decisions - 1 }} - index] = 1'b1;
                 #(RESET_AFTER) {OUTP, OUTN} = 2'b11;
             end
         end
