@@ -1,5 +1,7 @@
-"""Kickback testbench against a stub sar_core"""
+"""Kickback testbench against a stub sar_core, and the common-mode kick by hand"""
 
+import json
+import os
 import re
 import shutil
 from pathlib import Path
@@ -147,3 +149,57 @@ def test_garbled_netlist_gives_no_figure(bench):
     result = bench(text=text)
 
     assert result.figure("kick_mv") is None, result.output[-2000:]
+
+
+# Hand figure of the common-mode kick at tt. The levels are the sign-off run's (signoff sim
+# signoff/sar_core.toml kickback --corner tt, commit 28abc8d): the plates' common mode at the clock
+# edge, the first-stage tail before the edge and after its first drop, which comes before the drains
+# fall. The top plate's capacitance is the settling bench's at tt, the array's switched capacitance over
+# the sum of its transfers.
+GATE_V = 1.125
+TAIL_RESET_V = 0.786
+TAIL_DROP_V = 0.34
+PLATE_FF = 5786.0
+MEASURED_CM_MV = 14.254
+PAIR = ROOT / "cells" / "comparator.sizes.json"
+
+
+def gate_charges(tmp_path, states):
+    """Intrinsic gate charge (C) of one input device at each (drain, source) state, and its overlap
+    capacitances (F), from the kit's model at tt."""
+    device = json.loads(PAIR.read_text())["devices"]["Min1"]
+    lines = ["* Gate charge of one input device",
+             f".lib {os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.tech/combined/sky130.lib.spice tt",
+             f"Vg g 0 {GATE_V}", "Vd d 0 0", "Vs s 0 0",
+             f"XM1 d g s 0 sky130_fd_pr__nfet_01v8 L={device['l']} W={device['w']} nf={device['nf']}",
+             ".control"]
+    probe = "@m.xm1.msky130_fd_pr__nfet_01v8"
+    for drain, source in states:
+        lines += [f"alter vd dc = {drain}", f"alter vs dc = {source}", "op", f"print {probe}[qg]"]
+    lines += [f"print {probe}[cgdo] {probe}[cgso]", ".endc", ".end"]
+    deck = tmp_path / "charge.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    result = run_deck(deck)
+    assert result.returncode == 0 and not result.errors, result.output[-2000:]
+    charges = [float(value) for value in re.findall(r"(?m)^@m\S*\[qg\] = (\S+)$", result.output)]
+    overlap = {name: float(value) for name, value in re.findall(r"(?m)^@m\S*\[(cgdo|cgso)\] = (\S+)$", result.output)}
+    assert len(charges) == len(states) and set(overlap) == {"cgdo", "cgso"}, result.output[-2000:]
+    return charges, overlap
+
+
+def test_hand_common_mode_kick(tmp_path):
+    # The tail drops first, then the drains fall from VDD, then the tail's rest
+    reset, dropped, drains_down, decided = (1.8, TAIL_RESET_V), (1.8, TAIL_DROP_V), (0, TAIL_DROP_V), (0, 0)
+    (q_reset, q_dropped, q_down, q_decided), overlap = gate_charges(tmp_path, [reset, dropped, drains_down, decided])
+
+    # The model's gate charge leaves out the overlaps, so they are added by hand
+    drain_fc = (overlap["cgdo"] * 1.8 + q_down - q_dropped) * 1e15
+    source_fc = (overlap["cgso"] * TAIL_RESET_V + q_dropped - q_reset + q_decided - q_down) * 1e15
+    drain_mv = drain_fc / PLATE_FF * 1e3
+    hand_mv = (drain_fc + source_fc) / PLATE_FF * 1e3
+    print(f"kick by hand at tt: gate-drain {drain_fc:.1f} fC ({drain_fc / 1.8:.1f} fF over 1.8 V), "
+          f"gate-source {source_fc:.1f} fC, on {PLATE_FF:g} fF: {drain_mv:.2f} mV from the drain, {hand_mv:.2f} mV "
+          f"in all, against {MEASURED_CM_MV} mV measured")
+
+    assert drain_mv < MEASURED_CM_MV
+    assert hand_mv == pytest.approx(MEASURED_CM_MV, rel=0.15)
