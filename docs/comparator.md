@@ -433,6 +433,11 @@ sizes and predicted figures, the attempts of the previous rounds below, and thes
 3. The same search rerun on the window traced with the resized pair (0.4992 to 0.6261 of VDD,
    `cadris size comparator --sigma-os 4m --noise 0.6m --shift 1m --jobs 3` at commit 592caf2, not
    committed), which chose candidate 9 again with the same sizes and predictions within 0.1 %.
+4. The search rerun once more with the wiring estimate of the resized cell's extraction (the same
+   command at commit 2e5dc38, 2 ngspice runs at a time), which chose candidate 9 again with
+   predictions within 0.3 % (time constant at ss_cold 1.075 ns, check against the symmetric start
+   -7.8 %). Its sizes file is the committed one, so the table under "How the tool sizes" and the
+   predictions below differ from it in the third digit at most.
 
 Every candidate that meets the margins and the ss_cold rule has its latch PMOS at 0.15 or 0.18 um,
 and those draw 1596 fJ or more by the tool's prediction, against 1329 fJ for the same point at
