@@ -40,6 +40,14 @@ let k = 1
 let first_low = 0
 let largest = 0
 let smallest = 0
+let settled = 0
+let attempt = 0
+let attempts = 1
+let vrun = 0
+let decision = 0
+let above = 0
+let below = 0
+let taken = 0
 
 * Bisect the first level over +-64 mV in 11 one-cycle transients (0.0625 mV), as the offset
 * bench does. Every later level is bisected over +-4 mV about the lower end of the first level's
@@ -61,60 +69,114 @@ while k <= levels
   let top = high
   let low_moved = 0
   let high_moved = 0
+  let settled = 0
   let probe = 0
   while probe < halvings + 2
     let vin = (low + high) / 2
-    let run = 1
+    let run = 1 - settled
     if probe = halvings
-      let vin = low
+      let vin = bottom
       let run = 1 - low_moved
     end
     if probe = halvings + 1
-      let vin = high
+      let vin = top
       let run = 1 - high_moved
     end
     if run = 1
-      alterparam vid = $&vin
-      reset
-      tran 10p 8n
-      meas tran vp find v(outp) at = 7.9n
-      meas tran vn find v(outn) at = 7.9n
-      let half = v(vdd)[0] / 2
-      let decision = 0
+      * Run the probe, and again 2 uV above and below it when it is undecided
+      let attempt = 0
+      let attempts = 1
+      while attempt < attempts
+        let vrun = vin
+        if attempt = 1
+          let vrun = vin + 2u
+        end
+        if attempt = 2
+          let vrun = vin - 2u
+        end
+        alterparam vid = $&vrun
+        reset
+        tran 10p 8n
+        meas tran vp find v(outp) at = 7.9n
+        meas tran vn find v(outn) at = 7.9n
+        let half = v(vdd)[0] / 2
+        let reading = 0
 
-      * Check both outputs are still in reset at the clock edge
-      meas tran vresetp find v(outp) at = 0.5n
-      meas tran vresetn find v(outn) at = 0.5n
-      if vresetp < half
-        echo "dynoffset: an output fell before the clock edge at level $&k, input $&vin V"
-        let valid = 0
-      else
-        if vresetn < half
-          echo "dynoffset: an output fell before the clock edge at level $&k, input $&vin V"
+        * Check both outputs are still in reset at the clock edge
+        meas tran vresetp find v(outp) at = 0.5n
+        meas tran vresetn find v(outn) at = 0.5n
+        if vresetp < half
+          echo "dynoffset: an output fell before the clock edge at level $&k, input $&vrun V"
           let valid = 0
+        else
+          if vresetn < half
+            echo "dynoffset: an output fell before the clock edge at level $&k, input $&vrun V"
+            let valid = 0
+          end
         end
+
+        * Read the decision
+        if vn < half
+          if vp > half
+            let reading = 1
+          else
+            echo "dynoffset: both outputs fell at level $&k, input $&vrun V"
+          end
+        end
+        if vp > half
+          if vn > half
+            if attempt = 0
+              echo "dynoffset: no decision at level $&k, input $&vrun V"
+              if probe < halvings
+                let attempts = 3
+              end
+            else
+              echo "dynoffset: no decision on re-probe at level $&k, input $&vrun V"
+            end
+          end
+        end
+        if vp < half
+          if vn > half
+            let reading = -1
+          end
+        end
+
+        * Keep the reading of each input
+        if attempt = 0
+          let decision = reading
+        end
+        if attempt = 1
+          let above = reading
+        end
+        if attempt = 2
+          let below = reading
+        end
+        let attempt = attempt + 1
       end
 
-      * Read the decision
-      if vn < half
-        if vp > half
-          let decision = 1
+      * Take the probe as the trip point when its re-probes decide apart. At ss_cold a probe within
+      * about a microvolt of the trip point is still undecided at the read time, while a latch that
+      * stalls over a wider band leaves a re-probe undecided too and gives no figure.
+      let taken = 0
+      if attempts = 3
+        if above > 0
+          if below < 0
+            let taken = 1
+          end
+        end
+        if taken = 1
+          echo "dynoffset: re-probes decide apart at level $&k, trip point taken at input $&vin V"
+          let low = vin
+          let high = vin
+          let settled = 1
         else
-          echo "dynoffset: both outputs fell at level $&k, input $&vin V"
-        end
-      end
-      if vp > half
-        if vn > half
-          echo "dynoffset: no decision at level $&k, input $&vin V"
-        end
-      end
-      if vp < half
-        if vn > half
-          let decision = -1
+          echo "dynoffset: re-probes do not decide apart at level $&k, input $&vin V"
         end
       end
       if decision = 0
-        let valid = 0
+        if taken = 0
+          let valid = 0
+        end
       end
 
       * Narrow the bracket, or check an unmoved bound decides on its own side

@@ -1,5 +1,6 @@
 """Dynamic-offset testbench against a stub comparator"""
 
+import math
 import re
 import shutil
 from pathlib import Path
@@ -11,6 +12,7 @@ from benchlib import run_deck
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 STUB = Path(__file__).resolve().parent / "cases" / "stub_level_comparator.spice"
+BAND_STUB = Path(__file__).resolve().parent / "cases" / "stub_level_band_comparator.spice"
 
 # Every level ends on a 0.0625 mV step and reports its middle. The stub's ideal comparison adds next to nothing.
 RESOLUTION_MV = 128 / 2**11
@@ -105,7 +107,8 @@ def trip_function(levels, trips_mv):
     return f".func stub_trip(fraction) {{{expression}}}"
 
 
-def stub_text(levels, trips_mv, fault=0, fault_level=None, fault_from_mv=-1000, fault_to_mv=1000, fall_at_ns=1.0):
+def stub_text(levels, trips_mv, fault=0, fault_level=None, fault_from_mv=-1000, fault_to_mv=1000, fall_at_ns=1.0, band_uv=None):
+    """The level stub, or with band_uv the stub with an undecided band of that half-width about every trip point."""
     ordered = sorted(levels)
     half_gap = min((upper - lower for lower, upper in zip(ordered, ordered[1:])), default=0.1) / 2
     cm_from, cm_to = (0, 1) if fault_level is None else (levels[fault_level] - half_gap, levels[fault_level] + half_gap)
@@ -117,12 +120,16 @@ def stub_text(levels, trips_mv, fault=0, fault_level=None, fault_from_mv=-1000, 
         "stub_fault_to": f"{fault_to_mv * 1e-3:.9g}",
         "stub_fall_at": f"{fall_at_ns:g}n",
     }
-    text = STUB.read_text()
+    stub = STUB
+    if band_uv is not None:
+        stub = BAND_STUB
+        parameters["stub_band"] = f"{band_uv * 1e-6:.9g}"
+    text = stub.read_text()
     text, count = re.subn(r"(?m)^\.func stub_trip\(fraction\) .*$", trip_function(levels, trips_mv), text)
-    assert count == 1, f"{STUB}: no single .func stub_trip"
+    assert count == 1, f"{stub}: no single .func stub_trip"
     for name, value in parameters.items():
         text, count = re.subn(rf"(?m)^\.param {name} = .*$", f".param {name} = {value}", text)
-        assert count == 1, f"{STUB}: no single .param {name}"
+        assert count == 1, f"{stub}: no single .param {name}"
     return text
 
 
@@ -337,3 +344,110 @@ def test_deck_follows_level_count(bench, tmp_path_factory, window):
         trips[-1] -= 0.8
 
     check_recovered(bench(levels, trips, window=text), levels, trips)
+
+
+NO_DECISION = r"^dynoffset: no decision at level (\d+), input (\S+) V$"
+REPROBE_MISS = r"^dynoffset: no decision on re-probe at level (\d+), input (\S+) V$"
+
+
+def off_grid_trips(count):
+    """Unequal trip points halfway between steps of the 0.0625 mV grid, so no probe lands near them."""
+    return [(math.floor(trip / RESOLUTION_MV) + 0.5) * RESOLUTION_MV for trip in base_trips(count)]
+
+
+def beside_probe(levels, position, beside_uv, step=-1):
+    """Trip points with one level's trip beside a probe of its own search (the last by default), and that
+    probe in mV."""
+    trips = off_grid_trips(len(levels))
+    level = POSITIONS[position](len(levels))
+    probe = search_inputs(trips, level)[step]
+    trips[level] = probe + beside_uv * 1e-3
+
+    # Check the moved trip point is still reached along the same path
+    assert search_inputs(trips, level)[step] == probe, f"level {level + 1}: the search no longer reaches {probe} mV"
+    return trips, level, probe
+
+
+@pytest.mark.parametrize("position", POSITIONS)
+@pytest.mark.parametrize("step", [-1, -2], ids=["last probe", "probe before last"])
+@pytest.mark.parametrize("beside_uv, band_uv", [(0.3, 0.5), (-0.3, 0.5), (0, 1.9)],
+                         ids=["just above", "just below", "re-probes just outside the band"])
+def test_probe_on_the_trip_point_gives_the_probe(bench, levels, position, step, beside_uv, band_uv):
+    trips, level, probe = beside_probe(levels, position, beside_uv, step)
+
+    result = bench(levels, trips, band_uv=band_uv)
+
+    shift = result.figure("shift_mv")
+    assert shift is not None, result.output[-2000:]
+    echoed = [trip for _, trip in trip_points(result.output)]
+    assert echoed[level] == pytest.approx(probe, abs=1e-6), f"level {level + 1}: trip point {echoed[level]} mV for a probe at {probe} mV"
+    others = [trip for index, trip in enumerate(trips) if index != level]
+    assert [trip for index, trip in enumerate(echoed) if index != level] == pytest.approx(others, abs=RESOLUTION_MV / 2 + MARGIN_MV)
+    assert shift == pytest.approx(max(echoed) - min(echoed), abs=1e-6)
+
+    # Check only that probe was undecided and the search stopped there
+    misses = re.findall(NO_DECISION, result.output, re.MULTILINE)
+    assert [(int(index), float(vin) * 1e3) for index, vin in misses] == [(level + 1, pytest.approx(probe, abs=1e-6))], misses
+    assert "re-probes decide apart" in result.output, result.output[-2000:]
+
+
+@pytest.mark.parametrize("position", ["first", "interior"])
+@pytest.mark.parametrize("beside_uv, band_uv", [
+    (0.3, 100),
+    (0.3, 3),
+    (0, 2.1),
+    (0.3, 1.8),
+    (-0.3, 1.8),
+], ids=["stalled latch", "both re-probes in the band", "re-probes just inside the band",
+        "upper re-probe in the band", "lower re-probe in the band"])
+def test_undecided_re_probe_gives_no_figure(bench, levels, position, beside_uv, band_uv):
+    trips, level, _ = beside_probe(levels, position, beside_uv)
+
+    result = bench(levels, trips, band_uv=band_uv)
+
+    assert result.returncode == 0 and not result.errors, result.output[-2000:]
+    misses = re.findall(REPROBE_MISS, result.output, re.MULTILINE)
+    assert str(level + 1) in [index for index, _ in misses], result.output[-2000:]
+    assert f"re-probes do not decide apart at level {level + 1}" in result.output, result.output[-2000:]
+    assert result.figure("shift_mv") is None, f"shift_mv = {result.values.get('shift_mv')} with a band of {band_uv} uV"
+
+
+# Faults aimed at one re-probe of a probe that lies 0.3 uV below the trip point
+RE_PROBE_FAULTS = {
+    "upper re-probe decides negative": (3, 1.0, 3.0),
+    "lower re-probe decides positive": (3, -3.0, -1.0),
+    "upper re-probe both low": (2, 1.0, 3.0),
+    "lower re-probe both low": (2, -3.0, -1.0),
+}
+
+
+@pytest.mark.parametrize("scope", RE_PROBE_FAULTS)
+def test_wrong_re_probe_gives_no_figure(bench, levels, scope):
+    fault, from_uv, to_uv = RE_PROBE_FAULTS[scope]
+    trips, level, probe = beside_probe(levels, "interior", 0.3)
+
+    result = bench(levels, trips, band_uv=0.5, fault=fault, fault_level=level,
+                   fault_from_mv=probe + from_uv * 1e-3, fault_to_mv=probe + to_uv * 1e-3)
+
+    assert result.returncode == 0 and not result.errors, result.output[-2000:]
+    assert f"re-probes do not decide apart at level {level + 1}" in result.output, result.output[-2000:]
+    if fault == 2:
+        assert "dynoffset: both outputs fell" in result.output, result.output[-2000:]
+    assert result.figure("shift_mv") is None, f"shift_mv = {result.values.get('shift_mv')} with {scope}"
+
+
+@pytest.mark.parametrize("side", [1, -1], ids=["top", "bottom"])
+def test_undecided_bound_is_not_re_probed(bench, levels, side):
+    trips = off_grid_trips(len(levels))
+    level = POSITIONS["interior"](len(levels))
+    _, first_low = bisection(trips[0], -FIRST_RANGE_MV, FIRST_RANGE_MV, FIRST_HALVINGS)
+    bound = first_low + side * BRACKET_MV
+    trips[level] = bound - side * 0.3e-3
+
+    result = bench(levels, trips, band_uv=0.5)
+
+    # Check the bound, not a bisection probe, was the undecided one
+    misses = re.findall(NO_DECISION, result.output, re.MULTILINE)
+    assert [(int(index), float(vin) * 1e3) for index, vin in misses] == [(level + 1, pytest.approx(bound, abs=1e-6))], misses
+    assert "re-probe" not in result.output, result.output[-2000:]
+    assert result.figure("shift_mv") is None, f"shift_mv = {result.values.get('shift_mv')} with an undecided bound"
