@@ -243,11 +243,23 @@ shift 0.63 mV (sample 98), against 0.75 mV for the previous sizing.
 
 At ss_cold the shift is larger than at tt (rms 0.38 mV over the 8 samples against 0.20 mV), because
 the first stage integrates to less gain in the cold slow corner. Over 40 samples at ss_cold (`signoff
-sim signoff/sar_core.toml offset --corner ss_cold --samples 40` at commit 30a10e4), two samples (18
-and 22) gave no figure, because one probe of each landed within about a microvolt of the trip point
-at the upper end of the window and was still undecided at the read time. This is the metastability of
-any latch, not the stall of the previous sizing, whose undecided band was about 0.07 mV wide. It is
-listed as a miss of the long form in signoff/pending.
+sim signoff/sar_core.toml offset --corner ss_cold --samples 40` at commit 306104a) the sigma is
+1.59 mV, the mean -0.05 mV and the rms shift 0.40 mV, and sample 30 shifts by 1.125 mV (3.281 mV at
+the lower end, 4.406 mV at the upper end), which misses the 1 mV of row 2. The 8 samples of the CI row
+cm_shift_ss_cold do not reach sample 30, and the miss is listed in signoff/pending. With an rms shift
+of 0.40 mV, the expected largest of 40 samples is about 2.43 x 0.40 = 0.97 mV, so row 2 at ss_cold
+would need the shift cut by about a quarter. The sizing tool predicts the shift at tt only, and no
+attempt to size for ss_cold has been made yet.
+
+When a probe leaves both outputs high at the read time, the bench simulates the same cycle again
+2 uV above and 2 uV below that input. If the upper re-probe decides positive and the lower one
+negative, the trip point lies within 2 uV of the probe, and the probe's input is taken as the trip
+point of that end. If either re-probe is undecided or decides the wrong way, the sample gives no
+figure, so a latch that stalls over a wider band (about 0.07 mV for the previous sizing) still fails,
+and the two bound checks at +-64 mV are never re-probed. The dynamic-offset bench applies the same
+rule to its probes. Before the rule (commit 30a10e4), samples 18 and 22 of the 40 at ss_cold gave no
+figure, because one probe of each landed within about a microvolt of the trip point. At tt no probe
+is undecided, and every figure is the same with and without the rule.
 
 ![Offsets and shifts of the 40 samples](offset_histogram.png)
 
