@@ -60,7 +60,7 @@ size-drivers: install build/w10.json
 	$(CADRIS) size drivers $(if $(JOBS),--jobs $(JOBS))
 	$(CADRIS) schematic sar_core --out cells
 
-signoff: netlist layout
+signoff: netlist layout cdac window build/rtl/sar_logic.v
 	signoff run signoff/sar_core.toml
 
 unit: install
