@@ -221,3 +221,200 @@ every 1 um2 off the pitch area saves 1287 um2. Even a pitch set by the capm spac
 | rebuilt | `cells/sar_core.spice` equals the netlist that `make netlist` writes |
 
 Run at commit 17a04e1 (18 s on three cores for the three cells), where `sar_core.area_um2` = 28468.
+
+## Kickback
+
+The kickback testbench, `benches/kickback.sp`, measures what one decision of the comparator does
+to the floating top plates. The bench samples a differential input of +1 mV onto the bottom plates
+through ideal switches of its own, which stand in for the converter's sampling switches and open
+100 ps before SAMPLE falls. SAMPLE falls at 8 ns, every driver takes its start level, and the plates
+are left to settle for 32 ns. CLK is held low until then, and it rises once at 40 ns for one
+decision of 8 ns and one reset of 8 ns. Bottom-plate sampling inverts the input, so the plates show
+about -0.99 mV before the edge.
+
+Both plates are read against their own levels at the clock edge. kick_mv is the largest excursion of
+TOPP - TOPN while CLK is high, which is what the comparator and the decision see. The bench also
+prints the common-mode peak in the decision (kick_cm_mv), both peaks in the reset (kick_reset_mv,
+kick_reset_cm_mv), and the differential residue at the next clock edge (kick_residue_mv), which is
+what the next decision sees. It prints no figure unless the plates hold between half and 1.5 times
+the sampled input, both outputs are high at the edge and at the next edge, and exactly one output is
+low before CLK falls. The simulation uses 20 ps steps, which read the peak within 1 % of 5 ps
+steps, where 100 ps steps read it 11 % low. Unlike the timing above, both testbenches of this
+section hold CLK low while SAMPLE is high.
+
+| corner | kick_mv | margin to 0.5 mV | kick_cm_mv | kick_reset_mv | kick_reset_cm_mv | kick_residue_mv |
+|---|---|---|---|---|---|---|
+| tt | 0.721 | -0.221 | 14.25 | 0.493 | 18.57 | 0.0030 |
+| ss_hot | 0.703 | -0.203 | 10.62 | 0.404 | 14.49 | 0.0018 |
+| ff_cold | 0.621 | -0.121 | 19.14 | 0.591 | 23.68 | 0.0037 |
+| sf | 0.508 | -0.008 | 15.17 | 0.511 | 19.49 | 0.0029 |
+| fs | 0.788 | -0.288 | 13.50 | 0.475 | 17.66 | 0.0030 |
+| ss_cold | 0.363 | +0.137 | 10.19 | 0.437 | 12.82 | 0.0026 |
+
+    signoff sim signoff/sar_core.toml kickback                # every corner, 60 s on three cores
+    signoff sim signoff/sar_core.toml kickback --corner tt    # one corner
+
+The figures are from the first command at commit 28abc8d. The stretch row (at most 0.5 mV) is met
+only at ss_cold, so it stays in `signoff/pending` with these figures. The differential peak comes
+about 1.3 ns after the edge, when the latch regenerates. The intermediate stage then pulls the
+integration nodes fp and fn about 30 mV apart, just as the input pair enters triode, and the pair's
+gate-drain capacitance passes the difference to the plates. The reset takes it back, and the next
+decision sees 4 uV or less.
+
+### Common mode by hand
+
+While CLK is high, the first-stage tail falls first and pulls the pair's sources down, and then the
+integration nodes fall from VDD to VSS. Each input gate takes the charge of its device's
+gate-drain and gate-source capacitances from its top plate, so both plates fall together. The charge
+is worked out from the kit's model at tt for one input device (32 um x 0.5 um, 4 fingers) with the
+gate at the run's common mode, 1.125 V, and the tail at its reset level, 0.786 V, then 0.34 V after
+its first drop. The model's gate charge leaves out the overlaps (7.88 fF each), which are added by
+hand. A top plate of sar_core is 5786 fF at tt: the extracted array's switched capacitance
+(`data/cdac_caps.json`) over the sum of the transfers that the settling testbench measured at tt.
+
+| part | charge (fC) | on 5786 fF (mV) |
+|---|---|---|
+| gate-drain, the drains falling 1.8 V (24.1 fF on average) | 43.4 | 7.51 |
+| gate-source, the tail falling 0.786 V | 34.8 | 6.02 |
+| both | 78.2 | 13.53 |
+| measured, kick_cm_mv at tt | | 14.25 |
+
+The gate-drain capacitance alone gives about half of the measured peak. With the tail's part the hand
+figure is 5 % below the measurement. The test `test_hand_common_mode_kick` in
+`tests/test_kickback_bench.py` repeats the hand figure and holds it within 15 % of the measurement.
+
+## Settling
+
+The settling testbench is a command, `cadris/core/dacsettle.py`, that writes one ngspice deck per
+run into the run's folder and reads its output. signoff runs it on the extracted sar_core at every
+corner:
+
+    build/venv/bin/python -m cadris.core.dacsettle --netlist $SIGNOFF_NETLIST --header $SIGNOFF_HEADER \
+        --work $SIGNOFF_DIR --weights build/w10.json
+
+The deck first takes `.ac` transfers at 1 MHz from each bottom-plate port to TOPP and TOPN, with
+SAMPLE low, CLK low, every bottom plate held at its start level and the top plates floating. Two
+1 GOhm resistors of the bench give the floating plates their DC level at VCM. The transfers come
+from the run's own netlist and models, so the array's capacitances, the comparator's gates, the
+switches and the wiring are all in them.
+
+The deck then runs two conversions, of +0.9 and -0.9 of the nominal input window. The inputs lie
+near the window's ends, so the start step is near its largest, and they mirror each other, so every
+driver steps both ways. Ideal switches of the bench sample the input onto the bottom plates and open
+100 ps before SAMPLE falls. The bench's logic steps the controls as the behavioural loop decides for
+that input, with 100 ps edges.
+
+| time (ns) | event |
+|---|---|
+| 0 to 40 | SAMPLE high, CLK low, the input on the bottom plates |
+| 40 | SAMPLE falls, the drivers take their start levels |
+| 48 + 16 (k - 1), k = 1 to 11 | CLK rises for decision k; the plates are read at the start of the edge |
+| 53 + 16 (k - 1), k = 1 to 10 | the controls of group k step, 11 ns before decision k + 1 |
+
+At each decision the differential top-plate voltage is compared with the level that the transfers
+give with ideal driver levels (VREF or VSS) and the sampled input. The comparison is never with the
+plate's own later value, so a driver that settles fast to a wrong level fails too. The error is
+given in LSB at the top plates (3.008 mV at tt), one unit's share of VREF scaled by the transfers.
+The allowance of decision k + 1 is q(k+1)/2 less 0.5 LSB, and 0.1 LSB where that leaves less
+(`cadris.study.settle.driver_rule`). Decision 1 sees the start step and takes the same rule with
+q(1), 33.5 LSB. The error at a decision contains everything that the comparator would see there,
+the rests of earlier steps and the comparator's own kick included.
+
+The command prints every decision of both conversions, with the move, the error, the allowance, the
+margin and a time constant. It writes them to `dacsettle.json` in the run's folder, and prints these
+figures:
+
+| figure | meaning |
+|---|---|
+| settle_margin_lsb | least margin, the allowance less the error, over every decision of both conversions |
+| settle_lsb | the worst error less its allowance, the negative of the margin |
+| tau_group1_ns | time constant of group 1's step, the larger of both conversions |
+
+The row `dacsettle` of `signoff/sar_core.toml` holds settle_margin_lsb at min = 0 at every corner.
+The same limit written as settle_lsb at max = 0 is met only by a negative figure, and signoff fails a
+figure that meets a lone max only by being negative. A bad input (a missing netlist, a netlist
+without `.subckt sar_core` or with its ports in another order, an unreadable weights file, a header
+without `.param vdd`, an ngspice error) stops the command with one line and no figure.
+
+| corner | settle_margin_lsb | least margin at | error there (LSB) | largest error at decision 2 (LSB) | tau_group1_ns |
+|---|---|---|---|---|---|
+| tt | +0.079 | decision 9, -0.9 | -0.021 | 0.142 | 0.807 |
+| ss_hot | -0.130 | decision 9, -0.9 | -0.230 | 0.169 | 1.499 |
+| ff_cold | +0.078 | decision 9, -0.9 | -0.022 | 0.115 | 0.550 |
+| sf | +0.080 | decision 9, -0.9 | -0.020 | 0.147 | 0.956 |
+| fs | +0.058 | decision 9, -0.9 | -0.042 | 0.155 | 0.795 |
+| ss_cold | +0.083 | decision 9, -0.9 | -0.017 | 0.064 | 1.736 |
+
+    signoff sim signoff/sar_core.toml dacsettle                  # every corner, 90 s on three cores
+    signoff sim signoff/sar_core.toml dacsettle --corner ss_hot  # one corner
+
+The figures are from the first command at commit 28abc8d. Every step settles with room to spare:
+the largest error at decision 2 is 0.17 LSB against 17.5 LSB, and the least margin always falls on
+decision 9, whose allowance is the 0.1 LSB floor.
+
+### ss_hot
+
+The row is missed at ss_hot by 0.13 LSB. The error there is not a settling rest. It is about
+0.22 LSB at every decision from 7 to 11, with the sign of the input, so the plates lost part of the
+sampled charge before decision 1. The drivers' PMOS enables turn on about 1 ns before the NMOS
+enables, so at the start step the plates that rise move first. At +0.9 of the window and 1.62 V
+this lifts TOPN to 1.85 V, 0.23 V above VDD, and the drain junctions of the top-plate switch's PMOS
+devices conduct into their n-well at 125 C. The same netlist (`--netlist` and `--header` of the
+ss_hot run) gives these margins:
+
+| conversions | settle_margin_lsb at ss_hot |
+|---|---|
+| +0.5 and -0.5 of the window (`--inputs 0.5 -0.5`) | +0.086 |
+| +0.7 and -0.7 of the window (`--inputs 0.7 -0.7`) | +0.063 |
+| +0.9 and -0.9 of the window (the default) | -0.130 |
+| the default, with the switches' 26 PMOS devices on an n-well of their own at 2.4 V in a copy of the netlist | +0.077 |
+
+The last row is an experiment on a copy of the extracted netlist, not a design. It shows that the
+charge leaves through those junctions. The block needs the start step to keep the plates within
+VDD, for example by enabling both stacks of every driver at once. The row stays failed until then.
+
+### Time constant by hand
+
+At ss_hot the sizing gives the group 1 driver R_on = 1085 ohm for its PMOS stack and 950 ohm for its
+NMOS stack, and a load of 1312 fF: the half group's 1238 fF in series with the rest of its top plate,
+the bottom plate's capacitance to ground and 65 fF of route (see Loads above). R_on C is 1.42 ns for
+the PMOS stack and 1.25 ns for the NMOS stack. A split group's step moves one half up on one side and
+the other half down on the other, so the differential step settles with both. The testbench fits
+1.50 ns to group 1's step at ss_hot, a straight line through the log of the error from half the step
+to a twentieth of it. That is 6 % above the PMOS stack's R_on C. The sizing's own 2.14 ns is larger
+because it divides the whole settling time, the driver's delay and its start in saturation included,
+by ln(C_k / allowance).
+
+### Behavioural loop with settling
+
+The command runs the behavioural loop with first-order settling at the measured time constants, on
+the array that the transfers give: each group settles for 11 ns with its own time constant, and its
+rest decays further by the 16 ns of each later decision. The small groups' steps overshoot, because
+a falling bottom plate drags its neighbours' plates along through the wiring and their drivers pull
+them back. Those steps have no first-order time constant, so they take the largest of the others.
+
+| corner | time constants of steps 1 to 5 (ns) | largest DNL with settling (LSB) | largest DNL fully settled (LSB) |
+|---|---|---|---|
+| tt | 0.81 0.70 0.58 0.42 0.49 | 0.089 | 0.089 |
+| ss_hot | 1.50 1.21 1.12 0.95 0.99 | 0.079 | 0.074 |
+| ff_cold | 0.55 0.46 0.32 (0.55) 0.28 | 0.108 | 0.108 |
+| sf | 0.96 0.80 0.50 (0.96) 0.39 | 0.089 | 0.089 |
+| fs | 0.80 0.70 0.66 0.55 0.63 | 0.089 | 0.089 |
+| ss_cold | 1.74 1.45 0.80 (1.74) 0.74 | 0.078 | 0.074 |
+
+A value in parentheses is a step that overshot. The settling adds at most 0.005 LSB of DNL.
+
+### Fault
+
+`tests/faults/driver_weak.patch` narrows the group 1 drivers in `cells/drivers.sizes.json` until
+their own step's time constant at ss_hot is three times the rule's largest, 3 x 4.10 ns = 12.3 ns.
+The widths follow the sizing's own derivation: its transient gives 2.14 ns at 9.0 um and 3.5 um, so
+both devices shrink by 2.14 / 12.3 = 0.174, to 1.565 um and 0.61 um in one finger. The fault's entry
+rebuilds the schematic and the layout (`make --no-print-directory schematic sar_core`) and must fail
+row dacsettle.
+
+Note that the layout does not yet take a narrower group 1 driver cleanly. In a patched copy built
+with `make schematic sar_core`, the block fails DRC (via2 without met2 enclosure and met3 spacing,
+all in the driver column at x = -10 um to -15 um) and LVS (BNT joined to sample_b). Drivers of
+2.0 um and 1.0 um in two fingers, or 3.0 um and 1.2 um in one, fail the same way. The row then fails
+on a broken netlist rather than on a slow driver.
