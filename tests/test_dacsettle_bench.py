@@ -144,13 +144,15 @@ def bench(tmp_path, data):
     weights = tmp_path / "w10.json"
     weightset.save(data, weights)
 
-    def run(parameters=None, text=None, netlist=None, head=None, weights_path=None):
+    def run(parameters=None, text=None, netlist=None, head=None, weights_path=None, inputs=()):
         if netlist is None:
             netlist = tmp_path / "sar_core.spice"
             netlist.write_text(text if text is not None else stub_text(parameters))
         work = tmp_path / "run"
         command = [sys.executable, "-m", "cadris.core.dacsettle", "--netlist", str(netlist),
                    "--header", str(head or header(tmp_path)), "--work", str(work), "--weights", str(weights_path or weights)]
+        if inputs:
+            command += ["--inputs", *map(str, inputs)]
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
         figures = {name: float(value) for name, value in FIGURE.findall(done.stdout)}
         print(done.stdout + done.stderr)
@@ -304,3 +306,8 @@ def test_header_without_supply_is_refused(bench, tmp_path):
 def test_failed_simulation_is_refused(bench):
     text = stub_text().replace(".ends", "Xbroken topp topn nosuchcell\n.ends")
     assert_refused(*bench(text=text), "ngspice failed")
+
+
+@pytest.mark.parametrize("inputs", [(0.5, 1.0), (-1.2,), (float("nan"),)], ids=["window edge", "outside", "nan"])
+def test_input_outside_the_window_is_refused(bench, inputs):
+    assert_refused(*bench(inputs=inputs), "--inputs")

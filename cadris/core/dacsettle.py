@@ -392,6 +392,9 @@ def group_taus(data, results):
 def dacsettle_command(args):
     work = Path(args.work)
     (work / RECORD).unlink(missing_ok=True)
+    for fraction in args.inputs:
+        if not math.isfinite(fraction) or not -1 < fraction < 1:
+            raise InputError(f"--inputs {fraction:g}: an input must lie inside the window, between -1 and 1")
     data, _ = cdac.read_weights(args.weights)
     print(f"dacsettle: {args.netlist} with {args.header}; SAMPLE falls at {SAMPLE_FALL * 1e9:g} ns, decisions every "
           f"{settle.PERIOD_NS:g} ns from {FIRST_EDGE * 1e9:g} ns, drivers step {STEP_DELAY * 1e9:g} ns after each")
