@@ -104,6 +104,20 @@ def main(argv=None):
     linearity.add_argument("--work", required=True, help="folder for the ngspice run and caps.json ($SIGNOFF_DIR)")
     linearity.add_argument("--weights", default="build/w10.json", help="weights file of the array")
 
+    carry = commands.add_parser("carry", help="DNL at a decision's transition from transistor-level conversions of sar_core (a signoff bench)")
+    carry.add_argument("--netlist", help="netlist with .subckt sar_core ($SIGNOFF_NETLIST)")
+    carry.add_argument("--header", help="models, temperature and .param vdd of the run ($SIGNOFF_HEADER)")
+    carry.add_argument("--work", help="folder for the logic and one folder per conversion ($SIGNOFF_DIR)")
+    carry.add_argument("--weights", default="build/w10.json", help="weights file of the array")
+    carry.add_argument("--rtl", default="rtl/sar_logic.v", help="SAR logic, compiled by iverilog into the work folder")
+    carry.add_argument("--deck", default="benches/carry.sp", help="deck of one conversion")
+    carry.add_argument("--decisions", type=int, default=1, help="the transitions of decisions 1 to this (default 1; 3 is the long form)")
+    carry.add_argument("--single", action="store_true",
+                       help="one conversion on the loop's edge where decision 1 flips, with its code and timing, instead of the search")
+    carry.add_argument("--jobs", type=int, help="conversions at a time (default: the CPUs of the affinity mask, at most 3)")
+    carry.add_argument("--compare", metavar="RECORD", help="no run: compare a carry.json with the linearity bench at the same codes")
+    carry.add_argument("--linearity", metavar="CAPS", help="with --compare: the linearity bench's caps.json")
+
     check = commands.add_parser("check", help="check a compiled cell's layout against its weights file")
     check.add_argument("cell", choices=["cdac"])
     check.add_argument("gds", help="layout to check")
@@ -159,6 +173,9 @@ def main(argv=None):
         elif args.command == "linearity":
             from cadris.study import linearity as linearity_module
             return linearity_module.linearity_command(args)
+        elif args.command == "carry":
+            from cadris.core import carry as carry_module
+            return carry_module.carry_command(args)
         elif args.command == "check":
             from cadris.array import check as cdac_check
             return cdac_check.check_command(args)
