@@ -418,3 +418,8 @@ with `make schematic sar_core`, the block fails DRC (via2 without met2 enclosure
 all in the driver column at x = -10 um to -15 um) and LVS (BNT joined to sample_b). Drivers of
 2.0 um and 1.0 um in two fingers, or 3.0 um and 1.2 um in one, fail the same way. The row then fails
 on a broken netlist rather than on a slow driver.
+
+`signoff run signoff/sar_core.toml --only faults` at commit 28abc8d judged the fault unable to catch
+anything, because row dacsettle fails at ss_hot without it too. The fault is listed in
+`signoff/pending` until both the ss_hot miss and the layout are mended. Its copy took 72 s to build
+and 194 s to run the row at six corners, on three cores.
