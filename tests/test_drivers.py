@@ -328,3 +328,61 @@ def test_cell_tracks_apart():
                 apart = box[2] + 0.14 <= second[0] or second[2] + 0.14 <= box[0] or box[3] + 0.14 <= second[1] or second[3] + 0.14 <= box[1]
                 assert apart, f"{name}: tracks {net} and {other} touch"
         print(f"  {name}: {len(boxes)} tracks apart, {cell.right - cell.left:.2f} um x {cell.height:.2f} um")
+
+
+# Order of the enables
+
+def enable_times(sample_b, enable_n, enable_p):
+    """Crossing times (s) of the enables' deck for delays (ns) after SAMPLE falls at 1 ns."""
+    return {"t_sample": 1e-9, "t_sample_b": (1 + sample_b) * 1e-9, "t_enable_n": (1 + enable_n) * 1e-9,
+            "t_enable_p": (1 + enable_p) * 1e-9}
+
+
+def test_enables_just_inside_budget_pass():
+    budget = core_size.SAMPLE_TO_DECISION_NS - core_size.START_NS
+    order = core_size.enable_order(enable_times(0.2, 0.6, budget * 0.999))
+    print(f"  enable_p at {order['delays_ns']['enable_p']:.4f} ns of {order['budget_ns']:g} ns: ok {order['ok']}")
+
+    assert order["ok"]
+
+
+@pytest.mark.parametrize("enable_n, enable_p", [(0.6, 1.001), (1.001, 1.001)])
+def test_enables_just_past_budget_fail(enable_n, enable_p):
+    order = core_size.enable_order(enable_times(0.2, enable_n, enable_p))
+    print(f"  enable_n {enable_n} ns, enable_p {enable_p} ns: ok {order['ok']}")
+
+    assert not order["ok"]
+
+
+@pytest.mark.parametrize("enable_n, enable_p, ok", [(0.6, 0.8, True), (0.8, 0.6, False)])
+def test_pull_up_first_fails(enable_n, enable_p, ok):
+    order = core_size.enable_order(enable_times(0.2, enable_n, enable_p))
+    print(f"  enable_n {enable_n} ns, enable_p {enable_p} ns: ok {order['ok']}")
+
+    assert order["ok"] == ok
+
+
+def test_driver_before_switch_opens_fails():
+    order = core_size.enable_order(enable_times(0.7, 0.6, 0.8))
+    print(f"  sample_b 0.7 ns after the NMOS enable's 0.6 ns: ok {order['ok']}")
+
+    assert not order["ok"]
+
+
+def test_committed_enables_meet_budget(sizes):
+    enables = sizes["derivation"]["enables"]
+    delays = enables["delays_after_sample_ns"]
+    print(f"  sample_b {delays['sample_b']} ns, enable_n {delays['enable_n']} ns, enable_p {delays['enable_p']} ns "
+          f"of {enables['budget_ns']} ns")
+
+    assert delays["sample_b"] < delays["enable_n"] <= delays["enable_p"] <= enables["budget_ns"]
+    assert list(sizes["inverters"]) == list(core_sizes.INVERTERS)
+
+
+def test_netlist_enable_chain():
+    body = NETLIST.read_text()
+    chain = [line.split()[:3] for line in body.splitlines() if line.startswith(("Xsample ", "Xdelay ", "Xenable_"))]
+    print(f"  {chain}")
+
+    assert chain == [["Xsample", "SAMPLE", "sample_b"], ["Xdelay", "sample_b", "sample_d"],
+                     ["Xenable_n", "sample_d", "enable_n"], ["Xenable_p", "enable_n", "enable_p"]]

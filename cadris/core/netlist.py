@@ -78,10 +78,14 @@ def text(sizes, data, command, sizes_path, weights_path):
     lines.append(f"Xcdac TOPP TOPN {' '.join(core_sizes.bottom_ports(data))} VSS cdac")
     lines.append("Xswitch_p TOPP VCM SAMPLE sample_b VDD VSS sar_switch")
     lines.append("Xswitch_n TOPN VCM SAMPLE sample_b VDD VSS sar_switch")
-    # The enables follow the switches' own gate, so the top plates float before any driver turns on
+    # The enables follow the switches' own gate through two inverters, so the top plates float before any
+    # driver turns on. The PMOS enable is taken from the NMOS enable, so the pull-down stacks turn on first.
+    # Pull-up stacks that lead lift a floating top plate above VDD at the start step, and the switch's
+    # PMOS drain junctions then drain its charge into their well.
     lines.append("Xsample SAMPLE sample_b VDD VSS sar_inverter_sample")
-    lines.append("Xenable_p sample_b enable_p VREF VSS sar_inverter_enable_p")
-    lines.append("Xenable_n enable_p enable_n VREF VSS sar_inverter_enable_n")
+    lines.append("Xdelay sample_b sample_d VREF VSS sar_inverter_delay")
+    lines.append("Xenable_n sample_d enable_n VREF VSS sar_inverter_enable_n")
+    lines.append("Xenable_p enable_n enable_p VREF VSS sar_inverter_enable_p")
     for kind, names in kinds.items():
         for port in names:
             lines.append(f"Xdriver_{port} {control(port)} {port} enable_p enable_n VREF VSS sar_driver_{kind}")

@@ -32,9 +32,17 @@ FINGER_STEP = 0.05
 
 # Top-plate switch: the largest kick of a new sample must settle within one clock period
 SWITCH_ACCURACY_LSB = 0.1
-# Edges of the inverters' loads, as a time constant at the sizing corner
+# Edges of the inverters' loads, as a time constant at the sizing corner, to start with. It shrinks
+# while the enables turn on too late for the start step.
 INVERTER_TAU_NS = 0.2
 INVERTER_FINGER_MAX = 2.0
+# Wiring of the inverters' outputs in sar_core beyond the gates that they drive, the most that the
+# extracted block showed on each net
+ENABLE_WIRE_FF = 86.0
+DELAY_WIRE_FF = 5.0
+SAMPLE_WIRE_FF = 53.0
+# SAMPLE falls this long before decision 1; what the enables leave of it is the start step's time
+SAMPLE_TO_DECISION_NS = 8.0
 
 # Each row is scaled until its slowest step uses between LOWEST_FILL and all of its time, aiming at FILL
 ROUNDS = 8
@@ -252,6 +260,39 @@ def switch_deck(library, corner, switch, top_fF, kick_v, accuracy_v):
     return "\n".join(lines) + "\n", measures
 
 
+def enables_deck(library, corner, inverters, gates):
+    """SAMPLE falling once through the chain of inverters, each output on its load less the next
+    inverter's input. Measures when SAMPLE, sample_b and both enables cross half the supply."""
+    half = corner.vdd / 2
+    lines = [f"* Enables after SAMPLE falls at {corner.name}", header(library, corner.process, corner).rstrip(),
+             "Vdd vdd 0 {vdd}",
+             f"Vs sample 0 pwl(0 {corner.vdd:g} {CONTROL_NS:g}n {corner.vdd:g} {CONTROL_NS + SAMPLE_EDGE_NS:g}n 0)"]
+    chain = [("sample", "sample", "sample_b"), ("delay", "sample_b", "sample_d"),
+             ("enable_n", "sample_d", "enable_n"), ("enable_p", "enable_n", "enable_p")]
+    for index, (name, source, node) in enumerate(chain):
+        pair = inverters[name]
+        lines.append(core_netlist.device(f"M{name}_n", "nfet_01v8", node, source, "0", "0", pair["n"]))
+        lines.append(core_netlist.device(f"M{name}_p", "pfet_01v8", node, source, "vdd", "vdd", pair["p"]))
+        following = gates(inverters[chain[index + 1][0]]) if index + 1 < len(chain) else 0.0
+        lines.append(f"C{name} {node} 0 {pair['load_fF'] - following:.6g}f")
+    lines += [f".meas tran t_sample when v(sample) = {half:.9g} fall=1",
+              f".meas tran t_sample_b when v(sample_b) = {half:.9g} rise=1",
+              f".meas tran t_enable_n when v(enable_n) = {half:.9g} rise=1",
+              f".meas tran t_enable_p when v(enable_p) = {half:.9g} fall=1",
+              f".tran {STEP_NS / 10:g}n {CONTROL_NS + SAMPLE_TO_DECISION_NS:g}n", ".end"]
+    return "\n".join(lines) + "\n", ["t_sample", "t_sample_b", "t_enable_n", "t_enable_p"]
+
+
+def enable_order(times):
+    """Delays (ns) of sample_b and both enables after SAMPLE, and whether the switches open first, the
+    NMOS enable comes no later than the PMOS one and both leave the start step its time."""
+    delays = {name[2:]: (times[name] - times["t_sample"]) * 1e9 for name in ("t_sample_b", "t_enable_n", "t_enable_p")}
+    budget = SAMPLE_TO_DECISION_NS - START_NS
+    latest = max(delays["enable_n"], delays["enable_p"])
+    ok = delays["sample_b"] < delays["enable_n"] <= delays["enable_p"] and latest <= budget
+    return {"delays_ns": delays, "budget_ns": budget, "ok": ok}
+
+
 def opening(inverter, suffix=""):
     """SAMPLE falling once, and the sample inverter that makes the switches' PMOS gate."""
     return [core_netlist.device(f"Mi{suffix}n", "nfet_01v8", f"sb{suffix}", "s", "0", "0", inverter["n"]),
@@ -411,19 +452,23 @@ def size_command(args):
     switch_r = switch_tau_ns * 1e-9 / (top_fF * 1e-15)
     switch = pair_for(per_um["r_switch"] / switch_r, per_um["r_switch"] / switch_r, SWITCH_FINGER_MAX)
 
+    inverter_tau = INVERTER_TAU_NS
     for round_number in range(1, ROUNDS + 1):
-        inverters = size_inverters(data, drivers, switch, tables, corner, per_um)
+        inverters, gates = size_inverters(data, drivers, switch, tables, corner, per_um, inverter_tau)
         cases = step_cases(data, rule, start, kind_aims, port_loads)
         stop_ns = 2 * (settle.PERIOD_NS + 4)
         decks = {"resistance": resistance_deck(library, corner, drivers, switch, inverters),
                  "steps": step_deck(library, corner, drivers, cases, stop_ns),
-                 "switch": switch_deck(library, corner, switch, top_fF, kick_v, accuracy_v)}
+                 "switch": switch_deck(library, corner, switch, top_fF, kick_v, accuracy_v),
+                 "enables": enables_deck(library, corner, inverters, gates)}
         results = run_decks(ngspice, work / f"round{round_number}", decks, jobs)
         report = judge(cases, results, port_loads, stop_ns)
         switch_ns = max(results["switch"].values()) * 1e9
+        order = enable_order(results["enables"])
         print(f"  round {round_number}: " + ", ".join(f"{kind} p {pair['p']['w']:g}/n {pair['n']['w']:g} um x{pair['p']['nf']}"
                                                       for kind, pair in drivers.items())
-              + f"; switch {switch['n']['w']:g} um settles in {switch_ns:.2f} ns")
+              + f"; switch {switch['n']['w']:g} um settles in {switch_ns:.2f} ns; enables "
+              + ", ".join(f"{name} {delay:.2f}" for name, delay in order["delays_ns"].items()) + " ns after SAMPLE")
 
         # Scale each row by how much of its time it uses, toward FILL of it
         changed = False
@@ -440,10 +485,21 @@ def size_command(args):
             resized = scaled(switch, ratio / FILL, SWITCH_FINGER_MAX)
             changed = changed or resized != switch
             switch = resized
+
+        # Speed the inverters up while the later enable leaves the start step less than its time
+        latest = max(order["delays_ns"]["enable_n"], order["delays_ns"]["enable_p"])
+        if latest > order["budget_ns"]:
+            inverter_tau *= FILL * order["budget_ns"] / latest
+            changed = True
         if not changed:
             break
     else:
         raise InputError(f"the sizes did not settle between {LOWEST_FILL:g} and 1 of their time in {ROUNDS} rounds; see {work}")
+    if not order["ok"]:
+        delays = order["delays_ns"]
+        raise InputError(f"the enables turn on out of order or late: sample_b {delays['sample_b']:.2f} ns, enable_n "
+                         f"{delays['enable_n']:.2f} ns, enable_p {delays['enable_p']:.2f} ns after SAMPLE, against "
+                         f"{order['budget_ns']:g} ns; see {work}")
 
     # Charge injection of the chosen switch: nominal shift and the pair's mismatch
     mismatch = {"mismatch": mismatch_deck(library, typical, switch, inverters["sample"], top_fF, args.samples),
@@ -457,7 +513,8 @@ def size_command(args):
                       report, results, per_um, {"kick_v": kick_v, "accuracy_v": accuracy_v, "lsb_top_v": lsb_top_v,
                                                 "tau_aim_ns": switch_tau_ns, "settle_ns": switch_ns, "top_fF": top_fF},
                       {"sigma_uv": spread * 1e6, "mean_uv": mean * 1e6, "samples": args.samples,
-                       "nominal_shift_mv": (injected["nominal"]["top"] - typical.vdd / 2) * 1e3, "hand": hand})
+                       "nominal_shift_mv": (injected["nominal"]["top"] - typical.vdd / 2) * 1e3, "hand": hand},
+                      order, inverter_tau)
     for row in report:
         print(f"  {row['case']:24s} tau {row['tau_ns']:5.2f} ns (R x C {row['tau_rc_ns']:5.2f} ns) against {row['tau_max_ns']:5.2f} ns, "
               f"settles in {row['settle_ns']:5.2f} ns of {row['available_ns']:g}")
@@ -469,26 +526,29 @@ def size_command(args):
     return 0
 
 
-def size_inverters(data, drivers, switch, tables, corner, per_um):
-    """Each inverter drives its gates with a time constant of INVERTER_TAU_NS at the corner."""
+def size_inverters(data, drivers, switch, tables, corner, per_um, tau_ns):
+    """Each inverter drives its load with a time constant of tau_ns at the corner. The loads are sized
+    from the enables back to SAMPLE, because each takes the next inverter's input."""
     count = {kind: len(names) for kind, names in core_sizes.driver_kinds(data).items()}
     p_table, n_table = tables["pfet_01v8"], tables["nfet_01v8"]
-    enable_n = sum(count[kind] * gate_capacitance(n_table, corner.vdd, pair["n"]["w"]) for kind, pair in drivers.items())
+
+    def gates(pair):
+        return gate_capacitance(p_table, corner.vdd, pair["p"]["w"]) + gate_capacitance(n_table, corner.vdd, pair["n"]["w"])
+
+    def sized(load):
+        resistance = tau_ns * 1e-9 / (load * 1e-15)
+        pair = pair_for(per_um["rp_inv_enable_n"] / resistance, per_um["rn_inv_enable_n"] / resistance, INVERTER_FINGER_MAX)
+        pair["load_fF"] = round(load, 2)
+        return pair
+
     enable_p = sum(count[kind] * gate_capacitance(p_table, corner.vdd, pair["p"]["w"]) for kind, pair in drivers.items())
+    enable_n = sum(count[kind] * gate_capacitance(n_table, corner.vdd, pair["n"]["w"]) for kind, pair in drivers.items())
     sample = 2 * gate_capacitance(p_table, corner.vdd, switch["p"]["w"])
-    inverters = {}
-    for name, load in (("enable_n", enable_n), ("enable_p", enable_p), ("sample", sample)):
-        resistance = INVERTER_TAU_NS * 1e-9 / (load * 1e-15)
-        inverters[name] = pair_for(per_um["rp_inv_enable_n"] / resistance, per_um["rn_inv_enable_n"] / resistance, INVERTER_FINGER_MAX)
-    # Each inverter also drives the next one's input
-    enable_p += gate_capacitance(p_table, corner.vdd, inverters["enable_n"]["p"]["w"]) + gate_capacitance(n_table, corner.vdd, inverters["enable_n"]["n"]["w"])
-    sample += gate_capacitance(p_table, corner.vdd, inverters["enable_p"]["p"]["w"]) + gate_capacitance(n_table, corner.vdd, inverters["enable_p"]["n"]["w"])
-    for name, load in (("enable_p", enable_p), ("sample", sample)):
-        resistance = INVERTER_TAU_NS * 1e-9 / (load * 1e-15)
-        inverters[name] = pair_for(per_um["rp_inv_enable_n"] / resistance, per_um["rn_inv_enable_n"] / resistance, INVERTER_FINGER_MAX)
-    for name, load in (("enable_n", enable_n), ("enable_p", enable_p), ("sample", sample)):
-        inverters[name]["load_fF"] = round(load, 2)
-    return inverters
+    inverters = {"enable_p": sized(enable_p + ENABLE_WIRE_FF)}
+    inverters["enable_n"] = sized(enable_n + ENABLE_WIRE_FF + gates(inverters["enable_p"]))
+    inverters["delay"] = sized(DELAY_WIRE_FF + gates(inverters["enable_n"]))
+    inverters["sample"] = sized(sample + SAMPLE_WIRE_FF + gates(inverters["delay"]))
+    return {name: inverters[name] for name in core_sizes.INVERTERS}, gates
 
 
 def step_cases(data, rule, start, kind_aims, port_loads):
@@ -552,7 +612,7 @@ def switch_error_hand(switch, top_fF, corner, tables):
 
 
 def sizes_text(args, data, corner, typical, drivers, switch, inverters, kind_aims, port_loads, digest, rule, start,
-               report, results, per_um, switch_figures, mismatch):
+               report, results, per_um, switch_figures, mismatch, order, inverter_tau):
     resistance = results["resistance"]
     kinds = {}
     for kind, aim in kind_aims.items():
@@ -592,7 +652,11 @@ def sizes_text(args, data, corner, typical, drivers, switch, inverters, kind_aim
             "kinds": kinds,
             "loads": loads,
             "inverter_loads_fF": {name: pair["load_fF"] for name, pair in inverters.items()},
-            "inverter_tau_ns": INVERTER_TAU_NS,
+            "inverter_tau_ns": round(inverter_tau, 4),
+            "wire_fF": {"enable_p": ENABLE_WIRE_FF, "enable_n": ENABLE_WIRE_FF, "sample_d": DELAY_WIRE_FF,
+                        "sample_b": SAMPLE_WIRE_FF},
+            "enables": {"delays_after_sample_ns": {name: round(delay, 4) for name, delay in order["delays_ns"].items()},
+                        "budget_ns": order["budget_ns"]},
             "switch": {
                 "top_fF": round(switch_figures["top_fF"], 2),
                 "kick_v": round(switch_figures["kick_v"], 4),
@@ -618,7 +682,8 @@ def sizes_text(args, data, corner, typical, drivers, switch, inverters, kind_aim
         "notes": [
             "The drivers are tri-state inverters between VREF and VSS: the control devices sit at the rails and the "
             "enable devices at the output, both of the size listed (w is each device's total width).",
-            "The enables come from sample_b through two inverters on VREF, so the switches open before a driver turns on.",
+            "The NMOS enable comes from sample_b through two inverters on VREF, so the switches open before a driver "
+            "turns on, and the PMOS enable from the NMOS enable through a third, so the pull-down stacks turn on first.",
             f"The switch error by hand: half of each device's channel charge change (gate capacitance at VDD/2 "
             f"drive times the kit's threshold sigma) goes to its plate, four independent devices, "
             f"{hand['sigma_uv']:.1f} uV rms differential; measured on {mismatch['samples']} mismatch pairs at "

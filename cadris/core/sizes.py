@@ -12,7 +12,7 @@ MIN_L = 0.15
 
 # Groups up to this one get a driver size of their own; the later ones share one
 OWN_SIZE_GROUPS = 4
-INVERTERS = ("sample", "enable_p", "enable_n")
+INVERTERS = ("sample", "delay", "enable_n", "enable_p")
 
 
 def driver_kinds(data):
