@@ -54,6 +54,12 @@ BAR_GAP = ENDCAP + POLY_SPACE
 PLAIN_MIDDLE = 0.60
 TAP_CLEAR = 0.30
 
+# Met3 lines down the driver column, from the cells' first strip; each lands by a via2 on the met2
+# tracks of its net, which must enclose the via by 0.085 um beyond its half width
+COLUMN_LINES = {"sample_d": -0.4, "VSS": 0.4, "VREF": 1.35, "ENP": 2.3, "ENN": 3.25, "sample_b": 4.2}
+LINE_LANDING = 0.2
+COLUMN_INVERTERS = ("enable_p", "enable_n", "delay")
+
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
@@ -289,19 +295,31 @@ def switch(layout, pair):
                 {"S": ("bottom_bar", "full"), "SB": ("top_bar", "full"), "VCM": ("n_row", "full"), "TOP": ("p_row", "full")})
 
 
+def column_width(sizes):
+    """Width of every cell in the driver column: the widest cell's, and at least what lands the
+    column's lines on the tracks, however narrow the drivers are."""
+    probe = db.Layout()
+    drawn = [driver(probe, kind, pair, 0.0) for kind, pair in sizes["drivers"].items()]
+    drawn += [inverter(probe, name, sizes["inverters"][name], "VREF") for name in COLUMN_INVERTERS]
+    left = min(cell.left for cell in drawn)
+    if min(COLUMN_LINES.values()) - LINE_LANDING < left:
+        raise InputError(f"the column's lines start left of the cells' edge at {left:g} um")
+    right = max([cell.right for cell in drawn] + [max(COLUMN_LINES.values()) + LINE_LANDING])
+    return snap(right - left)
+
+
 def build(sizes_path, weights_path):
     data, _unit = read_weights(weights_path)
     sizes = core_sizes.load(sizes_path, data)
     layout = db.Layout()
     layout.dbu = 0.001
     cells = {}
-    # Every cell of the driver column has the widest driver's width, so the column's spines cross them all
-    probe = db.Layout()
-    width = max(driver(probe, kind, pair, 0.0).right - driver(probe, kind, pair, 0.0).left for kind, pair in sizes["drivers"].items())
+    # Every cell of the driver column has one width, so the column's lines cross them all
+    width = column_width(sizes)
     for kind, pair in sizes["drivers"].items():
         cells[f"sar_driver_{kind}"] = driver(layout, kind, pair, width)
-    cells["sar_inverter_enable_p"] = inverter(layout, "enable_p", sizes["inverters"]["enable_p"], "VREF", width)
-    cells["sar_inverter_enable_n"] = inverter(layout, "enable_n", sizes["inverters"]["enable_n"], "VREF", width)
+    for name in COLUMN_INVERTERS:
+        cells[f"sar_inverter_{name}"] = inverter(layout, name, sizes["inverters"][name], "VREF", width)
     cells["sar_inverter_sample"] = inverter(layout, "sample", sizes["inverters"]["sample"], "VDD")
     cells["sar_switch"] = switch(layout, sizes["switch"])
     return layout, cells
@@ -322,7 +340,7 @@ def main(argv=None):
     # Write the GDS and the cells' outlines and tracks under temporary names, then rename both
     gds = Path(args.gds)
     gds.parent.mkdir(parents=True, exist_ok=True)
-    record = {"source": "layout/drivers.py", "sizes": args.sizes,
+    record = {"source": "layout/drivers.py", "sizes": args.sizes, "column_lines": COLUMN_LINES,
               "cells": {name: {"outline": cell.outline, "ports": cell.ports} for name, cell in cells.items()}}
     part_gds, part_json = gds.with_name(f".part.{gds.name}"), gds.with_name(f".part.{gds.stem}.json")
     layout.write(str(part_gds))

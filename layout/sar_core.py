@@ -31,9 +31,10 @@ CHANNEL_PITCH = 0.64
 CHANNEL_WIRE = 0.34
 CHANNEL_TO_PINS = 1.0
 COLUMN_TO_CHANNEL = 0.8
+# A via2 lands this far inside its met2 track's ends
+LANDING = 0.185
 BAND_CLEARANCE = 0.5
-SPINES = {"VSS": 0.4, "VREF": 1.35, "ENP": 2.3, "ENN": 3.25}
-SAMPLE_B_RISE = 4.2
+SPINES = ("VSS", "VREF", "ENP", "ENN")
 
 # Right column: comparator between the two top-plate routes, a switch above and below it
 ARRAY_TO_ROUTE = 1.3
@@ -146,7 +147,10 @@ def build(args):
         record = json.loads(drivers_gds.with_suffix(".json").read_text())
     except (FileNotFoundError, json.JSONDecodeError) as error:
         raise InputError(f"{drivers_gds.with_suffix('.json')}: can't read the cells' outlines ({error})") from None
-    outlines = record["cells"]
+    try:
+        outlines, lines = record["cells"], record["column_lines"]
+    except (KeyError, TypeError):
+        raise InputError(f"{drivers_gds.with_suffix('.json')}: no cells or column lines; rerun layout/drivers.py") from None
     top = Top(layout, "sar_core")
 
     # Array at its own origin; its pins give the buses
@@ -164,11 +168,13 @@ def build(args):
     band_top = max(pins[name][2] for name in sides["P"]) + 0.2
     band_bottom = min(pins[name][2] for name in sides["N"]) - 0.2
 
-    # Driver column: the enable_n inverter, the P drivers from the array's inner bus outward, the N drivers
-    # in the reverse order, and the enable_p inverter on top, each cell mirrored against the one below
-    order = (["sar_inverter_enable_n"] + [f"sar_driver_{kinds[name]}" for name in sides["P"]]
-             + [f"sar_driver_{kinds[name]}" for name in reversed(sides["N"])] + ["sar_inverter_enable_p"])
-    ports_in_order = [None] + sides["P"] + list(reversed(sides["N"])) + [None]
+    # Driver column: the enable_p inverter, the P drivers from the array's inner bus outward, the N drivers
+    # in the reverse order, then the enable_n and delay inverters on top, each cell mirrored against the
+    # one below
+    order = (["sar_inverter_enable_p"] + [f"sar_driver_{kinds[name]}" for name in sides["P"]]
+             + [f"sar_driver_{kinds[name]}" for name in reversed(sides["N"])]
+             + ["sar_inverter_enable_n", "sar_inverter_delay"])
+    ports_in_order = [None] + sides["P"] + list(reversed(sides["N"])) + [None, None]
     channel_right = pin_left - CHANNEL_TO_PINS
     tracks = {name: channel_right - CHANNEL_PITCH * index for index, name in enumerate(sides["P"])}
     tracks.update({name: channel_right - CHANNEL_PITCH * index for index, name in enumerate(sides["N"])})
@@ -210,28 +216,27 @@ def build(args):
         control = moved(trans, ports["D"]["box"])
         top.label("met2", core_netlist.control(port), control[0], control[1], control[0] + 0.5, control[3])
 
-    # Spines: supplies and enables down the column, with a via onto every track of their net
-    spine_x = {net: column_x + offset for net, offset in SPINES.items()}
-    reach = {net: [] for net in SPINES}
-    taps = {"VSS": {}, "VREF": {}, "ENP": {}, "ENN": {}}
+    # Lines down the column: supplies and enables from end to end, sample_d from the delay inverter to
+    # the enable_n inverter, each with a via onto every track of its net
+    line_x = {net: column_x + offset for net, offset in lines.items()}
+    taps = {net: {} for net in SPINES + ("sample_d",)}
+    inverter_nets = {"sar_inverter_enable_p": {"A": "ENN", "Y": "ENP"}, "sar_inverter_enable_n": {"A": "sample_d", "Y": "ENN"},
+                     "sar_inverter_delay": {"Y": "sample_d"}}
     for name, port, trans, ports in placed:
-        if port is not None:
-            nets = {"VSS": "VSS", "VREF": "VREF", "ENP": "ENP", "ENN": "ENN"}
-        elif name.endswith("enable_p"):
-            nets = {"VSS": "VSS", "VREF": "VREF", "Y": "ENP"}
-        else:
-            nets = {"VSS": "VSS", "VREF": "VREF", "A": "ENP", "Y": "ENN"}
+        nets = {"VSS": "VSS", "VREF": "VREF"}
+        nets.update({"ENP": "ENP", "ENN": "ENN"} if port is not None else inverter_nets[name])
         for local, net in nets.items():
             box = moved(trans, ports[local]["box"])
+            if not box[0] + LANDING <= line_x[net] <= box[2] - LANDING:
+                raise InputError(f"{name}: the {net} line at x = {line_x[net]:.2f} um misses its track")
             taps[net][round(middle(box), 3)] = True
-    for net, ys in taps.items():
-        for y_tap in ys:
-            top.square("via2", spine_x[net], y_tap, 0.2)
-            reach[net].append(y_tap)
+    reach = {net: list(ys) for net, ys in taps.items()}
     for net, ys in reach.items():
-        top.vwire("met3", spine_x[net], min(ys) - 0.2, max(ys) + 0.2, CHANNEL_WIRE)
-    top.label("met3", "VREF", spine_x["VREF"] - CHANNEL_WIRE / 2, min(reach["VREF"]) - 0.2,
-              spine_x["VREF"] + CHANNEL_WIRE / 2, min(reach["VREF"]) + 0.6)
+        for y_tap in ys:
+            top.square("via2", line_x[net], y_tap, 0.2)
+        top.vwire("met3", line_x[net], min(ys) - 0.2, max(ys) + 0.2, CHANNEL_WIRE)
+    top.label("met3", "VREF", line_x["VREF"] - CHANNEL_WIRE / 2, min(reach["VREF"]) - 0.2,
+              line_x["VREF"] + CHANNEL_WIRE / 2, min(reach["VREF"]) + 0.6)
 
     # Right column: routes of the top plates, comparator and switches
     topp, topn = pins["TOPP"][2], pins["TOPN"][2]
@@ -308,12 +313,14 @@ def build(args):
     top.label("met5", "SAMPLE", controls["SAMPLE"] - 0.8, block_top - 2.0, controls["SAMPLE"] + 0.8, block_top)
     top.label("met5", "VCM", controls["VCM"] - 0.8, block_top - 2.0, controls["VCM"] + 0.8, block_top)
 
-    # sample_b to the enable_p inverter along the top, above a VSS strap that screens TOPP's bus
+    # sample_b to the delay inverter along the top, above a VSS strap that screens TOPP's bus
     top.stack(controls["sample_b"], y_sample_b, "met2", "met5")
-    rise_x = column_x + SAMPLE_B_RISE
+    rise_x = line_x["sample_b"]
     top.hwire("met2", rise_x - 0.2, controls["sample_b"], y_sample_b, 0.3)
-    enable_p = placed[-1]
-    a_box = moved(enable_p[2], enable_p[3]["A"]["box"])
+    delay = placed[-1]
+    a_box = moved(delay[2], delay[3]["A"]["box"])
+    if not a_box[0] + LANDING <= rise_x <= a_box[2] - LANDING:
+        raise InputError(f"sar_inverter_delay: the sample_b line at x = {rise_x:.2f} um misses its track")
     top.square("via2", rise_x, y_sample_b, 0.2)
     top.square("via2", rise_x, middle(a_box), 0.2)
     top.vwire("met3", rise_x, middle(a_box) - 0.2, y_sample_b + 0.2, CHANNEL_WIRE)
@@ -326,8 +333,8 @@ def build(args):
     top.vwire("met4", x_vdd, supply_low, inverter_top + 1.0, SUPPLY_WIRE)
     top.vwire("met4", x_vss, supply_low, strap_low + STRAP, SUPPLY_WIRE)
     top.box("met4", column_left, strap_low, x_vss + SUPPLY_WIRE / 2, strap_low + STRAP)
-    top.vwire("met3", spine_x["VSS"], max(reach["VSS"]), strap_low + STRAP / 2 + 0.3, CHANNEL_WIRE)
-    top.stack(spine_x["VSS"], strap_low + STRAP / 2, "met3", "met4")
+    top.vwire("met3", line_x["VSS"], max(reach["VSS"]), strap_low + STRAP / 2 + 0.3, CHANNEL_WIRE)
+    top.stack(line_x["VSS"], strap_low + STRAP / 2, "met3", "met4")
     # The array's VSS plane lies under its TOPP bus; a tab from the strap reaches it past the bus's end
     top.box("met4", array.right - 4.0, array.top - 0.5, array.right - 1.0, strap_low + 0.1)
     top.label("met4", "VDD", x_vdd - SUPPLY_WIRE / 2, inverter_top, x_vdd + SUPPLY_WIRE / 2, inverter_top + 1.0)
