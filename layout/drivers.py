@@ -65,6 +65,14 @@ def snap(value):
     return round(round(value / GRID) * GRID, 3)
 
 
+def spaced(middle, count, pitch):
+    """Centres of count cuts at pitch about middle. Only the first is snapped, because a row of a
+    finger or cell that is an odd number of grid steps wide has its middle half a step off the grid,
+    and cuts snapped one by one would then come a step too close."""
+    first = snap(middle - (count - 1) / 2 * pitch)
+    return [round(first + index * pitch, 3) for index in range(count)]
+
+
 class Cell:
     """A cell of one NMOS row above its VSS rail and one PMOS row below its top rail, gates vertical."""
 
@@ -120,8 +128,7 @@ class Cell:
     def contacts(self, low, high):
         """Centres of a column of diffusion contacts between low and high."""
         count = max(1, int((high - low - 2 * DIFF_END - CONTACT) / CONTACT_PITCH + 1e-9) + 1)
-        middle = (low + high) / 2
-        return [snap(middle + (index - (count - 1) / 2) * CONTACT_PITCH) for index in range(count)]
+        return spaced((low + high) / 2, count, CONTACT_PITCH)
 
     # Drawing
     def _draw(self):
@@ -160,8 +167,7 @@ class Cell:
             li_high = max(ys[-1] + CONTACT / 2 + 0.08, (ys[0] + ys[-1]) / 2 + LI_MIN / 2)
             self.box("li", x - CONTACT / 2, li_low, x + CONTACT / 2, li_high)
             count = max(1, int((li_high - li_low - CONTACT) / MCON_PITCH + 1e-9) + 1)
-            middle = (li_low + li_high) / 2
-            mcons = [middle + (number - (count - 1) / 2) * MCON_PITCH for number in range(count)]
+            mcons = spaced((li_low + li_high) / 2, count, MCON_PITCH)
             for y in mcons:
                 self.square("mcon", x, y, CONTACT)
             metal_low, metal_high = min(mcons) - CONTACT / 2 - 0.06, max(mcons) + CONTACT / 2 + 0.06
@@ -201,15 +207,14 @@ class Cell:
             self.box(tap, low, y - TAP_HEIGHT / 2, high, y + TAP_HEIGHT / 2)
             self.box(implant, low - IMPLANT, y - TAP_HEIGHT / 2 - IMPLANT, high + IMPLANT, y + TAP_HEIGHT / 2 + IMPLANT)
             count = int((high - low - 0.24 - CONTACT) / CONTACT_PITCH) + 1
-            start = (low + high) / 2 - (count - 1) / 2 * CONTACT_PITCH
-            for index in range(count):
-                self.square("licon", start + index * CONTACT_PITCH, y, CONTACT)
-            self.box("li", start - CONTACT / 2 - 0.08, y - CONTACT / 2, start + (count - 1) * CONTACT_PITCH + CONTACT / 2 + 0.08, y + CONTACT / 2)
+            xs = spaced((low + high) / 2, count, CONTACT_PITCH)
+            for x in xs:
+                self.square("licon", x, y, CONTACT)
+            self.box("li", xs[0] - CONTACT / 2 - 0.08, y - CONTACT / 2, xs[-1] + CONTACT / 2 + 0.08, y + CONTACT / 2)
             count = int((high - low - 0.24 - CONTACT) / (2 * MCON_PITCH)) + 1
-            start = (low + high) / 2 - (count - 1) * MCON_PITCH
-            for index in range(count):
-                self.square("mcon", start + index * 2 * MCON_PITCH, y, CONTACT)
-                self.square("via1", start + index * 2 * MCON_PITCH, y, 0.15)
+            for x in spaced((low + high) / 2, count, 2 * MCON_PITCH):
+                self.square("mcon", x, y, CONTACT)
+                self.square("via1", x, y, 0.15)
 
     def _tracks(self):
         """Metal-2 tracks: each net's slot and reach ("full", "left" to the cell's edge, "right", or "strips")."""

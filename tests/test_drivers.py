@@ -330,6 +330,60 @@ def test_cell_tracks_apart():
         print(f"  {name}: {len(boxes)} tracks apart, {cell.right - cell.left:.2f} um x {cell.height:.2f} um")
 
 
+# Drawn cells at other sizes
+
+PATCH = ROOT / "tests" / "faults" / "driver_weak.patch"
+
+
+def narrowest(folder, sizes):
+    """Every driver at the kit's narrowest finger, one finger each."""
+    for kind in sizes["drivers"]:
+        sizes["drivers"][kind] = {side: {"w": core_sizes.MIN_FINGER_W, "l": 0.15, "nf": 1} for side in ("p", "n")}
+    return write(folder, sizes)
+
+
+def patched(folder, sizes):
+    """The sizes file as the weak-driver fault leaves it."""
+    out = folder / "drivers.sizes.json"
+    done = subprocess.run(["patch", "-s", "-o", str(out), str(SIZES), str(PATCH)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return out
+
+
+@pytest.mark.parametrize("make", [narrowest, patched])
+def test_other_sizes_drawn_clean(tmp_path, sizes, make):
+    import klayout.db as db
+
+    path = make(tmp_path, sizes)
+    loaded = core_sizes.load(path, WEIGHTS)
+    gds = tmp_path / "drivers.gds"
+    runs = [("drivers.py", ["--gds", str(gds)]),
+            ("sar_core.py", ["--drivers", str(gds), "--gds", str(tmp_path / "sar_core.gds")])]
+    for script, extra in runs:
+        done = subprocess.run([sys.executable, str(ROOT / "layout" / script), "--sizes", str(path), *extra],
+                              cwd=ROOT, capture_output=True, text=True)
+        print(f"  {script}: {done.stdout.strip().splitlines()[-1] if done.stdout.strip() else done.stderr.strip()}")
+        assert done.returncode == 0, done.stderr
+    print(f"  split1 at {loaded['drivers']['split1']['p']['w']} / {loaded['drivers']['split1']['n']['w']} um")
+
+    # Check that the column's lines land inside every driver's tracks of their nets
+    record = json.loads(gds.with_suffix(".json").read_text())
+    for name, cell in record["cells"].items():
+        if name.startswith("sar_driver_"):
+            for net in ("VSS", "VREF", "ENP", "ENN"):
+                box, x = cell["ports"][net]["box"], record["column_lines"][net]
+                assert box[0] + 0.185 <= x <= box[2] - 0.185, f"{name}: the {net} line at {x} um misses {box}"
+
+    # Check the cuts of every drawn cell against the kit's spacing
+    layout = db.Layout()
+    layout.read(str(gds))
+    for cell in layout.each_cell():
+        for layer, space in (((66, 44), 0.17), ((67, 44), 0.19)):
+            cuts = db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
+            close = cuts.space_check(round(space / layout.dbu))
+            assert close.is_empty(), f"{cell.name}: {close.count()} pairs of {layer} closer than {space} um"
+
+
 # Order of the enables
 
 def enable_times(sample_b, enable_n, enable_p):
