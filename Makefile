@@ -132,6 +132,7 @@ test:
 	@tools/timed "netlists, layouts, window and logic" $(MAKE) --no-print-directory netlist layout cdac window build/rtl/sar_logic.v
 	@tools/timed "unit tests" $(MAKE) --no-print-directory unit
 	@tools/timed "signoff run" $(MAKE) --no-print-directory signoff
+	@tools/timed "datasheet" $(CADRIS) datasheet --out build/datasheet/datasheet.md
 	@tools/timed "capacitance cross-check" $(PYTHON) tools/caps_formula.py build/signoff/sar_core/spec/linearity/tt
 	@tools/timed "offset cross-check" $(MAKE) --no-print-directory cross-check
 	@tools/timed "proofs of the sizing tool" $(MAKE) --no-print-directory prove

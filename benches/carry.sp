@@ -1,7 +1,6 @@
 * One conversion of sar_core with the SAR logic under d_cosim
-* The carry bench (cadris carry) copies this deck into a folder of its own for each conversion, with
-* the run's models and netlist in place of the two includes, the input on .param vin, and the logic
-* compiled there by iverilog as sar_logic.vvp.
+
+* cadris carry puts the run's models and netlist in place of these two, in a folder for each conversion
 .include header.spice
 .include cells.spice
 

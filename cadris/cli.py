@@ -133,6 +133,16 @@ def main(argv=None):
     logic.add_argument("--weights", default="build/w10.json", help="weights file of the array")
     logic.add_argument("-o", "--output", default="rtl/sar_logic.v", help="Verilog file to write")
 
+    datasheet = commands.add_parser("datasheet", help="render the datasheet and its plots from a sign-off run and the study outputs")
+    datasheet.add_argument("--values", default="build/signoff/sar_core/spec/values.csv", help="the run's values file")
+    datasheet.add_argument("--report", default="build/signoff/sar_core/report.json", help="the run's report")
+    datasheet.add_argument("--config", default="signoff/sar_core.toml", help="sign-off configuration with the rows and corners")
+    datasheet.add_argument("--weights", default="build/w10.json", help="weights file of the array")
+    datasheet.add_argument("--swing", default="build/w10.swing.json", help="common-mode trace from cadris swing")
+    datasheet.add_argument("--schematic", default="cells/sar_core.spice", help="netlist with .subckt sar_core")
+    datasheet.add_argument("--gds", default="build/gds/sar_core.gds", help="layout of sar_core, for the floorplan")
+    datasheet.add_argument("--out", default="docs/datasheet.md", help="datasheet to write; the plots go beside it")
+
     args = parser.parse_args(argv)
     if args.command is None:
         parser.print_help()
@@ -182,6 +192,9 @@ def main(argv=None):
         elif args.command == "logic":
             from cadris.core import logic as sar_logic
             return sar_logic.logic_command(args)
+        elif args.command == "datasheet":
+            from cadris.views import datasheet as datasheet_view
+            return datasheet_view.datasheet_command(args)
         elif args.command == "prove":
             from cadris.comparator import proofs
             return proofs.prove_command(args)
