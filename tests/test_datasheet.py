@@ -1,5 +1,7 @@
 """Datasheet from a hand-written sign-off run"""
 
+import contextlib
+import io
 import json
 import re
 import subprocess
@@ -9,6 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from cadris import cli
 from cadris.array import cdac
 from cadris.study import convert, linearity as linearity_bench
 
@@ -54,14 +57,27 @@ def run_folder(tmp_path, lines=None, report=None):
     return values, report_path
 
 
-def render(tmp_path, values=None, report=None, schematic=SCHEMATIC):
+@pytest.fixture(autouse=True)
+def from_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+
+
+def render(tmp_path, values=None, report=None, schematic=SCHEMATIC, separate=False):
+    """Run the command, in this process unless separate asks for a process of its own."""
     if values is None:
         values, report = run_folder(tmp_path)
     out = tmp_path / "out" / "datasheet.md"
-    command = [sys.executable, "-m", "cadris.cli", "datasheet", "--values", values, "--report", report or REPORT,
-               "--config", CONFIG.relative_to(ROOT), "--weights", WEIGHTS, "--swing", SWING, "--schematic", schematic,
-               "--gds", floorplan(tmp_path), "--out", out]
-    done = subprocess.run([str(part) for part in command], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    arguments = [str(part) for part in ("datasheet", "--values", values, "--report", report or REPORT,
+                                        "--config", CONFIG.relative_to(ROOT), "--weights", WEIGHTS, "--swing", SWING,
+                                        "--schematic", schematic, "--gds", floorplan(tmp_path), "--out", out)]
+    if separate:
+        done = subprocess.run([sys.executable, "-m", "cadris.cli", *arguments], cwd=ROOT, capture_output=True, text=True,
+                              timeout=300)
+    else:
+        stdout, stderr = io.StringIO(), io.StringIO()
+        with contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
+            returncode = cli.main(arguments)
+        done = subprocess.CompletedProcess(arguments, returncode, stdout.getvalue(), stderr.getvalue())
     print(done.stdout, done.stderr, sep="\n")
     return done, out
 
@@ -106,7 +122,7 @@ def assert_failed(done, out, *words):
 # A complete run
 
 def test_hand_run_renders(tmp_path):
-    done, out = render(tmp_path)
+    done, out = render(tmp_path, separate=True)
 
     assert done.returncode == 0, done.stderr
     text = out.read_text()
