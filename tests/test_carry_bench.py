@@ -1,7 +1,6 @@
 """Carry bench: the search against stub conversions, the readers, the timing check and the deck"""
 
 import json
-import math
 import re
 import shutil
 import subprocess
@@ -16,7 +15,7 @@ from cadris.array import cdac
 from cadris.core import carry, dacsettle
 from cadris.core.logic import controls as logic_controls
 from cadris.files import InputError
-from cadris.study import convert, weights as weightset
+from cadris.study import weights as weightset
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
