@@ -9,9 +9,11 @@ then every driver puts its plate on the level that its control asks for.
 
 Each driver is an inverter between VREF and VSS with an enable. Its control devices sit at the rails
 and its enable devices at the output. A control held low puts VREF on the plate, and a control held
-high puts VSS on it. The enables are two inverters behind the switches' own gate signal (sample_b),
-so a driver can't turn on before the top plates float. The enable inverters run from VREF, and the
-sample inverter runs from VDD.
+high puts VSS on it. The NMOS enable (enable_n) follows the switches' own gate signal (sample_b)
+through two inverters, so a driver can't turn on before the top plates float. The PMOS enable
+(enable_p) follows enable_n through a third inverter, so at the start step the pull-down stacks turn
+on before the pull-up stacks. These three inverters run from VREF, and the sample inverter runs from
+VDD.
 
 The schematic `cells/sar_core.spice` is hierarchical. It instantiates `comparator` and `cdac` from
 their own netlists, and it holds the drivers, the switch and the inverters as subcircuits
@@ -52,7 +54,7 @@ A conversion takes 13 clock periods of 16 ns (208 ns). Times are from the rising
 | time (ns) | SAMPLE | CLK | what happens |
 |---|---|---|---|
 | 0 to 32 | high | rises at 8 and 24 | top plates at VCM, drivers off, the input is tracked on the bottom plates |
-| 32 | falls | falls | the switches open, then the drivers take their start levels (the start step) |
+| 32 | falls | falls | the switches open, then the drivers take their start levels, pull-down stacks first (the start step) |
 | 40 + 16 (k - 1), k = 1 to 11 | low | rises | decision k; the comparator decides within 4 ns |
 | about 5 ns after each decision | low | high | the logic steps group k's drivers, which leaves 11 ns before decision k + 1 |
 | 208 | rises | falls | the next conversion starts |
@@ -77,9 +79,10 @@ same W.
 | cell | PMOS W (um) | NMOS W (um) | fingers | load |
 |---|---|---|---|---|
 | top-plate switch | 64.35 | 64.35 | 13 | a top plate, 5653 fF |
-| sample inverter (SAMPLE to sample_b) | 4.20 | 1.35 | 3 | 158 fF |
-| enable_p inverter (sample_b to the PMOS enables) | 3.40 | 1.10 | 2 | 132 fF |
-| enable_n inverter (to the NMOS enables) | 1.15 | 0.42 | 1 | 44 fF |
+| sample inverter (SAMPLE to sample_b) | 13.30 | 4.20 | 7 | 208 fF |
+| delay inverter (sample_b to sample_d) | 1.25 | 0.42 | 1 | 19 fF |
+| enable_n inverter (sample_d to the NMOS enables) | 9.50 | 3.00 | 5 | 151 fF |
+| enable_p inverter (enable_n to the PMOS enables) | 13.65 | 4.20 | 7 | 216 fF |
 
 The sizes come from one run at ss_hot (ss, 1.62 V, 125 C):
 
@@ -89,7 +92,7 @@ It reads the weights file, the group and top-plate capacitances of the extracted
 (`data/cdac_caps.json`) and the extracted array itself (`build/extracted/cdac.spice`, for each bottom
 plate's capacitance to ground), and it refuses a capacitance file that was taken from another
 extraction. It writes the sizes and the whole derivation to `cells/drivers.sizes.json`. The figures
-below are from `cadris size drivers --jobs 3`, whose output was committed in 17a04e1.
+below are from `cadris size drivers --jobs 3`, whose output was committed in 632ccb6.
 
 ### Settling rule
 
@@ -98,9 +101,9 @@ A driver must settle its step to C_k e^(-t/tau) at most q(k+1)/2 less 0.5 LSB, a
 that leaves less, within the 11 ns that a 16 ns clock leaves after a decision and the logic
 (`cadris.study.settle.driver_rule`). The start step, every driver at once when SAMPLE falls, is seen
 first by decision 1, which tolerates 34 LSB of a move of up to C_T = 546 LSB. It needs 2.79 tau, and
-it gets 7 ns of the 8 ns before decision 1, because the switches take about 1 ns to open and the
-enables to turn on. That makes tau at most 2.51 ns, which is tighter than any group's own limit, so
-every driver is sized for the start step with 10 % margin.
+it gets 7 ns of the 8 ns before decision 1, because the enables are sized to turn on within 1 ns of
+SAMPLE (see Enables below). That makes tau at most 2.51 ns, which is tighter than any group's own
+limit, so every driver is sized for the start step with 10 % margin.
 
 ### Loads
 
@@ -143,6 +146,26 @@ resized until its slowest step used between 70 % and all of its time.
 The slowest steps settle in 5.93 ns of the start step's 7 ns and in 5.74 ns of a decision's 11 ns.
 In every row the rising step, through the PMOS stack, is the slower one.
 
+### Enables
+
+Each inverter is sized for a time constant on its load at ss_hot. The load is the gates that it
+drives, the next inverter's included, and the wiring of its net: 86 fF on each enable, 53 fF on
+sample_b and 5 fF on sample_d, the most that the extracted block shows (85.7 fF, 82.0 fF, 51.9 fF and
+4.6 fF in the netlist of `signoff sim signoff/sar_core.toml dacsettle` at commit 5a347d6). The time
+constant starts at 0.2 ns. A transient of the four inverters on their loads then measures when each
+signal crosses half the supply after SAMPLE does, and the time constant shrinks until the later
+enable comes within 1 ns. The sizing refuses a result in which sample_b does not come first or the
+NMOS enable comes after the PMOS one. The run ended at 0.082 ns.
+
+| signal | sizing transient (ns) | extracted block at ss_hot (ns) |
+|---|---|---|
+| sample_b rises | 0.14 | 0.10 |
+| enable_n rises | 0.66 | 0.55 |
+| enable_p falls | 0.96 | 0.83 |
+
+The last column comes from a copy of the ss_hot deck of `signoff sim signoff/sar_core.toml dacsettle`
+at commit 5a347d6, changed to write sample_b, the enables and both top plates up to decision 1.
+
 ### Top-plate switch
 
 A new sample kicks a top plate by up to VREF C_b / C_top = 1.51 V at 1.62 V, where C_b is the
@@ -157,8 +180,8 @@ goes to the plate. By hand, the kit's threshold sigma of each device (1.49 mV fo
 1.88 mV for the PMOS, from `data/gmid/pelgrom.json`) times its gate capacitance at VDD/2 of drive
 (57 fF and 62 fF, from the gm/ID tables at tt), halved, over 5653 fF, with four independent devices,
 gives 18.1 uV rms of differential error between TOPP and TOPN. A transient of 40 pairs of switches
-with the kit's mismatch (tt, seed 1), each opened by its own sample inverter, measured 16.3 uV rms
-with a mean of -2.4 uV. Both are about 0.005 LSB. The common mode of both plates moves by -3.91 mV
+with the kit's mismatch (tt, seed 1), each opened by its own sample inverter, measured 16.1 uV rms
+with a mean of -2.3 uV. Both are about 0.005 LSB. The common mode of both plates moves by -3.91 mV
 when they open (nominal devices, tt).
 
 ## Layout
@@ -173,21 +196,29 @@ Each drawn cell has one NMOS row above a VSS rail and one PMOS row below a VREF 
 vertical gates at a pitch of 0.43 um and a contact on every strip. A driver's row alternates its
 two devices' gates (control, enable, enable, control), so both devices share one diffusion. The gates
 of one net join on a poly bar above, between or below the rows, contacted at the cell's left end.
-Every net of a cell has its own metal-2 track.
+Every net of a cell has its own metal-2 track. The contacts of a strip or a rail are spaced from one
+snapped first contact, because a finger that is an odd number of 5 nm steps wide puts its row's
+middle half a step off the grid, and contacts snapped one by one would then come too close.
+
+Every cell of the driver column is as wide as the widest of them, and at least 5.25 um, which the
+column's met3 lines need to land on their tracks. The lines sit at fixed offsets from the cells'
+first strip, which `build/gds/drivers.json` records, so a narrower driver (down to 0.42 um in one
+finger) only leaves more of its own cell empty. `layout/sar_core.py` stops with the cell's name if a
+line misses its track.
 
 | part | place |
 |---|---|
 | array | at its own origin, 136.1 um x 156.1 um |
 | drivers | a column left of the array, P drivers from the P buses up, N drivers from the N buses down, cells mirrored in pairs so they share their rails and wells |
-| enable inverters | enable_n below the column, enable_p on top of it |
-| spines | VSS, VREF, enable_p and enable_n on met3 down the column, with a via onto every cell's track of their net |
+| enable inverters | enable_p below the column, enable_n and then the delay inverter on top of it |
+| column lines | VSS, VREF, enable_p and enable_n on met3 down the whole column, sample_d from the delay inverter to the enable_n inverter, and sample_b from the top strip to the delay inverter, each with a via onto every cell's track of its net |
 | output channel | one met3 line per bus between the column and the array, down or up to its bus's pin at the array's left edge |
 | comparator | right of the array, between the TOPP route (left) and the TOPN route (right) |
 | TOPP and TOPN routes | met5 from the array's top-plate bus, then met4 0.6 um down (TOPP) or up (TOPN) to INP or INN; both 90.76 um from the array's edge |
 | top-plate switches | TOPP's above the comparator, TOPN's below it turned half a turn, each on its route |
 | SAMPLE, VCM, sample_b | met5 over the comparator, across both switches whole, so SAMPLE and sample_b couple alike into both top plates |
 | sample inverter | above TOPP's switch, sharing its VDD rail and well |
-| top strip | a met4 VSS strap above the array's TOPP bus, joined to the array's VSS plane, with sample_b on met2 above it to the enable_p inverter |
+| top strip | a met4 VSS strap above the array's TOPP bus, joined to the array's VSS plane, with sample_b on met2 above it to the column's sample_b line |
 
 Ports are labelled on metal in the top cell: the controls on met2 at the left edge, the bottom-plate
 ports on met2 next to the array's pins, VREF on met3 under the column, SAMPLE and VCM on met5 at the
@@ -196,7 +227,7 @@ top edge, CLK, CLKB, OUTP and OUTN on met3 at the right edge, and VDD and VSS on
 ### Area
 
 The block measures 176.36 um x 161.42 um, 28468 um2, against the stretch row's 20000 um2
-(`sar_core.area_um2` from `signoff run signoff/sar_core.toml --only drc,lvs,pex` at commit 17a04e1).
+(`sar_core.area_um2` from `signoff run signoff/sar_core.toml --only drc,lvs,pex` at commit 5a347d6).
 The array alone is 21251 um2, 75 % of the block. The strip left of the array (drivers and their
 output channel, 15.5 um wide) takes 2496 um2, the strip right of it (comparator, top-plate routes and
 supplies, 24.8 um wide) 4000 um2, and the strip above it 721 um2.
@@ -216,11 +247,11 @@ every 1 um2 off the pitch area saves 1287 um2. Even a pitch set by the capm spac
 | check | result |
 |---|---|
 | drc | no violation of the kit's KLayout deck or Magic's full rules in sar_core, comparator or cdac |
-| lvs | sar_core matches its schematic through the whole hierarchy: 217 devices after merging, 124 nets, every port |
+| lvs | sar_core matches its schematic through the whole hierarchy: 219 devices after merging, 125 nets, every port |
 | pex | extracted netlist written (`build/extracted/sar_core.spice` with `signoff extract signoff/sar_core.toml sar_core`) |
 | rebuilt | `cells/sar_core.spice` equals the netlist that `make netlist` writes |
 
-Run at commit 17a04e1 (18 s on three cores for the three cells), where `sar_core.area_um2` = 28468.
+Run at commit 5a347d6 (with `--out`, on three cores), where `sar_core.area_um2` = 28468.
 
 ## Kickback
 
@@ -338,40 +369,52 @@ without `.param vdd`, an ngspice error) stops the command with one line and no f
 
 | corner | settle_margin_lsb | least margin at | error there (LSB) | largest error at decision 2 (LSB) | tau_group1_ns |
 |---|---|---|---|---|---|
-| tt | +0.079 | decision 9, -0.9 | -0.021 | 0.142 | 0.807 |
-| ss_hot | -0.130 | decision 9, -0.9 | -0.230 | 0.169 | 1.499 |
-| ff_cold | +0.078 | decision 9, -0.9 | -0.022 | 0.115 | 0.550 |
-| sf | +0.080 | decision 9, -0.9 | -0.020 | 0.147 | 0.956 |
-| fs | +0.058 | decision 9, -0.9 | -0.042 | 0.155 | 0.795 |
-| ss_cold | +0.083 | decision 9, -0.9 | -0.017 | 0.064 | 1.736 |
+| tt | +0.081 | decision 9, -0.9 | -0.019 | 0.140 | 0.809 |
+| ss_hot | +0.060 | decision 9, -0.9 | -0.040 | 0.034 | 1.504 |
+| ff_cold | +0.078 | decision 9, -0.9 | -0.022 | 0.115 | 0.551 |
+| sf | +0.080 | decision 9, -0.9 | -0.020 | 0.147 | 0.959 |
+| fs | +0.081 | decision 9, -0.9 | -0.019 | 0.132 | 0.797 |
+| ss_cold | +0.083 | decision 9, -0.9 | -0.017 | 0.065 | 1.738 |
 
     signoff sim signoff/sar_core.toml dacsettle                  # every corner, 90 s on three cores
     signoff sim signoff/sar_core.toml dacsettle --corner ss_hot  # one corner
 
-The figures are from the first command at commit 28abc8d. Every step settles with room to spare:
-the largest error at decision 2 is 0.17 LSB against 17.5 LSB, and the least margin always falls on
-decision 9, whose allowance is the 0.1 LSB floor.
+The figures are from the first command at commit 5a347d6, with `--out` to a folder of its own. The
+row is met at every corner. Every step settles with room to spare: the largest error at decision 2 is
+0.15 LSB against 17.5 LSB, and the least margin always falls on decision 9, whose allowance is the
+0.1 LSB floor.
 
 ### ss_hot
 
-The row is missed at ss_hot by 0.13 LSB. The error there is not a settling rest. It is about
-0.22 LSB at every decision from 7 to 11, with the sign of the input, so the plates lost part of the
-sampled charge before decision 1. The drivers' PMOS enables turn on about 1 ns before the NMOS
-enables, so at the start step the plates that rise move first. At +0.9 of the window and 1.62 V
-this lifts TOPN to 1.85 V, 0.23 V above VDD, and the drain junctions of the top-plate switch's PMOS
-devices conduct into their n-well at 125 C. The same netlist (`--netlist` and `--header` of the
-ss_hot run) gives these margins:
+ss_hot is the corner with the least margin, 0.060 LSB. Up to commit 28abc8d the row was missed there
+by 0.13 LSB. The enable_p inverter then took sample_b and the enable_n inverter took enable_p, so the
+PMOS enables turned on about 1 ns before the NMOS enables and the plates that rise moved first at the
+start step. At +0.9 of the window and 1.62 V this lifted TOPN to 1.85 V, 0.23 V above VDD, and the
+drain junctions of the top-plate switch's PMOS devices conducted into their n-well at 125 C. The
+plates lost about 0.22 LSB of sampled charge, which showed at every decision from 7 to 11 with the
+sign of the input. With those 26 PMOS devices on an n-well of their own at 2.4 V, in a copy of the
+extracted netlist, the margin was +0.077 LSB, so the charge left through those junctions.
 
-| conversions | settle_margin_lsb at ss_hot |
-|---|---|
-| +0.5 and -0.5 of the window (`--inputs 0.5 -0.5`) | +0.086 |
-| +0.7 and -0.7 of the window (`--inputs 0.7 -0.7`) | +0.063 |
-| +0.9 and -0.9 of the window (the default) | -0.130 |
-| the default, with the switches' 26 PMOS devices on an n-well of their own at 2.4 V in a copy of the netlist | +0.077 |
+The PMOS enable now follows the NMOS enable, and the pull-down stacks lead by 0.12 ns to 0.27 ns. The
+plate that ends high now rises to about its own level and no further. The table gives both
+top plates of the +0.9 conversion up to decision 1 (the -0.9 conversion mirrors it), from the copies
+of the decks described under Enables, at commit 5a347d6.
 
-The last row is an experiment on a copy of the extracted netlist, not a design. It shows that the
-charge leaves through those junctions. The block needs the start step to keep the plates within
-VDD, for example by enabling both stacks of every driver at once. The row stays failed until then.
+| corner | VDD (V) | enable_n, enable_p after SAMPLE (ns) | high plate, peak and level before decision 1 (V) | low plate, lowest and level before decision 1 (V) |
+|---|---|---|---|---|
+| tt | 1.80 | 0.39, 0.57 | 1.818, 1.818 | 0.409, 0.433 |
+| ss_hot | 1.62 | 0.55, 0.83 | 1.652, 1.648 | 0.383, 0.384 |
+| ff_cold | 1.98 | 0.30, 0.42 | 1.981, 1.981 | 0.427, 0.484 |
+
+At ss_hot TOPN still peaks 3 mV above its level before decision 1 and 32 mV above VDD. The level
+itself lies above VDD at this input, and the few millivolts come from the falling plates, which the
+rising ones drag up before their NMOS stacks hold them. At 32 mV the junctions hardly conduct: the
+error at decisions 7 to 11 is now 0.02 LSB to 0.04 LSB, against 0.02 LSB at tt. At tt and ff_cold the
+low plate passes 24 mV and 57 mV below its level on the way down, well inside the rails.
+
+Kickback is unchanged by the enables. `signoff sim signoff/sar_core.toml kickback` at commit 5a347d6
+gives kick_mv = 0.721 mV at tt, 0.705 mV at ss_hot, 0.615 mV at ff_cold, 0.508 mV at sf, 0.787 mV at
+fs and 0.363 mV at ss_cold, within 0.007 mV of the table under Kickback.
 
 ### Time constant by hand
 
@@ -395,9 +438,9 @@ them back. Those steps have no first-order time constant, so they take the large
 
 | corner | time constants of steps 1 to 5 (ns) | largest DNL with settling (LSB) | largest DNL fully settled (LSB) |
 |---|---|---|---|
-| tt | 0.81 0.70 0.58 0.42 0.49 | 0.089 | 0.089 |
-| ss_hot | 1.50 1.21 1.12 0.95 0.99 | 0.079 | 0.074 |
-| ff_cold | 0.55 0.46 0.32 (0.55) 0.28 | 0.108 | 0.108 |
+| tt | 0.81 0.70 0.58 0.42 0.50 | 0.089 | 0.089 |
+| ss_hot | 1.50 1.22 1.12 0.94 1.00 | 0.079 | 0.074 |
+| ff_cold | 0.55 0.46 0.32 (0.55) 0.27 | 0.108 | 0.108 |
 | sf | 0.96 0.80 0.50 (0.96) 0.39 | 0.089 | 0.089 |
 | fs | 0.80 0.70 0.66 0.55 0.63 | 0.089 | 0.089 |
 | ss_cold | 1.74 1.45 0.80 (1.74) 0.74 | 0.078 | 0.074 |
@@ -413,13 +456,18 @@ both devices shrink by 2.14 / 12.3 = 0.174, to 1.565 um and 0.61 um in one finge
 rebuilds the schematic and the layout (`make --no-print-directory schematic sar_core`) and must fail
 row dacsettle.
 
-Note that the layout does not yet take a narrower group 1 driver cleanly. In a patched copy built
-with `make schematic sar_core`, the block fails DRC (via2 without met2 enclosure and met3 spacing,
-all in the driver column at x = -10 um to -15 um) and LVS (BNT joined to sample_b). Drivers of
-2.0 um and 1.0 um in two fingers, or 3.0 um and 1.2 um in one, fail the same way. The row then fails
-on a broken netlist rather than on a slow driver.
+The layout takes the narrower driver cleanly. In a copy of commit 5a347d6 with the patch applied
+(`git worktree add`, `patch -p1 < tests/faults/driver_weak.patch`, `make schematic sar_core`),
+`signoff run signoff/sar_core.toml --only drc,lvs,pex` passes, and `signoff sim
+signoff/sar_core.toml dacsettle --corner ss_hot` reports a slow group 1 step:
 
-`signoff run signoff/sar_core.toml --only faults` at commit 28abc8d judged the fault unable to catch
-anything, because row dacsettle fails at ss_hot without it too. The fault is listed in
-`signoff/pending` until both the ss_hot miss and the layout are mended. Its copy took 72 s to build
-and 194 s to run the row at six corners, on three cores.
+| figure at ss_hot | design | with the fault |
+|---|---|---|
+| tau_group1_ns | 1.504 | 9.393 |
+| largest error at decision 2 (LSB, allowance 17.5) | 0.034 | 71.74 |
+| largest error at decision 1 (LSB, allowance 33.5) | 0.028 | 42.17 |
+| settle_margin_lsb | +0.060 | -54.24 |
+
+The test `test_other_sizes_drawn_clean` in `tests/test_drivers.py` draws the patched sizes and drivers
+of 0.42 um in one finger through both layout scripts, and checks the cells' contact spacing and that
+the column's lines land on every driver's tracks.
