@@ -245,8 +245,9 @@ At ss_cold the shift is larger than at tt (rms 0.38 mV over the 8 samples agains
 the first stage integrates to less gain in the cold slow corner. Over 40 samples at ss_cold (`signoff
 sim signoff/sar_core.toml offset --corner ss_cold --samples 40` at commit 306104a) the sigma is
 1.59 mV, the mean -0.05 mV and the rms shift 0.40 mV, and sample 30 shifts by 1.125 mV (3.281 mV at
-the lower end, 4.406 mV at the upper end), which misses the 1 mV of row 2. The 8 samples of the CI row
-cm_shift_ss_cold do not reach sample 30, and the miss is listed in signoff/pending. With an rms shift
+the lower end, 4.406 mV at the upper end), which misses the 1 mV of row 2. The 8 samples of the row
+cm_shift_ss_cold do not reach sample 30, so the project's row cm_shift_ss_cold_long holds all 40 at
+ss_cold in every sign-off run, and its miss stands in signoff/pending. With an rms shift
 of 0.40 mV, the expected largest of 40 samples is about 2.43 x 0.40 = 0.97 mV, so row 2 at ss_cold
 would need the shift cut by about a quarter. The sizing tool predicts the shift at tt only, and no
 attempt to size for ss_cold has been made yet.
