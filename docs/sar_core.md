@@ -471,3 +471,8 @@ signoff/sar_core.toml dacsettle --corner ss_hot` reports a slow group 1 step:
 The test `test_other_sizes_drawn_clean` in `tests/test_drivers.py` draws the patched sizes and drivers
 of 0.42 um in one finger through both layout scripts, and checks the cells' contact spacing and that
 the column's lines land on every driver's tracks.
+
+`signoff run signoff/sar_core.toml --only faults` at commit 5a347d6 caught the fault by row dacsettle
+at every corner, from -4.49 LSB to -54.24 LSB (at ss_hot), and the other eleven faults as before. The
+whole check took 1923 s on three cores. It also asked for the fault's row in `signoff/pending` to go,
+which commit 5829481 removed.
