@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CADRIS := $(PYTHON) -m cadris.cli
 
-.PHONY: all install netlist schematic layout drivers sar_core size-drivers cdac cdac-update caps window window-update gmid size signoff demo test unit cross-check prove offset-plot clean
+.PHONY: all install views netlist schematic layout drivers sar_core size-drivers cdac cdac-update caps window window-update gmid size signoff demo test unit cross-check prove offset-plot clean
 
 all: netlist layout cdac window
 
@@ -60,7 +60,7 @@ size-drivers: install build/w10.json
 	$(CADRIS) size drivers $(if $(JOBS),--jobs $(JOBS))
 	$(CADRIS) schematic sar_core --out cells
 
-signoff: netlist layout cdac window build/rtl/sar_logic.v
+signoff: netlist layout cdac window build/rtl/sar_logic.v views
 	signoff run signoff/sar_core.toml
 
 unit: install
@@ -123,13 +123,23 @@ window-update: build/w10.json
 build/rtl/sar_logic.v: build/w10.json cadris/core/logic.py cadris/core/templates/sar_logic.v.j2 $(VENV)/installed
 	$(CADRIS) logic --weights build/w10.json -o $@
 
+# Views of sar_core: the symbol from the schematic's ports and the LEF that Magic writes from the layout
+# (signoff compares both with views/; rewrite those with `cadris view symbol` and `cadris view lef`)
+views: build/views/sar_core.sym build/views/sar_core.lef
+
+build/views/sar_core.sym: cells/sar_core.spice cadris/views/symbol.py $(VENV)/installed
+	$(CADRIS) view symbol -o $@
+
+build/views/sar_core.lef: build/gds/sar_core.gds cells/sar_core.spice cadris/views/lef.py $(VENV)/installed
+	$(CADRIS) view lef -o $@
+
 demo: netlist layout build/w10.json
 	$(CADRIS) settle build/w10.json --binary
 	$(CADRIS) swing build/w10.json
 	signoff sim signoff/sar_core.toml tdec --corner tt
 
 test:
-	@tools/timed "netlists, layouts, window and logic" $(MAKE) --no-print-directory netlist layout cdac window build/rtl/sar_logic.v
+	@tools/timed "netlists, layouts, window, logic and views" $(MAKE) --no-print-directory netlist layout cdac window build/rtl/sar_logic.v views
 	@tools/timed "unit tests" $(MAKE) --no-print-directory unit
 	@tools/timed "signoff run" $(MAKE) --no-print-directory signoff
 	@tools/timed "datasheet" $(CADRIS) datasheet --out build/datasheet/datasheet.md

@@ -143,6 +143,21 @@ def main(argv=None):
     datasheet.add_argument("--gds", default="build/gds/sar_core.gds", help="layout of sar_core, for the floorplan")
     datasheet.add_argument("--out", default="docs/datasheet.md", help="datasheet to write; the plots go beside it")
 
+    view = commands.add_parser("view", help="write a view of sar_core: its xschem symbol, its LEF or its Verilog-A model")
+    view.add_argument("kind", choices=["symbol", "lef", "model"])
+    view.add_argument("--netlist", default="cells/sar_core.spice", help="netlist with .subckt sar_core, for the ports")
+    view.add_argument("--gds", default="build/gds/sar_core.gds", help="signed-off layout (lef)")
+    view.add_argument("--run", help="sign-off run folder with spec/values.csv, the benches' logs and netlists/ (model)")
+    view.add_argument("--commit", help="commit at which that run was made (model)")
+    view.add_argument("--compare", action="store_true",
+                      help="compare the model file with the run's extracted comparator and carry bench at tt instead of writing it (model)")
+    view.add_argument("--caps", default="data/cdac_caps.json", help="capacitances of the extracted array (model)")
+    view.add_argument("--sizes", default="cells/drivers.sizes.json", help="drivers' and switches' sizes file (model)")
+    view.add_argument("--window", default="benches/cm_window.spice", help="common-mode window (model)")
+    view.add_argument("--limits", default="signoff/sar_core.limits.toml", help="specification with the tt corner (model)")
+    view.add_argument("--work", default="build/views/model", help="run folder for ngspice and openvaf (model)")
+    view.add_argument("-o", "--output", help="file to write (default: views/sar_core.sym, .lef or .va)")
+
     args = parser.parse_args(argv)
     if args.command is None:
         parser.print_help()
@@ -195,6 +210,9 @@ def main(argv=None):
         elif args.command == "datasheet":
             from cadris.views import datasheet as datasheet_view
             return datasheet_view.datasheet_command(args)
+        elif args.command == "view":
+            from cadris.views import commands as view_commands
+            return view_commands.view_command(args)
         elif args.command == "prove":
             from cadris.comparator import proofs
             return proofs.prove_command(args)

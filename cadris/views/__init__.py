@@ -1,0 +1,1 @@
+"""Views of the central block: symbol, LEF, behavioural model and datasheet"""
