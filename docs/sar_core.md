@@ -476,3 +476,216 @@ the column's lines land on every driver's tracks.
 at every corner, from -4.49 LSB to -54.24 LSB (at ss_hot), and the other eleven faults as before. The
 whole check took 1923 s on three cores. It also asked for the fault's row in `signoff/pending` to go,
 which commit 5829481 removed.
+
+## Conversion
+
+The carry testbench converts with the whole block at transistor level. The extracted sar_core, with
+its own drivers and top-plate switches, runs beside the SAR logic of `rtl/sar_logic.v`, which Icarus
+Verilog simulates inside ngspice through d_cosim. Ideal input sampling switches of the testbench stand
+in for the converter's own. The testbench finds the code edges around the input where decision 1
+flips, and gives the DNL of the two codes there, which row dnl_carry holds at tt.
+
+### One conversion
+
+`benches/carry.sp` holds one conversion. `cadris carry` compiles the logic with iverilog into the
+run's folder as `sar_logic.vvp`. For every conversion it copies the deck into a folder of its own,
+named after the input in LSB (such as `lsb-0.50000`), with the run's models and netlist in place of
+the two includes and the input on `.param vin`. Each conversion is one ngspice run with one thread.
+
+| time (ns) | event |
+|---|---|
+| 0 to 32 | the testbench's switches hold the bottom plates at VDD/2 + vin/2 (P side) and VDD/2 - vin/2 (N side) |
+| 1 to 3 | RST is high, and the logic raises SAMPLE |
+| 32 | the switches open, CLK falls, and the logic lowers SAMPLE about 1 ns later |
+| 40 + 16 (k - 1) | CLK rises for decision k, k = 1 to 11 |
+| about 209 | DONE rises, and D and DEFAULTS are read 1 ns later |
+
+CLK is the block's 16 ns clock with 20 ps edges, and CLKB is its complement. VREF is tied to VDD and
+VCM to VDD/2. Each comparator output carries 10 fF for the logic's gate and wire. The bridges switch
+at VDD/2 and drive 0 or VDD. The input bridge adds 0.1 ns, d_cosim 0.8 ns and the output bridge an
+edge of 100 ps, so a control follows its decision by about 1 ns, the time that the settling rule
+allows for the logic. The integration is Gear's with steps of at most 100 ps. The conversion at
+-0.03125 LSB of the search at tt below, 0.016 LSB above its edge, gave another code with 200 ps steps
+and the same code with 50 ps steps.
+
+Note two hazards of d_cosim. ngspice lowers the case of a path in `sim_args`, so the logic is loaded by
+a lower-case name in the conversion's own folder. A reset that is already high at the operating point
+never reaches the module as an edge, and the logic then stays unknown, so RST rises at 1 ns.
+
+The code is D mapped through the product's decoder (`cadris.study.decoder`). A conversion without a
+readable code stops the command with one line and no figure. That covers DONE never rising, a decision
+or a bit of DEFAULTS that is neither 0 nor VDD, a simulation that ngspice stopped and a missing
+waveform.
+
+The command also checks the timing of every conversion from its waveforms. A decision is valid when
+one comparator output falls while CLK is high and the other is still high. A decision without one is
+taken by default at the falling CLK edge. The checks are these:
+
+- SAMPLE falls after the input switches have opened, and CLK rises 11 times between SAMPLE and DONE.
+- D agrees with the comparator for every decision that came more than 0.5 ns before the falling edge.
+- After decision k (k < 11), exactly the controls that D asks for change, each once. No other control
+  changes while SAMPLE is low.
+- timing_order_ns is the least time from a decision becoming valid, or from the falling edge that
+  takes its default, to the first change of its controls.
+- timing_margin_ns is the least time from the last change of a group's controls to the next rising
+  CLK edge. It must be at least 1 ns.
+
+### Carry search
+
+signoff runs the search at tt on the extracted sar_core:
+
+    build/venv/bin/python -m cadris.cli carry --netlist $SIGNOFF_NETLIST --header $SIGNOFF_HEADER \
+        --work $SIGNOFF_DIR --weights build/w10.json
+
+The transition comes from the weights file through the behavioural loop on the ideal array: the input
+where decision 1 flips while no earlier decision changes. For the 10-bit set this is at 0 V, between
+codes 511 and 512. T(c) is the lowest input whose code reaches c, and the loop puts T(511), T(512) and
+T(513) at -1, 0 and +1 LSB, where 1 LSB is VREF/546 (3.297 mV at tt).
+
+Each edge is searched from the loop's edge. Both ends of a bracket of +-0.5 LSB are converted first,
+and they must straddle the edge, with a code below c at the lower end and c or more at the upper end.
+A bracket that does not is widened once to +-3 LSB and converted again, and if that does not straddle
+either, the command prints why and exits with status 1 and no figure. The bracket is then halved until
+it is 0.05 LSB or less, which takes five conversions from 1 LSB and leaves 1/32 LSB. The edge is the
+middle of the last bracket. Neighbouring edges share their bracket ends, so the search takes 19
+conversions. It runs the three edges side by side and up to three conversions at a time (`--jobs`,
+by default the CPUs of the affinity mask, at most 3).
+
+| figure | meaning |
+|---|---|
+| dnl_lsb | the larger of \|width - 1 LSB\| of the two codes around the transition |
+| shift_lsb | the mean of the three edges less the loop's edges |
+| flagged | decisions taken by default (DEFAULTS) over all conversions |
+| timing_margin_ns, timing_order_ns | the timing check's least figures over all conversions |
+
+The command writes the edges, every conversion and its timing to `carry.json` in the run's folder.
+`--decisions 3` gives the long form, the transitions of decisions 1 to 3.
+
+The figures at tt are from `signoff sim signoff/sar_core.toml carry carry_edge` at commit 78294c1:
+
+| edge | loop (LSB) | measured (LSB) |
+|---|---|---|
+| T(511) | -1.000 | -1.047 |
+| T(512) | 0.000 | -0.047 |
+| T(513) | +1.000 | +1.078 |
+
+Each measured edge is known to +-0.016 LSB, and every first bracket straddled its edge. Code 511 is
+1.000 LSB wide and code 512 1.125 LSB, so dnl_lsb is 0.125 against the row's 0.5 LSB. The edges share a
+shift of -0.005 LSB, no decision of the 19 conversions was taken by default, timing_order_ns is 0.950
+and timing_margin_ns is 13.15.
+
+### Long form
+
+Outside CI, the bench `carry_long` runs the same search at the transitions of decisions 1 to 3, seven
+of them with three edges each:
+
+    signoff sim signoff/sar_core.toml carry_long --corner tt
+
+| decision | codes | flip (LSB) | measured T(code - 1), T(code), T(code + 1) (LSB) | widths (LSB) | DNL (LSB) | shift (LSB) |
+|---|---|---|---|---|---|---|
+| 3 | 119, 120 | -392 | -392.859, -391.859, -390.859 | 1.000, 1.000 | 0.000 | +0.141 |
+| 2 | 255, 256 | -256 | -256.922, -255.922, -254.891 | 1.000, 1.031 | 0.031 | +0.089 |
+| 3 | 391, 392 | -120 | -120.984, -119.984, -118.984 | 1.000, 1.000 | 0.000 | +0.016 |
+| 1 | 511, 512 | 0 | -1.047, -0.047, +1.078 | 1.000, 1.125 | 0.125 | -0.005 |
+| 3 | 631, 632 | +120 | +119.016, +120.016, +121.016 | 1.000, 1.000 | 0.000 | +0.016 |
+| 2 | 767, 768 | +256 | +254.953, +255.953, +256.953 | 1.000, 1.000 | 0.000 | -0.047 |
+| 3 | 903, 904 | +392 | +390.891, +391.891, +392.891 | 1.000, 1.000 | 0.000 | -0.109 |
+
+The loop's edges lie at the flip less 1 LSB, at the flip and at the flip plus 1 LSB. The run was made at
+commit 78294c1 on three cores (`taskset -c 2-4`) and took 48 minutes for 133 conversions. Every first
+bracket straddled its edge, no decision was taken by default, and timing_margin_ns is 13.07. The
+transition of decision 1 gives the same edges as the short form. The shift falls from +0.141 LSB at
+-392 LSB to -0.109 LSB at +392 LSB, a gain error of the extracted array of about 0.03 %, which moves
+the edges but leaves the widths alone.
+
+### Comparison with the linearity bench
+
+The linearity bench runs the behavioural loop on the capacitances of the extracted array. The
+command compares the carry search's widths with the loop's at the same codes, from the two runs'
+records, and fails when they differ by more than 0.1 LSB:
+
+    build/venv/bin/python -m cadris.cli carry --compare CARRY_RUN/carry.json --linearity LINEARITY_RUN/caps.json
+
+| code | carry, DNL (LSB) | linearity, DNL (LSB) | linearity, endpoint fit (LSB) | difference (LSB) |
+|---|---|---|---|---|
+| 511 | +0.000 | +0.004 | +0.004 | -0.004 |
+| 512 | +0.125 | +0.091 | +0.091 | +0.034 |
+
+The carry figures are those of the short form above, and the linearity figures are from
+`signoff sim signoff/sar_core.toml linearity --corner tt --samples 0` at commit 78294c1, whose largest
+DNL (0.091 LSB) is at code 512 as well. The two agree within 0.034 LSB, about the search's own
+resolution of 0.03 LSB on a width, so settling, kickback and the comparator's offset add nothing that
+the search can resolve at this transition. The carry bench simulates no noise. The long form agrees at
+all 14 of its codes, within 0.026 LSB away from code 512 (code 768: 0.000 against +0.026 LSB).
+
+### ss_cold and ss_hot
+
+The bench `carry_edge` converts once with the input on the loop's T(512), where decision 1 flips:
+
+    build/venv/bin/python -m cadris.cli carry --single --netlist $SIGNOFF_NETLIST --header $SIGNOFF_HEADER \
+        --work $SIGNOFF_DIR --weights build/w10.json
+
+It prints edge_code_distance, the number of codes by which the result lies outside the two codes
+around the edge, with flagged and the timing figures. Three rows of `signoff/sar_core.toml` hold it:
+
+| row | figure | limit | corner |
+|---|---|---|---|
+| carry_ss_cold | edge_code_distance | at most 0 | ss_cold |
+| carry_timing | timing_margin_ns | at least 1 ns | ss_hot |
+| carry_order | timing_order_ns | at least 0 ns | ss_hot |
+
+The row at ss_cold stays because the first comparator gave no decision there within 0.07 mV of its
+trip point. Such a decision must be taken by default and absorbed by the redundancy.
+
+| corner | code | decisions | defaults | slowest decision (ns) | timing_order_ns | timing_margin_ns |
+|---|---|---|---|---|---|---|
+| ss_cold | 512 | 01111010010 | 0 | 2.77 | 0.966 | 12.24 |
+| ss_hot | 511 | 10000101101 | 0 | 2.90 | 0.954 | 12.14 |
+
+The figures are from the same run as the figures at tt, and every row is met. The slowest decision is
+the longest time from a rising CLK edge to the first output's fall through VDD/2. The least margin of
+all, 12.14 ns at ss_hot, is that of decision 10. No decision stalled at ss_cold, because this input is not within
+0.07 mV of the comparator's trip point there. The default path is therefore held by the logic's own
+tests with a stalled comparator and by a conversion of the stalled stand-in below, not at transistor
+level.
+
+### Run time
+
+One conversion at tt took 17.7 s to 39.9 s on one core (six runs of `cadris carry --single` with
+`taskset -c 2` or `taskset -c 3` at commit 695aac9, median 32.8 s) on a machine that other jobs
+shared. Almost all of it is the transient. The conversion at -0.03125 LSB of the search, rerun with
+`rusage all`, took 3302 time points and 12084 iterations, and loading the devices took 70 % of its
+time. The models load in about 2 s. Side by side with other conversions on two cores, a conversion took 34 s to
+123 s, 55 s on average.
+
+The bench `carry` has minutes = 20, because 21 conversions one at a time at the slowest 40 s take
+14 minutes, and `carry_edge` has minutes = 3. `taskset -c 2,3 signoff sim signoff/sar_core.toml carry
+carry_edge` took 9.1 minutes at commit 78294c1, where the plan allows 8 minutes on two cores for this
+step. The conversions at ss_cold and ss_hot ran beside the search for its first 4 minutes.
+
+### Tests
+
+`tests/test_carry_bench.py` holds the search to stub conversions, a Python function with set edges,
+and runs whole conversions under ngspice and Icarus on the behavioural stand-in for sar_core
+(`tests/cases/stub_sar_core.spice`). The test gives the stand-in a comparator that holds the plates'
+difference from the rising CLK edge, because its own follows the plates while CLK is high.
+
+| test | case | expected |
+|---|---|---|
+| ideal staircase | edges at the loop's | DNL and shift within 0.05 LSB, no bracket widened, at most 21 conversions |
+| missing code | T(511) = T(512) | DNL 1 LSB |
+| narrow code | code 512 0.7 LSB wide | DNL 0.3 LSB |
+| missing code under an offset | T(511) = T(512) and every edge +0.6 LSB | DNL 1 LSB, shift 0.93 LSB, all three brackets widened |
+| larger error of either code | widths 0.7 and 1.2 LSB, both orders | DNL 0.3 LSB |
+| widened bracket | every edge +2.9, +3.1 and -3.1 LSB | found, then no figure, both ends converted twice |
+| no figure | no edge inside +-3 LSB | status 1 and no line `name = number` |
+| failed conversion | one conversion without DONE | the search stops with that line |
+| readers | no DONE, a missing or garbled decision, a level between the rails, an empty log, missing or garbled waveforms | one line each |
+| timing | drawn waveforms | margins against set times, the least of two in both orders, 0.9 and 1.1 ns past a default, a change before its decision, stray controls, D against the comparator |
+| deck | the committed deck, and copies with ports, outputs or lines out of place | accepted, then refused |
+| comparison | differences of 0.09 and 0.11 LSB either way, bad records | status 0 or 1, one line |
+| stand-in | the search, one conversion, a stalled comparator, logic that never raises DONE | DNL and shift within 0.05 LSB, code on the edge, 11 defaults and code 0, status 2 and no figure |
+| bad inputs | header without vdd, missing netlist, wrong deck, Verilog that does not compile, missing options | one line, non-zero status, nothing on stdout |
+
+At commit 8d02696, `build/venv/bin/python -m pytest -q tests/test_carry_bench.py` passed all 44 tests
+in 18 s on three cores.
