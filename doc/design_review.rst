@@ -150,8 +150,9 @@ shortest simulation that shows it, where the part exists.
        to straddle the edge; otherwise it fails. The offset bench already applies this rule: a bound
        that no probe moved is simulated and must decide on its own side.
      - The offset bench's range tests (``tests/test_offset_bench.py``, trip points at +-64.2 mV give no
-       figure). The carry bench is step 8, not built yet; the rule stands in the reason of
-       ``sar_core:spec:dnl*`` in ``signoff/pending``.
+       figure), and the carry bench's straddle check (``tests/test_carry_bench.py``, a common 0.6 LSB
+       offset with a missing code is reported as missing). In the short form at tt every first
+       bracket straddled its edge (docs/sar_core.md).
    * - C2
      - P and N units share one array, so a P bottom plate also couples to TOPN. MSB units at the
        outside and LSB units at the centre see different neighbours. A cross-coupling 0.012 fF per
