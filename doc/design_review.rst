@@ -49,14 +49,20 @@ not built yet, the step of the plan that builds it is named and the item stays i
      - high
      - The carry bench takes its transitions from the weights file and finds T(k-1), T(k) and T(k+1)
        for each.
-     - Step 8, the carry bench against the behavioural loop at decision 1. Not built yet.
+     - ``cadris carry`` takes the transitions from the weights file and bisects T(k-1), T(k) and
+       T(k+1). Its DNL at the transition of decision 1 agrees with the linearity bench's at codes 511
+       and 512 within 0.034 LSB (``cadris carry --compare``, docs/sar_core.md), and the long form
+       covers the seven transitions of decisions 1 to 3 outside CI.
    * - R4
      - 42 or more transistor-level conversions overrun sign-off's 30-minute run limit and the CI
        budget.
      - high
      - One conversion is timed first. CI runs the short form (decision 1, three edges), the rest runs
        outside CI.
-     - Step 8, the carry bench's minutes in the CI log. Not built yet.
+     - One conversion was timed first (17.7 s to 39.9 s on one core at tt). CI runs the short form
+       (decision 1, about 21 conversions, ``minutes = 20``), and the long form (133 conversions,
+       48 minutes on three cores) runs outside CI. The README gives the sign-off step's minutes from
+       one ``.ci/run`` on two cores.
    * - R5
      - ``.noise`` has no operating point on the extracted double tail: with CLK high the integration
        nodes fall to 0 V, with CLK low the tail is off. trnoise does not repeat between runs.
