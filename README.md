@@ -4,17 +4,18 @@ Cadris sizes and compiles the core of a redundant SAR converter on SKY130 1.8 V 
 product is the core of a 10-bit SAR ADC at 1.8 V: a double-tail dynamic comparator and a non-binary
 capacitor DAC, drawn, signed off over corners and mismatch, and characterised after extraction.
 
-The comparator is built now. `cadris size comparator` sizes it from gm/ID tables of the PDK's
-devices and writes one sizes file, from which its schematic is written and its Magic layout script
-places the PDK's device generators. Its decision time, noise and energy (six corners), its offset
-(40 mismatch samples) and its dynamic offset are simulated on the extracted netlist, and `cadris
-prove` holds the sizing tool's predictions to the sign-off run. docs/comparator.md is its user guide. The
-study commands `cadris weights`, `cadris settle` and `cadris swing` (the common-mode trace and the
-switching energy), the decoder and the behavioural conversion loop are built too, and docs/study.md
-describes them. The capacitor array is compiled from the weights file by `cadris compile cdac`,
-signed off with DRC, LVS and extraction, and checked by the project's own layout check; docs/cdac.md
-is its user guide. The linearity and carry benches and the central block follow in later steps, and
-signoff/pending lists what is not built or not met yet.
+Every part of the first release is built. `cadris size comparator` sizes the comparator from gm/ID
+tables of the PDK's devices and writes one sizes file, from which its schematic is written and its
+Magic layout script places the PDK's device generators (docs/comparator.md). `cadris weights`,
+`cadris settle` and `cadris swing` derive the weight set, its settling rule and its common-mode
+trace, and the decoder and the behavioural loop convert with it (docs/study.md). `cadris compile
+cdac` compiles the capacitor array from the weights file (docs/cdac.md), and the linearity bench runs
+the loop on each sign-off run's extracted array (docs/linearity.md). sar_core joins the comparator
+and the array with the top-plate switches and the bottom-plate drivers, drawn from a sizes file of
+their own and assembled in KLayout (docs/sar_core.md). The SAR logic is Verilog generated from the
+weights file (docs/sar_logic.md), and the carry bench converts with it under ngspice's d_cosim. The
+symbol, the LEF and the Verilog-A model are described in docs/views.md, and docs/datasheet.md is
+rendered from a sign-off run. signoff/pending lists what is not met yet.
 
 ## Getting started
 
@@ -33,9 +34,13 @@ The tools that the project calls:
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction and every bench at every corner |
-| Magic | the comparator's layout (`layout/comparator.tcl`) |
-| xschem | netlisting the comparator's schematic |
-| ngspice, netgen, KLayout | run by `signoff` |
+| Magic | the comparator's layout (`layout/comparator.tcl`) and the LEF of sar_core |
+| KLayout (Python module, from PyPI) | the drivers' cells and the assembly of sar_core (`layout/drivers.py`, `layout/sar_core.py`) |
+| xschem | the comparator's schematic and the symbol's test |
+| ngspice with d_cosim, Icarus (iverilog, vvp) | the benches, and the SAR logic beside the extracted block in the carry bench |
+| Yosys | the synthesis check of the SAR logic |
+| OpenVAF | compiling the Verilog-A model |
+| netgen | run by `signoff` |
 | tcllib | the JSON reader that the Magic script uses |
 
 `signoff` is a tested sign-off command that comes with the machine, and the project does not wrap or
@@ -72,10 +77,14 @@ at commit 70ca13a:
 | `cadris/study/` | weights, settle, swing, the decoder, the behavioural loop and the linearity bench |
 | `cadris/comparator/` | gm/ID tables, sizing, predictions, proofs and the schematic writer |
 | `cadris/array/` | placement, tiler and netlister of the array, its layout check and its capacitances |
+| `cadris/core/` | the drivers' and switches' sizes, the sar_core netlist, the SAR logic's generator, the settling and carry benches |
+| `cadris/views/` | the symbol, LEF and Verilog-A model generators and the datasheet |
+| `rtl/` | the SAR logic, written by `cadris logic` from the weights file |
+| `views/` | the symbol, LEF and Verilog-A model of sar_core |
 | `data/` | the gm/ID tables, the Pelgrom coefficients and the wiring estimate that the sizing tool reads, each written by the command it names |
-| `tools/` | the offset cross-check, the offset histogram, the wiring-capacitance reader, the dynamic-offset level spread, the array's floorplan picture and compile benchmark |
-| `cells/` | the comparator's sizes file, its xschem schematic and SPICE netlist (both written by `make schematic` from the sizes file), and the array's netlist (written by `make cdac-update`) |
-| `layout/` | `comparator.tcl`, the Magic script that draws the comparator (the array is drawn by `cadris compile cdac`) |
+| `tools/` | the offset cross-check, the offset and linearity histograms, the wiring-capacitance reader, the latch time constant of the extracted comparator, the capacitance cross-check, the dynamic-offset level spread, the array's floorplan picture and compile benchmark |
+| `cells/` | the comparator's sizes file, its xschem schematic and SPICE netlist (both written by `make schematic` from the sizes file), the array's netlist (written by `make cdac-update`), and the drivers' sizes file and sar_core's netlist (written by `make size-drivers`) |
+| `layout/` | `comparator.tcl`, the Magic script that draws the comparator, and `drivers.py` and `sar_core.py`, the KLayout scripts of the drivers' cells and of the assembly (the array is drawn by `cadris compile cdac`) |
 | `benches/` | ngspice testbenches that `signoff` runs on the extracted netlists |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
 | `tests/` | unit tests; `tests/cases/` holds the inputs that the project wrote, and `tests/faults/` the deliberate test bugs |
