@@ -21,7 +21,7 @@ LEF = ROOT / "views" / "sar_core.lef"
 MODEL = ROOT / "views" / "sar_core.va"
 
 # The carry bench's first edge at tt in the run that the model was written from
-# (signoff run signoff/sar_core.toml --only drc,lvs,pex,spec at commit 78294c1)
+# (signoff run signoff/sar_core.toml --only drc,lvs,pex,spec at commit 5829481)
 CARRY_EDGE = {"vin": -3.4512362637e-3, "code": 511}
 
 
