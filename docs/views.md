@@ -3,8 +3,8 @@
 sar_core is handed over with three views besides its schematic and layout. The xschem symbol places
 the block in a schematic, the LEF abstract places it in a floorplan, and the Verilog-A model stands in
 for the transistor level in system simulations. `make signoff` rebuilds the symbol and the LEF, and
-sign-off's `rebuilt` check requires them to equal the committed files. The model is written from a named sign-off run and compared
-with the transistor level in CI.
+sign-off's `rebuilt` check requires them to equal the committed files. The model is written from a
+named sign-off run and compared with the transistor level in CI.
 
 | view | file | written by | held by |
 |---|---|---|---|
@@ -113,10 +113,10 @@ traced window (0.4992 and 0.6261 of VDD) and held at the end values outside it. 
 
 The input-referred noise is a white source at the comparator's input, scaled so that its rms over
 the noise bench's band, 1 kHz to 1/(2 T_int), is the sign-off figure. Note that the noise appears in
-`.noise` only, because ngspice leaves the noise sources of an OSDI model out of a transient. ngspice can't take an internal
-node of an OSDI device as the output of `.noise` (it crashes), so the model keeps the noise bench's
-static case: with CLK and CLKB both held high, OUTP and OUTN carry VDD/2 +- gain_static x
-(input + noise) / 2. Run `.noise` on v(OUTP, OUTN) with the input source in that state, and read
+`.noise` only, because ngspice leaves the noise sources of an OSDI model out of a transient. ngspice
+can't take an internal node of an OSDI device as the output of `.noise` (it crashes), so the model
+keeps the noise bench's static case: with CLK and CLKB both held high, OUTP and OUTN carry
+VDD/2 +- gain_static x (input + noise) / 2. Run `.noise` on v(OUTP, OUTN) with the input source in that state, and read
 `inoise_total`. In normal use CLKB is the complement of CLK, so the static case never arises.
 
 ### Array and drivers
