@@ -115,9 +115,10 @@ The input-referred noise is a white source at the comparator's input, scaled so 
 the noise bench's band, 1 kHz to 1/(2 T_int), is the sign-off figure. Note that the noise appears in
 `.noise` only, because ngspice leaves the noise sources of an OSDI model out of a transient. ngspice
 can't take an internal node of an OSDI device as the output of `.noise` (it crashes), so the model
-keeps the noise bench's static case: with CLK and CLKB both held high, OUTP and OUTN carry
-VDD/2 +- gain_static x (input + noise) / 2. Run `.noise` on v(OUTP, OUTN) with the input source in that state, and read
-`inoise_total`. In normal use CLKB is the complement of CLK, so the static case never arises.
+keeps the noise bench's static case: with CLK and CLKB both held high, OUTP and OUTN carry VDD/2 +-
+gain_static x (input + noise) / 2. Run `.noise` on v(OUTP, OUTN) with the input source in that
+state, and read `inoise_total`. In normal use CLKB is the complement of CLK, so the static case
+never arises.
 
 ### Array and drivers
 
@@ -208,9 +209,10 @@ The decision time against input is printed beside the checks and not judged:
 | upper | 0.1 mV | 1.4411 | 1.4757 |
 | upper | 0.01 mV | 1.4930 | 1.5494 |
 
-Below 1 mV the model is up to 0.085 ns slower, mostly because its offset is the samples' mean (-0.058 mV)
-while the nominal extracted cell trips at about -0.11 mV, so the same input is a smaller overdrive
-for the model. Run: the comparison command above at commit 562ecff, on the run of commit 5829481.
+Below 1 mV the model is up to 0.085 ns slower, mostly because its offset is the samples' mean
+(-0.058 mV) while the nominal extracted cell trips at about -0.11 mV, so the same input is a smaller
+overdrive for the model. Run: the comparison command above at commit 562ecff, on the run of commit
+5829481.
 
 ### In CI
 
