@@ -2,39 +2,15 @@
 
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from cadris.comparator import gmid, predict, size  # noqa: E402
-from cadris.files import InputError, read_json, read_text  # noqa: E402
+from cadris.files import InputError, read_json  # noqa: E402
+from cadris.views.model import comparator_cell as subcircuit, window as window_ends  # noqa: E402
 
 LIMIT = 0.30
-
-
-def window_ends(path):
-    """cm_low and cm_high of a window file, as fractions of VDD."""
-    text = read_text(path, "common-mode window")
-    ends = {}
-    for name in ("cm_low", "cm_high"):
-        found = re.findall(rf"(?m)^\.param\s+{name}\s*=\s*(\S+)\s*$", text)
-        if len(found) != 1:
-            raise InputError(f"{path}: {len(found)} lines for .param {name}, expected one")
-        try:
-            ends[name] = float(found[0])
-        except ValueError:
-            raise InputError(f"{path}: .param {name} = {found[0]!r} is not a number") from None
-    return ends
-
-
-def subcircuit(path):
-    """The comparator subcircuit of an extracted netlist."""
-    text = read_text(path, "extracted netlist")
-    found = re.search(r"(?ms)^\.subckt\s+comparator\b.*?^\.ends\b.*?$", text)
-    if not found:
-        raise InputError(f"{path}: no .subckt comparator ... .ends")
-    return found[0] + "\n"
 
 
 def compare(measured, predicted, limit=LIMIT):
