@@ -505,8 +505,8 @@ VCM to VDD/2. Each comparator output carries 10 fF for the logic's gate and wire
 at VDD/2 and drive 0 or VDD. The input bridge adds 0.1 ns, d_cosim 0.8 ns and the output bridge an
 edge of 100 ps, so a control follows its decision by about 1 ns, the time that the settling rule
 allows for the logic. The integration is Gear's with steps of at most 100 ps. The conversion at
--0.03125 LSB of the search at tt below, 0.016 LSB above its edge, gave another code with 200 ps steps
-and the same code with 50 ps steps.
+-0.03125 LSB of the search at tt (commit 78294c1), 0.016 LSB above its edge, gave another code with
+200 ps steps and the same code with 50 ps steps.
 
 Note two hazards of d_cosim. ngspice lowers the case of a path in `sim_args`, so the logic is loaded by
 a lower-case name in the conversion's own folder. A reset that is already high at the operating point
@@ -561,7 +561,7 @@ by default the CPUs of the affinity mask, at most 3).
 The command writes the edges, every conversion and its timing to `carry.json` in the run's folder.
 `--decisions 3` gives the long form, the transitions of decisions 1 to 3.
 
-The figures at tt are from `signoff sim signoff/sar_core.toml carry carry_edge` at commit 78294c1:
+The figures at tt are from `signoff sim signoff/sar_core.toml carry carry_edge` at commit 5c3debe:
 
 | edge | loop (LSB) | measured (LSB) |
 |---|---|---|
@@ -572,7 +572,8 @@ The figures at tt are from `signoff sim signoff/sar_core.toml carry carry_edge` 
 Each measured edge is known to +-0.016 LSB, and every first bracket straddled its edge. Code 511 is
 1.000 LSB wide and code 512 1.125 LSB, so dnl_lsb is 0.125 against the row's 0.5 LSB. The edges share a
 shift of -0.005 LSB, no decision of the 19 conversions was taken by default, timing_order_ns is 0.950
-and timing_margin_ns is 13.15.
+and timing_margin_ns is 13.14. The same command at commit 78294c1, before the third enable inverter,
+gave the same edges.
 
 ### Long form
 
@@ -592,7 +593,7 @@ of them with three edges each:
 | 3 | 903, 904 | +392 | +390.891, +391.891, +392.891 | 1.000, 1.000 | 0.000 | -0.109 |
 
 The loop's edges lie at the flip less 1 LSB, at the flip and at the flip plus 1 LSB. The run was made at
-commit 78294c1 on three cores (`taskset -c 2-4`) and took 48 minutes for 133 conversions. Every first
+commit 37b5bdb on three cores (`taskset -c 2-4`) and took 48 minutes for 133 conversions. Every first
 bracket straddled its edge, no decision was taken by default, and timing_margin_ns is 13.07. The
 transition of decision 1 gives the same edges as the short form. The shift falls from +0.141 LSB at
 -392 LSB to -0.109 LSB at +392 LSB, a gain error of the extracted array of about 0.03 %, which moves
@@ -639,29 +640,30 @@ trip point. Such a decision must be taken by default and absorbed by the redunda
 
 | corner | code | decisions | defaults | slowest decision (ns) | timing_order_ns | timing_margin_ns |
 |---|---|---|---|---|---|---|
-| ss_cold | 512 | 01111010010 | 0 | 2.77 | 0.966 | 12.24 |
-| ss_hot | 511 | 10000101101 | 0 | 2.90 | 0.954 | 12.14 |
+| ss_cold | 512 | 01111010010 | 0 | 2.77 | 0.950 | 12.24 |
+| ss_hot | 512 | 01111010010 | 0 | 3.11 | 0.950 | 11.94 |
 
 The figures are from the same run as the figures at tt, and every row is met. The slowest decision is
 the longest time from a rising CLK edge to the first output's fall through VDD/2. The least margin of
-all, 12.14 ns at ss_hot, is that of decision 10. No decision stalled at ss_cold, because this input is not within
-0.07 mV of the comparator's trip point there. The default path is therefore held by the logic's own
-tests with a stalled comparator and by a conversion of the stalled stand-in below, not at transistor
-level.
+all, 11.94 ns at ss_hot, is that of decision 10. No decision stalled at ss_cold, because this input is
+not within 0.07 mV of the comparator's trip point there. The default path is therefore held by the
+logic's own tests with a stalled comparator and by a conversion of the stalled stand-in below, not at
+transistor level.
 
 ### Run time
 
 One conversion at tt took 17.7 s to 39.9 s on one core (six runs of `cadris carry --single` with
 `taskset -c 2` or `taskset -c 3` at commit 695aac9, median 32.8 s) on a machine that other jobs
-shared. Almost all of it is the transient. The conversion at -0.03125 LSB of the search, rerun with
-`rusage all`, took 3302 time points and 12084 iterations, and loading the devices took 70 % of its
-time. The models load in about 2 s. Side by side with other conversions on two cores, a conversion took 34 s to
-123 s, 55 s on average.
+shared. Almost all of it is the transient. The conversion at -0.03125 LSB of the search at commit
+78294c1, rerun with `rusage all`, took 3302 time points and 12084 iterations, and loading the devices
+took 70 % of its time. The models load in about 2 s.
 
 The bench `carry` has minutes = 20, because 21 conversions one at a time at the slowest 40 s take
-14 minutes, and `carry_edge` has minutes = 3. `taskset -c 2,3 signoff sim signoff/sar_core.toml carry
-carry_edge` took 9.1 minutes at commit 78294c1, where the plan allows 8 minutes on two cores for this
-step. The conversions at ss_cold and ss_hot ran beside the search for its first 4 minutes.
+14 minutes, and `carry_edge` has minutes = 3. The plan allows 8 minutes on two cores for this step.
+`taskset -c 2,3 signoff sim signoff/sar_core.toml carry carry_edge` took 6.8 minutes at commit
+5c3debe, with 41.6 s for a conversion on average, two at a time beside the conversions at ss_cold and
+ss_hot. The same command took 9.1 minutes at commit 78294c1, with 54.8 s on average, while other jobs
+loaded the machine more.
 
 ### Tests
 
