@@ -172,7 +172,7 @@ def simulate(data, binary, conversions, folder):
     stimulus.write_text("".join(f"{item.input_lsb!r} {' '.join(map(str, item.codes))}\n" for item in conversions))
     log = folder / "sar_logic.log"
     periods = (len(conversions) + 2) * (data["decisions"] + 2) + 8
-    result = subprocess.run(["taskset", "-c", "5-7", tool("vvp"), "-n", str(binary), f"+stimulus={stimulus}",
+    result = subprocess.run([tool("vvp"), "-n", str(binary), f"+stimulus={stimulus}",
                              f"+log={log}", f"+periods={periods}"], capture_output=True, text=True, cwd=folder)
     assert result.returncode == 0, result.stdout + result.stderr
     run = Run()
@@ -458,7 +458,7 @@ def test_other_sets(bits, tmp_path):
 # Synthesis
 
 def synthesize(rtl):
-    return subprocess.run(["taskset", "-c", "5-7", tool("yosys"), "-p",
+    return subprocess.run([tool("yosys"), "-p",
                            f"read_verilog {rtl}; synth -top sar_logic; check -assert; stat"],
                           capture_output=True, text=True)
 
