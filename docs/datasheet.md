@@ -11,7 +11,7 @@ sampling switches and the SAR logic around it. A conversion takes 11 decisions, 
 subtracts 34 LSB. The full scale is +-1.6879 V differential at VREF = 1.8 V,
 0.937729 of VREF.
 
-The figures come from `signoff run signoff/sar_core.toml` at commit 37b5bdb (the checkout at render time, because build/signoff/sar_core/report.json holds no commit). The run's verdict is FAIL.
+The figures come from `signoff run signoff/sar_core.toml` at commit 5ef455e (the checkout at render time, because build/signoff/sar_core/report.json holds no commit). The run's verdict is OPEN.
 
 ## Ports
 
@@ -75,7 +75,7 @@ above, which is tighter.
 
 ## Specification
 
-The run meets every binding row that it measured. 1 binding row is not measured: dnl_carry.
+The run misses 1 binding row: cm_shift_ss_cold_long at ss_cold sample 30.
 A stretch row gates nothing, but it is listed as met or unmet all the same. The margin is the distance
 inside the limit, negative when the limit is missed. The worst figure of a mismatch row is that of its
 worst sample.
@@ -91,9 +91,7 @@ worst sample.
 | decision_time | row 4: decision time at 1 mV differential input, worst over the common-mode window | at most 4 ns | 2.945 | ss_hot | +1.055 | met |
 | dnl | row 5: largest \|DNL\| at 10 bits after the redundant-to-binary decoder, extracted weights, behavioural loop | at most 0.5 LSB | 0.1115 | ff_cold | +0.3885 | met |
 | inl | row 6: largest \|INL\| at 10 bits, endpoint fit, extracted weights, behavioural loop | at most 1 LSB | 0.06573 | ff_cold | +0.9343 | met |
-| dnl_carry | row 5 at transistor level: largest \|DNL\| at the major-carry codes | at most 0.5 LSB | not measured | not measured | not measured | not measured, pending |
-
-Row dnl_carry is not measured: 1 of 1 runs gave no value: at tt, the command of bench carry had not finished after 20 minutes (patience = 3 triples every time-out); see build/signoff/sar_core/spec/carry/tt/command.log.
+| dnl_carry | row 5 at transistor level: largest \|DNL\| at the major-carry codes | at most 0.5 LSB | 0.125 | tt | +0.375 | met |
 
 ### Stretch rows
 
@@ -110,6 +108,7 @@ Row dnl_carry is not measured: 1 of 1 runs gave no value: at tt, the command of 
 |---|---|---|---|---|---|---|
 | cm_shift_corners | row 2 at ss_hot and ff_cold: offset shift across the traced window, every sample | at most 1 mV | 0.4375 | ff_cold sample 8 | +0.5625 | met |
 | cm_shift_ss_cold | row 2 at the ss, 1.62 V, -40 C crossing: offset shift across the traced window, every sample | at most 1 mV | 0.75 | ss_cold sample 8 | +0.25 | met |
+| cm_shift_ss_cold_long | row 2 at the ss, 1.62 V, -40 C crossing on 40 samples: offset shift across the traced window, every sample | at most 1 mV | 1.125 | ss_cold sample 30 | -0.125 | unmet, pending |
 | dynamic_shift | row 2 over the worst traced path: trip point at every level it visits, largest minus smallest, every sample | at most 1 mV | 0.375 | tt sample 8 | +0.625 | met |
 | cdac_dummies | dummy positions of the placement (ring, centre column, spares) without a unit whose plates are tied to VSS as drawn | at most 0 | 0 | tt | 0 | met |
 | cdac_shields | gaps between grid columns without a whole met4 VSS shield from the bottom ring to the top ring | at most 0 | 0 | tt | 0 | met |
@@ -157,7 +156,7 @@ The offset histogram holds the offset of each of the 40 mismatch samples at tt, 
 testbench's logs of the run give it.
 The shift histogram holds each sample's shift of its trip point across the traced common-mode window
 (row cm_shift).
-Run: `signoff run signoff/sar_core.toml` at commit 37b5bdb.
+Run: `signoff run signoff/sar_core.toml` at commit 5ef455e.
 
 ## Linearity
 
@@ -167,7 +166,7 @@ DNL and INL of every code at tt, endpoint fit. The datasheet computes them with 
 decoder from the capacitances that the run's linearity bench measured (`build/signoff/sar_core/spec/linearity/tt/caps.json`), and their largest
 values, 0.09142 LSB and 0.05402 LSB, equal the run's rows dnl and inl at tt.
 No code is missing.
-Run: `signoff run signoff/sar_core.toml` at commit 37b5bdb.
+Run: `signoff run signoff/sar_core.toml` at commit 5ef455e.
 
 ## Output spectrum
 
@@ -177,7 +176,7 @@ The spectrum of the SNDR run at tt: a coherent sine of 4096 points and 1021 cycl
 -0.50 dBFS, with the specification's comparator noise at every decision from the bench's seed. The datasheet converts it
 again with the product's loop on the run's tt capacitances, and its SNDR, 59.766 dB, equals the run's row sndr at tt.
 The SFDR is 82.2 dB. Frequencies assume one conversion every 208 ns.
-Run: `signoff run signoff/sar_core.toml` at commit 37b5bdb.
+Run: `signoff run signoff/sar_core.toml` at commit 5ef455e.
 
 ## Common-mode window
 
@@ -185,7 +184,7 @@ Run: `signoff run signoff/sar_core.toml` at commit 37b5bdb.
 
 After sampling, the monotonic groups lift both top plates to 0.6261 of VDD, and each monotonic step
 lowers them again, to 0.4992 of VDD before the last decision. The comparator's offset, decision
-time and energy are held at both ends of that window. Run: `cadris swing build/w10.json` (`build/w10.swing.json`) at commit 37b5bdb.
+time and energy are held at both ends of that window. Run: `cadris swing build/w10.json` (`build/w10.swing.json`) at commit 5ef455e.
 
 ## Floorplan
 
@@ -193,20 +192,20 @@ time and energy are held at both ends of that window. Run: `cadris swing build/w
 
 The block measures 176.36 um x 161.42 um, and the run's `sar_core.area_um2` is 28468 um2.
 The drivers stand in a column left of the array, and the comparator with its top-plate switches right of
-it. The outlines are read from `build/gds/sar_core.gds`, built by `make layout` at commit 37b5bdb.
+it. The outlines are read from `build/gds/sar_core.gds`, built by `make layout` at commit 5ef455e.
 
 ## Sign-off checks
 
-The run's verdict is FAIL. An item that is open stands in `signoff/pending`.
+The run's verdict is OPEN. An item that is open stands in `signoff/pending`.
 
 | check | status | items | items not passed |
 |---|---|---|---|
-| lock | fail | 3 | pending |
+| lock | pass | 3 | none |
 | drc | pass | 3 | none |
 | lvs | pass | 6 | none |
 | pex | pass | 3 | none |
-| lef | n/a | 0 | none |
-| spec | open | 22 | dnl_carry (open) |
-| rebuilt | pass | 6 | none |
+| lef | pass | 3 | none |
+| spec | open | 23 | cm_shift_ss_cold_long (open) |
+| rebuilt | pass | 8 | none |
 | goals | n/a | 0 | none |
-| faults | fail | 12 | pending/driver_weak |
+| faults | pass | 11 | none |
