@@ -104,29 +104,32 @@ count from the affinity mask, so the budget is measured on two cores:
 
 | step of the log | budget on 2 cores | measured |
 |---|---|---|
-| install (Python packages) | 6 min, with the builds and the unit tests | 0.5 min |
-| netlists, layouts and window | | 0.1 min |
-| unit tests | | 3.3 min |
-| `signoff run` | 30 min for the parts built (2 for DRC, LVS and extraction, 13 for the benches, 5 for linearity, 10 for the faults) | 9.6 min |
-| capacitance cross-check (`tools/caps_formula.py`, after `signoff run`) | 2 min, with the offset cross-check and the proofs | 0.0 min |
-| offset cross-check (`make cross-check`) | | 0.6 min |
+| install (Python packages) | 6 min, with the builds and the unit tests | 0.8 min |
+| netlists, layouts, window, logic and views | | 0.1 min |
+| unit tests (991) | | 6.8 min |
+| `signoff run` | 2 for DRC, LVS and extraction, 13 for the benches, 5 for linearity, 4 for kickback and dacsettle, 8 for the carry search, 10 for the faults: 42 min | 24.8 min |
+| datasheet (`cadris datasheet`, after `signoff run`) | 2 min, with the cross-checks and the proofs | 0.1 min |
+| capacitance cross-check (`tools/caps_formula.py`) | | 0.0 min |
+| offset cross-check (`make cross-check`) | | 0.4 min |
 | proofs of the sizing tool (`make prove`) | | 0.0 min |
-| whole of `.ci/run`, the sum of the lines above | 50 min | 14.1 min |
+| whole of `.ci/run`, the sum of the lines above | 50 min | 32.9 min |
 
-`signoff run` prints the seconds of each of its checks. It runs some of them side by side, so these
-add up to a little more than its step (592 s against 9.6 min):
+The install, build and unit-test lines take 7.7 min against their 6 min, because the unit tests now
+run the SAR logic in Icarus, the views' comparison in ngspice and the drivers' layout scripts.
+`signoff run` prints the seconds of each of its checks, and runs some of them side by side:
 
 | check of `signoff run` | what it runs | measured |
 |---|---|---|
-| lock, rebuilt | the locked limits and the committed netlists, sizes-file schematic and window | 0 s |
-| drc, lvs, pex | the comparator and the array | 7 s, 5 s and 5 s |
-| spec | tdec, noise, energy and linearity at six corners, offset with 40 samples at tt and 8 at ss_hot, ff_cold and ss_cold, dynoffset with 8 samples at tt, linearity with 40 samples at tt, the array's layout check | 324 s |
-| faults | two half-width offset re-runs, the latch fault, five array faults held to LVS or the layout check, and two faults held to row dnl | 251 s |
+| lock, rebuilt, lef | the locked limits, the committed netlists, window, logic, symbol and LEF | 0 s, 1 s and 1 s |
+| drc, lvs, pex | the comparator, the array and sar_core | 13 s, 18 s and 18 s |
+| spec | tdec, noise, energy, linearity, kickback and dacsettle at six corners, offset with 40 samples at tt and ss_cold and 8 at ss_hot and ff_cold, dynoffset with 8 samples at tt, linearity with 40 samples at tt, the array's layout check, the carry search at tt and one conversion at ss_cold and ss_hot | 1082 s |
+| faults | two half-width offset re-runs, the latch fault, five array faults held to LVS or the layout check, two faults held to row dnl and the weak-driver fault held to row dacsettle | 403 s |
 
-The times come from one run of `taskset -c 0,1 bash .ci/run` on a clean clone of commit 497e459,
-with an empty home folder, while other work ran on the machine's remaining cores. The log gives each
-step as `== step: NAME took M min`. The six corners are the five of the specification and ss_cold,
-the crossing of the ranges that the comparator's guide describes. The linearity bench (about 3.5 s a
-run on one core, 6 corners and 40 samples) is part of the spec check and has no line of its own.
+The times come from one run of `taskset -c 0,1 bash .ci/run` on a clean clone of commit 5ef455e,
+with an empty home folder, while the machine's other cores were idle. The log gives each step as
+`== step: NAME took M min`. The six corners are the five of the specification and ss_cold, the
+crossing of the ranges that the comparator's guide describes. The carry search and its two single
+conversions have no line of their own, because they run inside the spec check. Run by themselves on
+two cores they took 6.8 min (docs/sar_core.md).
 
 The packages that the plan names are all served by PyPI (numpy, scipy, gdstk, jinja2, matplotlib).
