@@ -75,6 +75,16 @@ def run_deck(deck, folder):
     return text
 
 
+# Both comparators on one input, each with the load of a logic gate
+PAIR = """Xdut inp inn clk clkb outp_x outn_x vdd vss comparator
+Ndut inp inn clk clkb outp_m outn_m vdd vss comparator_va
+Cloadp_x outp_x vss 10f
+Cloadn_x outn_x vss 10f
+Cloadp_m outp_m vss 10f
+Cloadn_m outn_m vss 10f
+"""
+
+
 def decision_deck(osdi, cell, header, level):
     """Both comparators side by side on one input: +1 mV, reversed after the decision, then a reset."""
     return f"""* The Verilog-A comparator beside the extracted one at {level:.6f} of VDD
@@ -88,13 +98,7 @@ Vclkb clkb 0 pulse({{vdd}} 0 0.5n 20p 20p 8n 16n)
 Vdiff diff 0 pwl(0 {model.INPUT_V:g} {REVERSE_NS:g}n {model.INPUT_V:g} {REVERSE_NS + 0.1:g}n {REVERSED_V:g})
 Binp inp 0 v = {{vcm}} + v(diff) / 2
 Binn inn 0 v = {{vcm}} - v(diff) / 2
-Xdut inp inn clk clkb outp_x outn_x vdd vss comparator
-Ndut inp inn clk clkb outp_m outn_m vdd vss comparator_va
-Cloadp_x outp_x vss 10f
-Cloadn_x outn_x vss 10f
-Cloadp_m outp_m vss 10f
-Cloadn_m outn_m vss 10f
-.control
+{PAIR}.control
 pre_osdi {osdi}
 tran 5p 16.4n
 let half = v(vdd)[0] / 2
@@ -131,13 +135,7 @@ Vclk clk 0 pulse(0 {{vdd}} 0.5n 20p 20p 8n 16n)
 Vclkb clkb 0 pulse({{vdd}} 0 0.5n 20p 20p 8n 16n)
 Vinp inp 0 {{vcm + vid / 2}}
 Vinn inn 0 {{vcm - vid / 2}}
-Xdut inp inn clk clkb outp_x outn_x vdd vss comparator
-Ndut inp inn clk clkb outp_m outn_m vdd vss comparator_va
-Cloadp_x outp_x vss 10f
-Cloadn_x outn_x vss 10f
-Cloadp_m outp_m vss 10f
-Cloadn_m outn_m vss 10f
-.control
+{PAIR}.control
 pre_osdi {osdi}
 let index = 0
 foreach vid {values}
