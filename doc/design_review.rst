@@ -119,9 +119,10 @@ not built yet, the step of the plan that builds it is named and the item stays i
      - medium
      - The offset bench's long form runs at ss_hot and ff_cold outside CI, and a miss there is listed.
      - Row cm_shift_corners holds row 2 on 8 samples at ss_hot and at ff_cold in every ``signoff
-       run``. The dynamic-offset bench's 40-sample long form at tt, ss_hot and ff_cold is recorded in
-       ``docs/comparator.md`` (commit 8db0f86). The offset bench's own 40-sample long form at ss_hot
-       and ff_cold, and the datasheet, come with step 10.
+       run``, and row cm_shift_ss_cold_long holds it on 40 samples at ss_cold, where sample 30 misses
+       at 1.125 mV and stands in ``signoff/pending``. The dynamic-offset bench's 40-sample long form at
+       tt, ss_hot and ff_cold (largest 0.63 mV, commit 30a10e4) is recorded in ``docs/comparator.md``.
+       The offset bench's own 40-sample long form at ss_hot and ff_cold has not been run.
    * - --
      - One MSB unit removed from a group of about 125 changes its capacitance by 0.8 %, inside LVS's 1 %
        size tolerance.
