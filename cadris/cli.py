@@ -118,6 +118,13 @@ def main(argv=None):
     carry.add_argument("--compare", metavar="RECORD", help="no run: compare a carry.json with the linearity bench at the same codes")
     carry.add_argument("--linearity", metavar="CAPS", help="with --compare: the linearity bench's caps.json")
 
+    track = commands.add_parser("track", help="top plates of sar_core after a full-scale input step between two conversions (a signoff bench)")
+    track.add_argument("--netlist", required=True, help="netlist with .subckt sar_core ($SIGNOFF_NETLIST)")
+    track.add_argument("--header", required=True, help="models, temperature and .param vdd of the run ($SIGNOFF_HEADER)")
+    track.add_argument("--work", required=True, help="folder for the deck, its log and waveforms ($SIGNOFF_DIR)")
+    track.add_argument("--weights", default="build/w10.json", help="weights file of the array")
+    track.add_argument("--step", type=float, default=0.98, help="each input as a fraction of the nominal window, between 0 and 1")
+
     check = commands.add_parser("check", help="check a compiled cell's layout against its weights file")
     check.add_argument("cell", choices=["cdac"])
     check.add_argument("gds", help="layout to check")
@@ -201,6 +208,9 @@ def main(argv=None):
         elif args.command == "carry":
             from cadris.core import carry as carry_module
             return carry_module.carry_command(args)
+        elif args.command == "track":
+            from cadris.core import track as track_module
+            return track_module.track_command(args)
         elif args.command == "check":
             from cadris.array import check as cdac_check
             return cdac_check.check_command(args)
