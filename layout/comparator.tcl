@@ -5,356 +5,45 @@
 # Sizes come from cells/comparator.sizes.json, the file that the schematic is written from.
 # The script writes the GDS file named by COMPARATOR_GDS (default ../gds/comparator.gds).
 
-package require json
+source [file join [file dirname [info script]] devices.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set sizes_file [file join $root cells comparator.sizes.json]
 set out_gds [expr {[info exists ::env(COMPARATOR_GDS)] ? $::env(COMPARATOR_GDS) : [file normalize ../gds/comparator.gds]}]
-
-set handle [open $sizes_file]
-set sizes [dict get [json::json2dict [read $handle]] devices]
-close $handle
-
-# Grid and layer widths (um)
-set track_w 0.30
-set track_pitch 0.56
-set riser_w 0.40
-set gap 0.40
-
-proc g {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    set xa [g [expr {min($x1, $x2)}]]
-    set xb [g [expr {max($x1, $x2)}]]
-    set ya [g [expr {min($y1, $y2)}]]
-    set yb [g [expr {max($y1, $y2)}]]
-    box ${xa}um ${ya}um ${xb}um ${yb}um
-    paint $layer
-}
-
-# Square contact centred at (x, y) with a pad on the given layer; the track supplies the other side
-proc contact {type size pad layer x y} {
-    set h [expr {$size / 2.0}]
-    set p [expr {$pad / 2.0}]
-    rect $layer [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
-    rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-proc via1 {x y} { contact via1 0.26 0.32 metal1 $x $y }
-proc via2 {x y} { contact via2 0.28 0.40 metal3 $x $y }
-
-# Read the metal1 shapes of a device cell from its .mag file and merge them into pieces
-proc metal_pieces {cell} {
-    set handle [open $cell.mag]
-    set text [read $handle]
-    close $handle
-    set scale [expr {[regexp {magscale 1 2} $text] ? 0.005 : 0.01}]
-    set section ""
-    set boxes {}
-    foreach line [split $text "\n"] {
-        if {[regexp {^<< (\S+) >>} $line -> section]} { continue }
-        if {$section ni {metal1 viali}} { continue }
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            lappend boxes [list [expr {$a * $scale}] [expr {$b * $scale}] [expr {$c * $scale}] [expr {$d * $scale}]]
-        }
-    }
-    # Merge boxes that touch until nothing changes
-    set merged 1
-    while {$merged} {
-        set merged 0
-        set result {}
-        foreach box $boxes {
-            set placed 0
-            for {set i 0} {$i < [llength $result]} {incr i} {
-                lassign [lindex $result $i] x1 y1 x2 y2
-                lassign $box a b c d
-                if {$a <= $x2 + 1e-6 && $c >= $x1 - 1e-6 && $b <= $y2 + 1e-6 && $d >= $y1 - 1e-6} {
-                    lset result $i [list [expr {min($x1, $a)}] [expr {min($y1, $b)}] [expr {max($x2, $c)}] [expr {max($y2, $d)}]]
-                    set placed 1
-                    set merged 1
-                    break
-                }
-            }
-            if {!$placed} { lappend result $box }
-        }
-        set boxes $result
-    }
-    return $boxes
-}
-
-# Generate a device cell and read its strips and gate pads in cell coordinates. Each cell is renamed
-# after its parameters and made once, because the generator's hashed names can repeat for devices
-# that differ only in their finger count, and a repeat overwrites the first cell.
-set made_cells [dict create]
-proc make_cell {model finger l nf pads} {
-    global made_cells
-    set key [list $model $finger $l $nf $pads]
-    if {[dict exists $made_cells $key]} { return [dict get $made_cells $key] }
-    set topc [expr {$pads eq "top"}]
-    set botc [expr {$pads ne "top"}]
-    set generated [magic::gencell_makecell sky130::sky130_fd_pr__$model w $finger l $l nf $nf m 1 guard 0 \
-                  topc $topc botc $botc full_metal 1 viasrc 100 viadrn 100 viagate 100]
-    set cell [string map {. p} "${model}_w${finger}_l${l}_nf${nf}_$pads"]
-    load $generated
-    cellname rename $generated $cell
-    save $cell
-    load comparator
-    set pieces [metal_pieces $cell]
-    set tallest 0
-    foreach piece $pieces {
-        set tallest [expr {max($tallest, [lindex $piece 3] - [lindex $piece 1])}]
-    }
-    set strips {}
-    set gates {}
-    foreach piece $pieces {
-        if {abs(([lindex $piece 3] - [lindex $piece 1]) - $tallest) < 1e-6} {
-            lappend strips $piece
-        } else {
-            lappend gates $piece
-        }
-    }
-    if {[llength $strips] != $nf + 1} {
-        error "cell $cell: found [llength $strips] source/drain strips, expected [expr {$nf + 1}]"
-    }
-    # Short fingers get their gate contacts on alternate sides, which the wiring below can't reach.
-    set strip_low [lindex $strips 0 1]
-    set strip_high [lindex $strips 0 3]
-    foreach pad $gates {
-        if {($topc && [lindex $pad 1] < $strip_high) || ($botc && [lindex $pad 3] > $strip_low)} {
-            error "cell $cell: gate contacts on both sides (w $finger l $l nf $nf); use nf = 1 at this length"
-        }
-    }
-    set made [dict create cell $cell strips [lsort -real -index 0 $strips] gates [lsort -real -index 0 $gates]]
-    dict set made_cells $key $made
-    return $made
-}
-
-proc shifted {pieces dx dy} {
-    set moved {}
-    foreach piece $pieces {
-        lassign $piece x1 y1 x2 y2
-        lappend moved [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
-    }
-    return $moved
-}
-
-# Place a generated cell with its origin at (x, y); returns the placed strips and pads
-proc place {name made x y} {
-    set x [g $x]
-    set y [g $y]
-    box ${x}um ${y}um ${x}um ${y}um
-    getcell [dict get $made cell] child 0 0
-    identify $name
-    return [dict create name $name strips [shifted [dict get $made strips] $x $y] gates [shifted [dict get $made gates] $x $y]]
-}
-
-# Cell for one named device of the sizes file, split into units of the given finger count
-proc sized_cell {name model pads {unit_nf 0}} {
-    global sizes
-    set w [dict get $sizes $name w]
-    set l [dict get $sizes $name l]
-    set nf [dict get $sizes $name nf]
-    if {$unit_nf == 0} { set unit_nf $nf }
-    if {$nf % $unit_nf != 0} {
-        error "$name: nf = $nf is not a whole number of $unit_nf-finger units"
-    }
-    return [make_cell $model [expr {$w / $nf}] $l $unit_nf $pads]
-}
-
-# Place a device's units side by side about x; returns them as one device, strips and pads from the left
-proc place_units {name made units x y} {
-    global gap
-    if {$units == 1} { return [place $name $made $x $y] }
-    set pitch [expr {[width $made] + $gap}]
-    set strips {}
-    set gates {}
-    for {set i 0} {$i < $units} {incr i} {
-        set unit [place ${name}_u$i $made [expr {$x + ($i - ($units - 1) / 2.0) * $pitch}] $y]
-        lappend strips {*}[dict get $unit strips]
-        lappend gates {*}[dict get $unit gates]
-    }
-    return [dict create name $name strips [lsort -real -index 0 $strips] gates [lsort -real -index 0 $gates]]
-}
-
-# Outline of a cell's strips and pads
-proc extent {made} {
-    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
-    foreach piece [concat [dict get $made strips] [dict get $made gates]] {
-        lassign $piece a b c d
-        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
-        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
-    }
-    return [list $x1 $y1 $x2 $y2]
-}
-
-proc width {made} {
-    lassign [extent $made] x1 y1 x2 y2
-    return [expr {$x2 - $x1}]
-}
-
-# Origin y that puts a cell's strips and pads just above the given level
-proc above {made level} {
-    lassign [extent $made] x1 y1 x2 y2
-    return [expr {$level - $y1}]
-}
-
-# Tracks are named; each connection records its x so the track can be drawn to fit
-set tracks [dict create]
-set reach [dict create]
-
-proc touch {name x} {
-    global reach
-    dict lappend reach $name $x
-}
-
-proc track_y {name} {
-    global tracks
-    return [dict get $tracks $name]
-}
-
-# Run a source/drain strip on metal1 to a track and drop a via there
-proc strip_to {dev index name} {
-    set y [track_y $name]
-    lassign [lindex [dict get $dev strips] $index] x1 y1 x2 y2
-    if {$y < $y1} {
-        rect metal1 $x1 [expr {$y - 0.13}] $x2 $y1
-    } else {
-        rect metal1 $x1 $y2 $x2 [expr {$y + 0.13}]
-    }
-    via1 [expr {($x1 + $x2) / 2.0}] $y
-    touch $name [expr {($x1 + $x2) / 2.0}]
-}
-
-# Join a device's gate pads and run them on metal1 to a track
-proc gate_to {dev name} {
-    set y [track_y $name]
-    set gates [dict get $dev gates]
-    lassign [lindex $gates 0] x1 y1 x2 y2
-    lassign [lindex $gates end] a b c d
-    rect metal1 $x1 $y1 $c $d
-    set middle [expr {($x1 + $c) / 2.0}]
-    if {$y > $d} {
-        rect metal1 [expr {$middle - 0.145}] $d [expr {$middle + 0.145}] [expr {$y + 0.13}]
-    } else {
-        rect metal1 [expr {$middle - 0.145}] [expr {$y - 0.13}] [expr {$middle + 0.145}] $y1
-    }
-    via1 $middle $y
-    touch $name $middle
-}
-
-# Draw every track from its leftmost to its rightmost connection
-proc draw_tracks {} {
-    global tracks reach track_w
-    dict for {name y} $tracks {
-        if {![dict exists $reach $name]} { error "track $name has no connection" }
-        set xs [dict get $reach $name]
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
-        rect metal2 $x1 [expr {$y - $track_w / 2.0}] $x2 [expr {$y + $track_w / 2.0}]
-    }
-}
-
-# Vertical metal3 with a via to each named track
-proc riser {x args} {
-    global riser_w
-    set ys {}
-    foreach name $args {
-        lappend ys [track_y $name]
-        touch $name $x
-    }
-    set low [tcl::mathfunc::min {*}$ys]
-    set high [tcl::mathfunc::max {*}$ys]
-    rect metal3 [expr {$x - $riser_w / 2.0}] [expr {$low - 0.2}] [expr {$x + $riser_w / 2.0}] [expr {$high + 0.2}]
-    foreach y $ys { via2 $x $y }
-}
-
-# Tap ring: tap diffusion with contacts, local interconnect and metal1 on top
-proc tap_ring {tap contact x1 y1 x2 y2 width} {
-    set inset 0.12
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $width}] \
-                            $x1 [expr {$y2 - $width}] $x2 $y2 \
-                            $x1 $y1 [expr {$x1 + $width}] $y2 \
-                            [expr {$x2 - $width}] $y1 $x2 $y2] {
-        rect $tap $a $b $c $d
-        rect locali $a $b $c $d
-        rect metal1 $a $b $c $d
-    }
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $width}] \
-                            $x1 [expr {$y2 - $width}] $x2 $y2 \
-                            $x1 [expr {$y1 + $width}] [expr {$x1 + $width}] [expr {$y2 - $width}] \
-                            [expr {$x2 - $width}] [expr {$y1 + $width}] $x2 [expr {$y2 - $width}]] {
-        rect $contact [expr {$a + $inset}] [expr {$b + $inset}] [expr {$c - $inset}] [expr {$d - $inset}]
-        rect viali [expr {$a + $inset}] [expr {$b + $inset}] [expr {$c - $inset}] [expr {$d - $inset}]
-    }
-}
-
-proc port_label {name layer x1 y1 x2 y2 index} {
-    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-    label $name c $layer
-    port make $index
-}
-
-# ---------------------------------------------------------------------------
+set sizes [dict get [read_json $sizes_file] devices]
 
 drc off
 snap internal
-load comparator
+open_cell comparator
 
 # Device cells
-set c_tail [sized_cell Mtail nfet_01v8 bottom]
-set c_in1 [sized_cell Min1 nfet_01v8 top 2]
-set c_in2 [sized_cell Min2 nfet_01v8 top 2]
+set c_tail [sized_cell $sizes Mtail nfet_01v8 bottom]
+set c_in1 [sized_cell $sizes Min1 nfet_01v8 top 2]
+set c_in2 [sized_cell $sizes Min2 nfet_01v8 top 2]
 set c_dummy [make_cell nfet_01v8 [expr {[dict get $sizes Min2 w] / [dict get $sizes Min2 nf]}] [dict get $sizes Min2 l] 1 top]
-set c_mid1 [sized_cell Mmid1 nfet_01v8 top]
-set c_mid2 [sized_cell Mmid2 nfet_01v8 top]
-set c_latn1 [sized_cell Mlatn1 nfet_01v8 top]
-set c_latn2 [sized_cell Mlatn2 nfet_01v8 top]
-set c_invn1 [sized_cell Minvn1 nfet_01v8 top]
-set c_invn2 [sized_cell Minvn2 nfet_01v8 top]
+set c_mid1 [sized_cell $sizes Mmid1 nfet_01v8 top]
+set c_mid2 [sized_cell $sizes Mmid2 nfet_01v8 top]
+set c_latn1 [sized_cell $sizes Mlatn1 nfet_01v8 top]
+set c_latn2 [sized_cell $sizes Mlatn2 nfet_01v8 top]
+set c_invn1 [sized_cell $sizes Minvn1 nfet_01v8 top]
+set c_invn2 [sized_cell $sizes Minvn2 nfet_01v8 top]
 # Below L = 0.5 um the generator puts a multi-finger device's gate contacts on both sides, which the
 # wiring can't reach, so a short latch pull-up is drawn one finger to a cell
 set latp_nf [dict get $sizes Mlatp1 nf]
 set latp_unit_nf [expr {[dict get $sizes Mlatp1 l] < 0.5 ? 1 : $latp_nf}]
 set latp_units [expr {$latp_nf / $latp_unit_nf}]
-set c_latp1 [sized_cell Mlatp1 pfet_01v8 top $latp_unit_nf]
-set c_latp2 [sized_cell Mlatp2 pfet_01v8 top $latp_unit_nf]
-set c_ltail [sized_cell Mltail pfet_01v8 top]
-set c_invp1 [sized_cell Minvp1 pfet_01v8 top]
-set c_invp2 [sized_cell Minvp2 pfet_01v8 top]
-set c_pre1 [sized_cell Mpre1 pfet_01v8 top]
-set c_pre2 [sized_cell Mpre2 pfet_01v8 top]
+set c_latp1 [sized_cell $sizes Mlatp1 pfet_01v8 top $latp_unit_nf]
+set c_latp2 [sized_cell $sizes Mlatp2 pfet_01v8 top $latp_unit_nf]
+set c_ltail [sized_cell $sizes Mltail pfet_01v8 top]
+set c_invp1 [sized_cell $sizes Minvp1 pfet_01v8 top]
+set c_invp2 [sized_cell $sizes Minvp2 pfet_01v8 top]
+set c_pre1 [sized_cell $sizes Mpre1 pfet_01v8 top]
+set c_pre2 [sized_cell $sizes Mpre2 pfet_01v8 top]
 
 # Rows are mirror images about x = 0: path 1 (INP, fp, latn, OUTN) on the left.
 set units [expr {[dict get $sizes Min1 nf] / 2}]
 if {$units != [dict get $sizes Min2 nf] / 2 || $units % 2 != 0} {
     error "Min1 and Min2 need equal nf, a multiple of 4, for the common-centroid pair"
-}
-
-# Stack tracks upward from a level; returns the level above the last one
-proc channel {level args} {
-    global tracks track_pitch
-    set y [expr {$level + 0.45}]
-    foreach name $args {
-        if {$name eq "-"} {
-            set y [expr {$y + 0.3}]
-            continue
-        }
-        dict set tracks $name $y
-        set y [expr {$y + $track_pitch}]
-    }
-    return [expr {$y - $track_pitch + 0.45}]
-}
-
-# Highest point of a row's cells placed with their bottoms at a level
-proc row_top {level args} {
-    set top -1e9
-    foreach made $args {
-        lassign [extent $made] - y1 - y2
-        set top [expr {max($top, $level + $y2 - $y1)}]
-    }
-    return $top
 }
 
 set ring_w 0.6
