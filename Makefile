@@ -32,9 +32,9 @@ schematic: install build/w10.json
 	$(CADRIS) schematic comparator --out cells
 	$(CADRIS) schematic sar_core --out cells
 
-layout: build/gds/comparator.gds build/gds/sar_core.gds
+layout: build/gds/comparator.gds build/gds/sar_switch.gds build/gds/sar_bootstrap.gds build/gds/sar_core.gds
 
-build/gds/comparator.gds: layout/comparator.tcl cells/comparator.sizes.json
+build/gds/comparator.gds: layout/comparator.tcl layout/devices.tcl cells/comparator.sizes.json
 	rm -rf build/magic $@ && mkdir -p build/magic build/gds
 	cd build/magic && COMPARATOR_GDS=$(CURDIR)/build/gds/comparator.gds \
 		magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/comparator.tcl > magic.log 2>&1 \
@@ -42,7 +42,17 @@ build/gds/comparator.gds: layout/comparator.tcl cells/comparator.sizes.json
 	@test -s build/gds/comparator.gds || { echo "layout: magic wrote no GDS; see build/magic/magic.log"; exit 1; }
 	@echo "layout: wrote build/gds/comparator.gds"
 
-# Drivers, top-plate switches and inverters of sar_core, drawn from their sizes file (KLayout)
+# Top-plate switch and its bootstrap, both drawn by one Magic script from the drivers' sizes file
+build/gds/sar_switch.gds build/gds/sar_bootstrap.gds &: layout/bootstrap.tcl layout/devices.tcl cells/drivers.sizes.json
+	rm -rf build/magic_bootstrap build/gds/sar_switch.gds build/gds/sar_bootstrap.gds && mkdir -p build/magic_bootstrap build/gds
+	cd build/magic_bootstrap && SWITCH_GDS=$(CURDIR)/build/gds/sar_switch.gds BOOTSTRAP_GDS=$(CURDIR)/build/gds/sar_bootstrap.gds \
+		magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bootstrap.tcl > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	@test -s build/gds/sar_switch.gds && test -s build/gds/sar_bootstrap.gds \
+		|| { echo "layout: magic wrote no GDS; see build/magic_bootstrap/magic.log"; exit 1; }
+	@echo "layout: wrote build/gds/sar_switch.gds and build/gds/sar_bootstrap.gds"
+
+# Drivers and inverters of sar_core, drawn from their sizes file (KLayout)
 drivers: build/gds/drivers.gds
 
 build/gds/drivers.gds: layout/drivers.py cells/drivers.sizes.json build/w10.json cadris/core/sizes.py $(VENV)/installed
@@ -51,11 +61,12 @@ build/gds/drivers.gds: layout/drivers.py cells/drivers.sizes.json build/w10.json
 # The central block: array, comparator and drawn cells assembled (KLayout)
 sar_core: build/gds/sar_core.gds
 
-build/gds/sar_core.gds: layout/sar_core.py build/gds/drivers.gds build/gds/comparator.gds build/gds/cdac.gds
+build/gds/sar_core.gds: layout/sar_core.py build/gds/drivers.gds build/gds/comparator.gds build/gds/sar_switch.gds build/gds/sar_bootstrap.gds build/gds/cdac.gds
 	$(PYTHON) layout/sar_core.py
 
-# Size the drivers and top-plate switches at ss_hot from the extracted array (outside CI, about 2 minutes
-# on 3 cores; make caps first), then rewrite the committed netlist
+# Size the drivers at ss_hot, and the top-plate switches and their bootstrap at the slower of ss_hot and
+# ss_cold, from the extracted array (outside CI, about 2.5 minutes on 6 cores; make caps first), then
+# rewrite the committed netlist
 size-drivers: install build/w10.json
 	$(CADRIS) size drivers $(if $(JOBS),--jobs $(JOBS))
 	$(CADRIS) schematic sar_core --out cells

@@ -81,6 +81,7 @@ def main(argv=None):
     size.add_argument("--netlist", default="build/extracted/cdac.spice", help="drivers: the extracted array, for the bottom plates' ground capacitance")
     size.add_argument("--corner", default="ss_hot", help="drivers: corner that the time constants are sized at")
     size.add_argument("--samples", type=int, default=40, help="drivers: mismatch pairs of top-plate switches")
+    size.add_argument("--config", default="signoff/sar_core.toml", help="drivers: sign-off configuration with the project's own corners (ss_cold)")
 
     compile_parser = commands.add_parser("compile", help="compile a cell from its weights file: netlist and layout")
     compile_parser.add_argument("cell", choices=["cdac"])

@@ -1,4 +1,4 @@
-"""Bottom-plate drivers, top-plate switches and inverters"""
+"""Bottom-plate drivers and inverters"""
 
 import argparse
 import json
@@ -59,6 +59,8 @@ TAP_CLEAR = 0.30
 COLUMN_LINES = {"sample_d": -0.4, "VSS": 0.4, "VREF": 1.35, "ENP": 2.3, "ENN": 3.25, "sample_b": 4.2}
 LINE_LANDING = 0.2
 COLUMN_INVERTERS = ("enable_p", "enable_n", "delay")
+# The sample inverter spans the bootstrap and the channel beside it, where SAMPLE and sample_b reach its tracks
+SAMPLE_WIDTH = 21.0
 
 
 def snap(value):
@@ -291,15 +293,6 @@ def inverter(layout, name, pair, supply, width=0.0):
                 {"A": ("middle_bar", "full"), "Y": ("p_row", "full")}, width)
 
 
-def switch(layout, pair):
-    nf = pair["p"]["nf"]
-    strips = ["VCM" if index % 2 == 0 else "TOP" for index in range(nf + 1)]
-    rows = {"n": {"finger": finger(pair["n"]), "gates": [("S", "bottom")] * nf, "strips": strips},
-            "p": {"finger": finger(pair["p"]), "gates": [("SB", "top")] * nf, "strips": strips}}
-    return Cell(layout, "sar_switch", pair["p"]["l"], rows, ("bottom", "top"), {"n": "VSS", "p": "VDD"},
-                {"S": ("bottom_bar", "full"), "SB": ("top_bar", "full"), "VCM": ("n_row", "full"), "TOP": ("p_row", "full")})
-
-
 def column_width(sizes):
     """Width of every cell in the driver column: the widest cell's, and at least what lands the
     column's lines on the tracks, however narrow the drivers are."""
@@ -325,13 +318,12 @@ def build(sizes_path, weights_path):
         cells[f"sar_driver_{kind}"] = driver(layout, kind, pair, width)
     for name in COLUMN_INVERTERS:
         cells[f"sar_inverter_{name}"] = inverter(layout, name, sizes["inverters"][name], "VREF", width)
-    cells["sar_inverter_sample"] = inverter(layout, "sample", sizes["inverters"]["sample"], "VDD")
-    cells["sar_switch"] = switch(layout, sizes["switch"])
+    cells["sar_inverter_sample"] = inverter(layout, "sample", sizes["inverters"]["sample"], "VDD", SAMPLE_WIDTH)
     return layout, cells
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the drivers, switches and inverters of sar_core from their sizes file.")
+    parser = argparse.ArgumentParser(description="Draw the drivers and inverters of sar_core from their sizes file.")
     parser.add_argument("--sizes", default=str(ROOT / "cells" / "drivers.sizes.json"))
     parser.add_argument("--weights", default=str(ROOT / "build" / "w10.json"))
     parser.add_argument("--gds", default=str(ROOT / "build" / "gds" / "drivers.gds"))

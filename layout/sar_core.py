@@ -36,19 +36,36 @@ LANDING = 0.185
 BAND_CLEARANCE = 0.5
 SPINES = ("VSS", "VREF", "ENP", "ENN")
 
-# Right column: comparator between the two top-plate routes, a switch above and below it
+# Right column: comparator between the two top-plate routes, a switch above and below it, the bootstrap and
+# the sample inverter over the upper switch
 ARRAY_TO_ROUTE = 1.3
 ROUTE_TO_COMPARATOR = 2.0
 TOP_ROUTE = 0.6
 SWITCH_GAP = 2.2
-CONTROL_PITCH = 3.2
+CELL_GAP = 1.2
 SUPPLY_WIRE = 1.2
 SUPPLY_PITCH = 2.0
+SUPPLY_CLEARANCE = 0.6
+# VCM and G on met5 over the comparator, about its centre, landing on both switches and crossing them whole
+SWITCH_LINES = {"VCM": -1.6, "G": 1.6}
+CONTROL_WIRE = 1.6
+# Met3 lines in a channel right of the bootstrap, one for each of its controls
+BOOTSTRAP_PORTS = ("S", "SB", "EN", "VCM", "G", "VDD", "VSS")
+CHANNEL_LINES = ("G", "VCM", "SAMPLE", "sample_b", "EN")
+# Beyond the 1.34 um that the capacitor's plate keeps from unrelated met3
+CHANNEL_TO_BOOTSTRAP = 1.6
+# A VSS shield on met4 between TOPP's route and the bootstrap, so the capacitor's swinging plates reach
+# TOPP no more than TOPN
+SHIELD = 0.3
+SHIELD_SPACE = 0.35
+# Past the via stack that lifts TOPP's route to its bus
+ROUTE_TO_SHIELD = 0.5
 
-# Top crossing: a VSS strap on met4 between the top-plate bus and the sample_b wire
+# Top crossing: a VSS strap on met4 between the top-plate bus and the wires of sample_b and the NMOS enable
 STRAP_LOW = 1.3
 STRAP = 2.0
 SAMPLE_B_ABOVE = 1.0
+ENABLE_ABOVE = 0.8
 
 
 def snap(value):
@@ -123,6 +140,26 @@ def texts(layout, cell):
     return found
 
 
+def port_tracks(layout, cell, path, names):
+    """{port: [x1, y1, x2, y2]} of the met2 track under each port label of a cell, in its own um."""
+    found = texts(layout, cell)
+    metal = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["met2"]))).merged()
+    tracks = {}
+    for name in names:
+        if name not in found or found[name][0][0] != LAYERS["met2"][0]:
+            raise InputError(f"{path}: cell {cell.name} has no label {name} on met2")
+        _layer, x, y = found[name]
+        point = db.Point(round(x / layout.dbu), round(y / layout.dbu))
+        pieces = [polygon for polygon in metal.each() if polygon.inside(point) or polygon.bbox().contains(point) and polygon.touches(db.Box(point, point))]
+        if not pieces:
+            raise InputError(f"{path}: the label {name} of {cell.name} lies on no met2")
+        piece = db.Region(pieces[0])
+        across = (piece & db.Region(db.Box(piece.bbox().left, point.y - 1, piece.bbox().right, point.y + 1))).bbox()
+        along = (piece & db.Region(db.Box(point.x - 1, piece.bbox().bottom, point.x + 1, piece.bbox().top))).bbox()
+        tracks[name] = [across.left * layout.dbu, along.bottom * layout.dbu, across.right * layout.dbu, along.top * layout.dbu]
+    return tracks
+
+
 def read_cell(layout, path, name):
     if not Path(path).is_file():
         raise InputError(f"{path}: no such layout (make layout cdac drivers)")
@@ -142,7 +179,9 @@ def build(args):
     cdac = read_cell(layout, args.cdac, "cdac")
     comparator = read_cell(layout, args.comparator, "comparator")
     drivers_gds = Path(args.drivers)
-    read_cell(layout, drivers_gds, "sar_switch")
+    read_cell(layout, drivers_gds, "sar_inverter_sample")
+    switch = read_cell(layout, args.switch, "sar_switch")
+    bootstrap = read_cell(layout, args.bootstrap, "sar_bootstrap")
     try:
         record = json.loads(drivers_gds.with_suffix(".json").read_text())
     except (FileNotFoundError, json.JSONDecodeError) as error:
@@ -230,13 +269,13 @@ def build(args):
             if not box[0] + LANDING <= line_x[net] <= box[2] - LANDING:
                 raise InputError(f"{name}: the {net} line at x = {line_x[net]:.2f} um misses its track")
             taps[net][round(middle(box), 3)] = True
-    reach = {net: list(ys) for net, ys in taps.items()}
-    for net, ys in reach.items():
+    spine_reach = {net: list(ys) for net, ys in taps.items()}
+    for net, ys in spine_reach.items():
         for y_tap in ys:
             top.square("via2", line_x[net], y_tap, 0.2)
         top.vwire("met3", line_x[net], min(ys) - 0.2, max(ys) + 0.2, CHANNEL_WIRE)
-    top.label("met3", "VREF", line_x["VREF"] - CHANNEL_WIRE / 2, min(reach["VREF"]) - 0.2,
-              line_x["VREF"] + CHANNEL_WIRE / 2, min(reach["VREF"]) + 0.6)
+    top.label("met3", "VREF", line_x["VREF"] - CHANNEL_WIRE / 2, min(spine_reach["VREF"]) - 0.2,
+              line_x["VREF"] + CHANNEL_WIRE / 2, min(spine_reach["VREF"]) + 0.6)
 
     # Right column: routes of the top plates, comparator and switches
     topp, topn = pins["TOPP"][2], pins["TOPN"][2]
@@ -265,90 +304,129 @@ def build(args):
     top.label("met4", "TOPN", x_n - TOP_ROUTE / 2, y_cmp + inn_y - 2.6, x_n + TOP_ROUTE / 2, y_cmp + inn_y - 2.0, port=False)
 
     # Switches: TOPP's above the comparator, TOPN's below it turned half a turn, both centred on it
-    switch = layout.cell("sar_switch")
-    shape = outlines["sar_switch"]
-    left, _bottom, right, height = shape["outline"]
-    trans_p = db.DTrans(x_cmp - (left + right) / 2, y_cmp + comparator_box.top + SWITCH_GAP)
-    trans_n = db.DTrans(db.DTrans.R180, db.DVector(x_cmp + (left + right) / 2, y_cmp + comparator_box.bottom - SWITCH_GAP))
+    switch_box = switch.dbbox()
+    switch_pins = port_tracks(layout, switch, args.switch, ("TOP", "VCM", "G", "VSS"))
+    trans_p = db.DTrans(x_cmp - switch_box.center().x, y_cmp + comparator_box.top + SWITCH_GAP - switch_box.bottom)
+    trans_n = db.DTrans(db.DTrans.R180, db.DVector(x_cmp + switch_box.center().x,
+                                                   y_cmp + comparator_box.bottom - SWITCH_GAP + switch_box.bottom))
     top.place(switch, trans_p)
     top.place(switch, trans_n)
     for trans, x_route in ((trans_p, x_p), (trans_n, x_n)):
-        box = moved(trans, shape["ports"]["TOP"]["box"])
+        box = moved(trans, switch_pins["TOP"])
         y_top = middle(box)
         top.stack(x_route, y_top, "met2", "met4")
         top.hwire("met2", x_route, box[0] + 0.2 if x_route < x_cmp else box[2] - 0.2, y_top, 0.3)
+    switch_top = moved(trans_p, [switch_box.left, switch_box.bottom, switch_box.right, switch_box.top])[3]
+    switch_low = moved(trans_n, [switch_box.left, switch_box.bottom, switch_box.right, switch_box.top])[1]
 
-    # Sample inverter above the upper switch
+    # Bootstrap over the upper switch, turned so its ports leave on the right, clear of TOPP's route and its
+    # shield on the left
+    boot_box = bootstrap.dbbox()
+    boot_pins = port_tracks(layout, bootstrap, args.bootstrap, BOOTSTRAP_PORTS)
+    shield_x = x_p + TOP_ROUTE / 2 + ROUTE_TO_SHIELD + SHIELD / 2
+    boot_left = shield_x + SHIELD / 2 + SHIELD_SPACE
+    trans_b = db.DTrans(db.DTrans.M90, db.DVector(boot_left + boot_box.right, switch_top + CELL_GAP - boot_box.bottom))
+    top.place(bootstrap, trans_b)
+    boot_outline = moved(trans_b, [boot_box.left, boot_box.bottom, boot_box.right, boot_box.top])
+
+    # Sample inverter over the bootstrap, its tracks long enough to reach the channel beside it
     inverter = layout.cell("sar_inverter_sample")
     ishape = outlines["sar_inverter_sample"]
     ileft, _bottom, iright, iheight = ishape["outline"]
-    switch_top = moved(trans_p, shape["outline"])[3]
-    # Mirrored, so it shares the switch's VDD rail and well
-    trans_i = db.DTrans(db.DTrans.M0, db.DVector(x_cmp - (ileft + iright) / 2, switch_top + iheight))
+    trans_i = db.DTrans(boot_outline[0] - ileft, boot_outline[3] + CELL_GAP)
     top.place(inverter, trans_i)
     inverter_top = moved(trans_i, ishape["outline"])[3]
+    inverter_pins = {net: moved(trans_i, ishape["ports"][net]["box"]) for net in ("A", "Y", "VSS", "VDD")}
 
-    # SAMPLE, VCM and sample_b on met5 over the comparator, down to each switch's tracks
-    controls = {"SAMPLE": x_cmp - CONTROL_PITCH, "VCM": x_cmp, "sample_b": x_cmp + CONTROL_PITCH}
-    taps = {"SAMPLE": [(trans_p, shape, "S"), (trans_n, shape, "S"), (trans_i, ishape, "A")],
-            "VCM": [(trans_p, shape, "VCM"), (trans_n, shape, "VCM")],
-            "sample_b": [(trans_p, shape, "SB"), (trans_n, shape, "SB"), (trans_i, ishape, "Y")]}
-    switch_low = moved(trans_n, shape["outline"])[1]
+    # Channel right of the bootstrap: a met3 line for each control, each port's track carried over to it on met2
     strap_low = array.top + STRAP_LOW
     y_sample_b = strap_low + STRAP + SAMPLE_B_ABOVE
-    block_top = y_sample_b + 0.8
-    for net, points in taps.items():
-        x = controls[net]
-        ys = []
-        for trans, outline, port in points:
-            box = moved(trans, outline["ports"][port]["box"])
-            y_tap = middle(box)
-            if not box[0] + 0.2 <= x <= box[2] - 0.2:
-                top.hwire("met2", min(x, box[2] - 0.2), max(x, box[0] + 0.2), y_tap, 0.3)
-            top.stack(x, y_tap, "met2", "met5")
-            ys.append(y_tap)
-        # Every control line crosses both switches whole, so each top plate's track sees the same coupling
-        end = y_sample_b + 1.0 if net == "sample_b" else block_top
-        top.vwire("met5", x, switch_low - 1.0, end, 1.6)
-    top.label("met5", "SAMPLE", controls["SAMPLE"] - 0.8, block_top - 2.0, controls["SAMPLE"] + 0.8, block_top)
-    top.label("met5", "VCM", controls["VCM"] - 0.8, block_top - 2.0, controls["VCM"] + 0.8, block_top)
+    y_enable = y_sample_b + ENABLE_ABOVE
+    block_top = y_enable + 0.8
+    if inverter_top + 1.0 > strap_low:
+        raise InputError(f"the right column reaches {inverter_top:.2f} um, into the strap over the array at {strap_low:.2f} um")
+    column = {net: boot_outline[2] + CHANNEL_TO_BOOTSTRAP + CHANNEL_PITCH * index for index, net in enumerate(CHANNEL_LINES)}
+    if inverter_pins["A"][2] < max(column.values()) + 0.2:
+        raise InputError(f"the sample inverter's tracks end at x = {inverter_pins['A'][2]:.2f} um, short of the channel")
+    ports = {net: moved(trans_b, box) for net, box in boot_pins.items()}
+    for net, port in (("SAMPLE", "S"), ("sample_b", "SB"), ("EN", "EN"), ("VCM", "VCM"), ("G", "G")):
+        box = ports[port]
+        top.hwire("met2", box[2] - 0.3, column[net] + 0.2, middle(box), 0.4)
+        top.square("via2", column[net], middle(box), 0.2)
 
-    # sample_b to the delay inverter along the top, above a VSS strap that screens TOPP's bus
-    top.stack(controls["sample_b"], y_sample_b, "met2", "met5")
-    rise_x = line_x["sample_b"]
-    top.hwire("met2", rise_x - 0.2, controls["sample_b"], y_sample_b, 0.3)
+    # Each line's reach: the bootstrap, the inverter, the top wires, the labels and the upper switch
+    switch_p = {net: moved(trans_p, switch_pins[net]) for net in ("VCM", "G")}
+    reach = {"SAMPLE": [middle(ports["S"]), middle(inverter_pins["A"]), block_top],
+             "sample_b": [middle(ports["SB"]), middle(inverter_pins["Y"]), y_sample_b],
+             "EN": [middle(ports["EN"]), y_enable],
+             "VCM": [middle(ports["VCM"]), middle(switch_p["VCM"]), block_top],
+             "G": [middle(ports["G"]), middle(switch_p["G"])]}
+    for net, ys in reach.items():
+        top.vwire("met3", column[net], min(ys) - 0.2, max(ys) + (0.2 if max(ys) != block_top else 0.0), CHANNEL_WIRE)
+    for net, pin in (("SAMPLE", "A"), ("sample_b", "Y")):
+        top.square("via2", column[net], middle(inverter_pins[pin]), 0.2)
+    for net in ("VCM", "G"):
+        y_row = middle(switch_p[net])
+        top.hwire("met2", switch_p[net][2] - 0.3, column[net] + 0.2, y_row, 0.3)
+        top.square("via2", column[net], y_row, 0.2)
+    for net in ("SAMPLE", "VCM"):
+        top.label("met3", net, column[net] - CHANNEL_WIRE / 2, block_top - 2.0, column[net] + CHANNEL_WIRE / 2, block_top)
+
+    # VCM and G on met5 over the comparator, landing on both switches and crossing them alike
+    for net in ("VCM", "G"):
+        x = x_cmp + SWITCH_LINES[net]
+        ys = []
+        for trans in (trans_p, trans_n):
+            box = moved(trans, switch_pins[net])
+            if not box[0] + 0.2 <= x <= box[2] - 0.2:
+                raise InputError(f"the {net} line at x = {x:.2f} um misses the switch's track ({box[0]:.2f} um to {box[2]:.2f} um)")
+            top.stack(x, middle(box), "met2", "met5")
+            ys.append(middle(box))
+        top.vwire("met5", x, min(ys) - 1.0, max(ys) + 1.0, CONTROL_WIRE)
+
+    # sample_b and the NMOS enable along the top, above a VSS strap that screens TOPP's bus
+    for net, y_wire, x_line in (("sample_b", y_sample_b, line_x["sample_b"]), ("EN", y_enable, line_x["ENN"])):
+        top.hwire("met2", x_line - 0.2, column[net] + 0.2, y_wire, 0.3)
+        top.square("via2", x_line, y_wire, 0.2)
+        top.square("via2", column[net], y_wire, 0.2)
     delay = placed[-1]
     a_box = moved(delay[2], delay[3]["A"]["box"])
-    if not a_box[0] + LANDING <= rise_x <= a_box[2] - LANDING:
-        raise InputError(f"sar_inverter_delay: the sample_b line at x = {rise_x:.2f} um misses its track")
-    top.square("via2", rise_x, y_sample_b, 0.2)
-    top.square("via2", rise_x, middle(a_box), 0.2)
-    top.vwire("met3", rise_x, middle(a_box) - 0.2, y_sample_b + 0.2, CHANNEL_WIRE)
+    if not a_box[0] + LANDING <= line_x["sample_b"] <= a_box[2] - LANDING:
+        raise InputError(f"sar_inverter_delay: the sample_b line at x = {line_x['sample_b']:.2f} um misses its track")
+    top.square("via2", line_x["sample_b"], middle(a_box), 0.2)
+    top.vwire("met3", line_x["sample_b"], middle(a_box) - 0.2, y_sample_b + 0.2, CHANNEL_WIRE)
+    top.vwire("met3", line_x["ENN"], max(spine_reach["ENN"]), y_enable + 0.2, CHANNEL_WIRE)
 
     # Supplies of the right column on met4, VSS joined to the column and the array by the strap
-    x_vdd = x_n + TOP_ROUTE / 2 + 1.0 + SUPPLY_WIRE / 2
+    x_vdd = max(x_n + TOP_ROUTE / 2, max(column.values()) + CHANNEL_WIRE / 2) + SUPPLY_CLEARANCE + SUPPLY_WIRE / 2
     x_vss = x_vdd + SUPPLY_PITCH
     block_right = x_vss + SUPPLY_WIRE / 2 + 0.4
-    supply_low = moved(trans_n, shape["outline"])[1] - 1.0
+    supply_low = switch_low - 1.0
     top.vwire("met4", x_vdd, supply_low, inverter_top + 1.0, SUPPLY_WIRE)
     top.vwire("met4", x_vss, supply_low, strap_low + STRAP, SUPPLY_WIRE)
     top.box("met4", column_left, strap_low, x_vss + SUPPLY_WIRE / 2, strap_low + STRAP)
-    top.vwire("met3", line_x["VSS"], max(reach["VSS"]), strap_low + STRAP / 2 + 0.3, CHANNEL_WIRE)
+    top.vwire("met3", line_x["VSS"], max(spine_reach["VSS"]), strap_low + STRAP / 2 + 0.3, CHANNEL_WIRE)
     top.stack(line_x["VSS"], strap_low + STRAP / 2, "met3", "met4")
     # The array's VSS plane lies under its TOPP bus; a tab from the strap reaches it past the bus's end
     top.box("met4", array.right - 4.0, array.top - 0.5, array.right - 1.0, strap_low + 0.1)
     top.label("met4", "VDD", x_vdd - SUPPLY_WIRE / 2, inverter_top, x_vdd + SUPPLY_WIRE / 2, inverter_top + 1.0)
     top.label("met4", "VSS", x_vss - SUPPLY_WIRE / 2, supply_low, x_vss + SUPPLY_WIRE / 2, supply_low + 1.0)
 
+    # Shield beside TOPP's route along the bootstrap, tied to the upper switch's VSS track
+    ground = moved(trans_p, switch_pins["VSS"])
+    top.hwire("met2", shield_x - 0.2, ground[0] + 0.3, middle(ground), 0.4)
+    top.stack(shield_x, middle(ground), "met2", "met4")
+    top.vwire("met4", shield_x, middle(ground) - 0.25, boot_outline[3] + 1.0, SHIELD)
+
     def to_supply(x_from, y_from, low, x_supply):
         """A supply track of a cell on the given metal, over to a met4 supply line."""
         top.hwire(low, x_from, x_supply, y_from, 0.4 if low == "met2" else CHANNEL_WIRE)
         top.stack(x_supply, y_from, low, "met4")
 
-    for trans, outline in ((trans_p, shape), (trans_n, shape), (trans_i, ishape)):
-        for net, x_supply in (("VSS", x_vss), ("VDD", x_vdd)):
-            box = moved(trans, outline["ports"][net]["box"])
-            to_supply(box[2] - 0.3, middle(box), "met2", x_supply)
+    for box in (moved(trans_p, switch_pins["VSS"]), moved(trans_n, switch_pins["VSS"]), ports["VSS"], inverter_pins["VSS"]):
+        to_supply(box[2] - 0.3, middle(box), "met2", x_vss)
+    for box in (ports["VDD"], inverter_pins["VDD"]):
+        to_supply(box[2] - 0.3, middle(box), "met2", x_vdd)
 
     # Comparator's rings, clocks and outputs
     ring_x = x_cmp + comparator_box.right - 1.2
@@ -390,6 +468,8 @@ def main(argv=None):
     parser.add_argument("--cdac", default=str(ROOT / "build" / "gds" / "cdac.gds"))
     parser.add_argument("--comparator", default=str(ROOT / "build" / "gds" / "comparator.gds"))
     parser.add_argument("--drivers", default=str(ROOT / "build" / "gds" / "drivers.gds"))
+    parser.add_argument("--switch", default=str(ROOT / "build" / "gds" / "sar_switch.gds"))
+    parser.add_argument("--bootstrap", default=str(ROOT / "build" / "gds" / "sar_bootstrap.gds"))
     parser.add_argument("--gds", default=str(ROOT / "build" / "gds" / "sar_core.gds"))
     args = parser.parse_args(argv)
     try:

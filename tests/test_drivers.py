@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from cadris.core import bootstrap as core_bootstrap
 from cadris.core import netlist as core_netlist
 from cadris.core import size as core_size
 from cadris.core import sizes as core_sizes
@@ -67,6 +68,9 @@ def test_committed_sizes_load():
     (("drivers", "split1"), "drivers.split1"),
     (("drivers", "small", "n"), "drivers.small.n"),
     (("switch",), "switch"),
+    (("bootstrap",), "bootstrap"),
+    (("bootstrap", "devices", "transfer"), "bootstrap.devices.transfer"),
+    (("bootstrap", "cap"), "bootstrap.cap"),
     (("inverters", "enable_p"), "inverters.enable_p"),
     (("drivers", "group3", "p", "nf"), "drivers.group3.p.nf"),
 ])
@@ -89,6 +93,11 @@ def test_missing_key_fails(tmp_path, sizes, path, key):
     (lambda data: data["drivers"]["split2"]["n"].update(nf=1, w=2.25), "same nf"),
     (lambda data: data["drivers"].update(group11={}), "drivers.group11"),
     (lambda data: data.update(unit="nm"), "unit"),
+    (lambda data: data["switch"].update(p={"w": 1.0, "l": 0.15, "nf": 1}), "NMOS 'n' alone"),
+    (lambda data: data["bootstrap"]["devices"].update(spare={"w": 1.0, "l": 0.15, "nf": 1}), "bootstrap.devices.spare"),
+    (lambda data: data["bootstrap"]["cap"].update(w=1.99), "bootstrap.cap.w = 1.99"),
+    (lambda data: data["bootstrap"]["cap"].update(l=30.01), "bootstrap.cap.l = 30.01"),
+    (lambda data: data["bootstrap"]["cap"].update(w=15.234), "off the 10 nm grid"),
 ])
 def test_garbled_value_fails(tmp_path, sizes, change, words):
     change(sizes)
@@ -174,6 +183,13 @@ def test_committed_derivation_meets_rule(sizes):
     assert rows
     assert all(row["ok"] and row["tau_ns"] <= row["tau_max_ns"] for row in rows)
     assert sizes["derivation"]["switch"]["settle_ns"] <= sizes["derivation"]["switch"]["period_ns"]
+    for name, figures in sizes["derivation"]["switch"]["at"].items():
+        print(f"  switch at {name}: G at VCM + {figures['boost_share']} VDD, gap {figures['gap_ns']} ns, "
+              f"stress {figures['stress_v']:+} V")
+        assert figures["boost_share"] >= core_bootstrap.BOOST_SHARE
+        assert figures["gap_ns"] >= core_bootstrap.OPEN_GAP_NS
+        assert figures["stress_v"] <= core_bootstrap.STRESS_V
+        assert figures["settle_ns"] <= sizes["derivation"]["switch"]["period_ns"]
 
 
 # Helpers of the sizing
@@ -251,8 +267,24 @@ def test_netlist_instances():
     assert "Xcomparator TOPP TOPN CLK CLKB OUTP OUTN VDD VSS comparator" in body
     assert len(drivers) == 26
     assert all(fields[1] == "D" + fields[2][1:] for fields in drivers)
-    assert any(line.startswith("Xswitch_p TOPP VCM SAMPLE") for line in body.splitlines())
-    assert any(line.startswith("Xswitch_n TOPN VCM SAMPLE") for line in body.splitlines())
+    assert "Xbootstrap SAMPLE sample_b enable_n VCM gate VDD VSS sar_bootstrap" in body
+    assert "Xswitch_p TOPP VCM gate VSS sar_switch" in body
+    assert "Xswitch_n TOPN VCM gate VSS sar_switch" in body
+
+
+def test_bootstrap_netlist_has_every_device():
+    text = NETLIST.read_text()
+    body = text[text.index(".subckt sar_bootstrap"):]
+    body = body[:body.index(".ends")]
+    names = sorted(line.split()[0][2:] for line in body.splitlines() if line.startswith("XM"))
+    print(f"  bootstrap devices: {' '.join(names)}")
+
+    assert names == sorted(core_sizes.BOOTSTRAP)
+    assert "XCboot top bottom sky130_fd_pr__cap_mim_m3_1" in body
+    # Every PMOS sits in the well on the capacitor's top
+    for line in body.splitlines():
+        if "pfet_01v8" in line:
+            assert line.split()[4] == "top", line
 
 
 def test_generator_equals_committed(tmp_path):
@@ -440,3 +472,103 @@ def test_netlist_enable_chain():
 
     assert chain == [["Xsample", "SAMPLE", "sample_b"], ["Xdelay", "sample_b", "sample_d"],
                      ["Xenable_n", "sample_d", "enable_n"], ["Xenable_p", "enable_n", "enable_p"]]
+
+
+# Bootstrap of the top-plate switches
+
+def corner(name="ss_hot", vdd=1.62):
+    return core_bootstrap_corner(name, vdd)
+
+
+def core_bootstrap_corner(name, vdd):
+    from cadris.comparator.gmid import Corner
+    return Corner(name, "ss", vdd, 125.0)
+
+
+def test_capacitor_for_the_aim_by_hand():
+    # A 500 fF capacitor that lifts G from VSS to 2.0 V at 1.62 V and VCM 0.81 V shares its charge with
+    # 500 (2.43 - 2.0) / 2.0 = 107.5 fF on G; the aim, G = 0.81 + 0.82 * 1.62 = 2.1384 V, then needs
+    # 107.5 * 2.1384 / (2.43 - 2.1384) = 788.3 fF.
+    found = core_bootstrap.grown_cap_fF(500.0, corner(), 2.0)
+    print(f"  capacitor for the aim: {found:.1f} fF")
+    assert found == pytest.approx(788.3, rel=1e-3)
+
+
+@pytest.mark.parametrize("gate_v, larger", [(1.9, True), (2.3, False)])
+def test_capacitor_grows_or_shrinks_with_the_boost(gate_v, larger):
+    found = core_bootstrap.grown_cap_fF(500.0, corner(), gate_v)
+    print(f"  G at {gate_v} V: {found:.1f} fF")
+    assert (found > 500.0) == larger
+
+
+@pytest.mark.parametrize("gate_v", [0.0, 2.43, float("nan")])
+def test_capacitor_from_an_impossible_gate_fails(gate_v):
+    with pytest.raises(InputError) as error:
+        core_bootstrap.grown_cap_fF(500.0, corner(), gate_v)
+    assert "ss_hot" in one_line(error)
+
+
+def test_capacitor_side_just_inside_and_past_the_kit():
+    ca, dw = 2e-15, 0.15
+    largest = ca * (core_sizes.CAP_SIDE[1] + dw) ** 2 * 1e15
+    inside = core_bootstrap.cap_for(largest * 0.999, ca, dw, 1.0)
+    print(f"  {largest * 0.999:.0f} fF: side {inside['w']} um")
+    assert inside["w"] <= core_sizes.CAP_SIDE[1]
+    with pytest.raises(InputError) as error:
+        core_bootstrap.cap_for(largest * 1.01, ca, dw, 1.0)
+    assert "side" in one_line(error)
+
+
+def judged(gate_v=2.2, open_at=33.30e-9, enable_at=33.55e-9, across=(1.6, 1.65)):
+    values = {"gate_high": gate_v, "vth_on": 0.75, "gds_on": 1 / 150.0, "t_fall": 33.05e-9, "t_open": open_at,
+              "t_enable": enable_at, "t_settle_p": 12e-9, "t_settle_n": 11e-9}
+    pairs = [("g", "vcm"), ("s", "bottom")]
+    values.update({f"across{index}": value for index, value in enumerate(across)})
+    return core_bootstrap.judge(corner(), values, pairs)
+
+
+def test_bootstrap_figures_by_hand():
+    figures = judged()
+    print(f"  {figures}")
+    assert figures["boost_share"] == pytest.approx((2.2 - 0.81) / 1.62)
+    assert figures["settle_ns"] == pytest.approx(12.0 - core_bootstrap.KICK_NS)
+    assert figures["open_ns"] == pytest.approx(0.25)
+    assert figures["gap_ns"] == pytest.approx(0.25)
+    assert figures["r_on_ohm"] == pytest.approx(150.0)
+    assert not figures["problems"]
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"gate_v": 0.81 + (core_bootstrap.BOOST_SHARE - 0.001) * 1.62}, "VDD, below"),
+    ({"enable_at": 33.30e-9 + (core_bootstrap.OPEN_GAP_NS - 0.001) * 1e-9}, "before the NMOS enable"),
+    ({"across": (1.6, 1.62 + core_bootstrap.STRESS_V + 0.001)}, "above the supply"),
+])
+def test_bootstrap_just_past_each_limit_fails(change, words):
+    figures = judged(**change)
+    print(f"  problems: {figures['problems']}")
+    assert len(figures["problems"]) == 1 and words in figures["problems"][0]
+
+
+@pytest.mark.parametrize("change", [
+    {"gate_v": 0.81 + (core_bootstrap.BOOST_SHARE + 0.001) * 1.62},
+    {"enable_at": 33.30e-9 + (core_bootstrap.OPEN_GAP_NS + 0.001) * 1e-9},
+    {"across": (1.6, 1.62 + core_bootstrap.STRESS_V - 0.001)},
+])
+def test_bootstrap_just_inside_each_limit_passes(change):
+    assert not judged(**change)["problems"]
+
+
+@pytest.mark.parametrize("across, pair", [((1.7, 1.65), ["g", "vcm"]), ((1.65, 1.7), ["s", "bottom"])])
+def test_bootstrap_names_the_worst_pair_in_either_order(across, pair):
+    figures = judged(across=across)
+    print(f"  {across}: {figures['stress_pair']} at {figures['stress_v']:+.3f} V")
+    assert figures["stress_pair"] == pair
+    assert figures["stress_v"] == pytest.approx(1.7 - 1.62)
+
+
+def test_plates_that_never_settle_give_no_time():
+    values = {"gate_high": 2.2, "vth_on": 0.75, "gds_on": 1e-3, "t_fall": 33.05e-9, "t_open": 33.3e-9,
+              "t_enable": 33.6e-9, "t_settle_p": 12e-9, "across0": 1.0}
+    figures = core_bootstrap.judge(corner(), values, [("g", "vcm")])
+    print(f"  settle {figures['settle_ns']}")
+    assert math.isinf(figures["settle_ns"])

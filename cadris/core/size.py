@@ -11,6 +11,7 @@ from pathlib import Path
 
 from cadris.array.cdac import read_weights
 from cadris.comparator import gmid
+from cadris.core import bootstrap as core_bootstrap
 from cadris.core import netlist as core_netlist
 from cadris.core import sizes as core_sizes
 from cadris.files import InputError, read_json, read_text, write_atomic
@@ -27,11 +28,14 @@ START_NS = 7.0
 # largest that the extracted block showed (group 1, 60 to 65 fF)
 ROUTE_FF = 65.0
 DRIVER_FINGER_MAX = 2.0
-SWITCH_FINGER_MAX = 5.0
 FINGER_STEP = 0.05
 
-# Top-plate switch: the largest kick of a new sample must settle within one clock period
+# Top-plate switch: the largest kick of a new sample must settle within one clock period at the slower of
+# SWITCH_CORNERS. The bootstrap is checked at the other corners of the sign-off as well, because the
+# supply is highest and the enables fastest at ff_cold.
 SWITCH_ACCURACY_LSB = 0.1
+SWITCH_CORNERS = ("ss_hot", "ss_cold")
+CHECK_CORNERS = ("tt", "ff_cold", "sf", "fs")
 # Edges of the inverters' loads, as a time constant at the sizing corner, to start with. It shrinks
 # while the enables turn on too late for the start step.
 INVERTER_TAU_NS = 0.2
@@ -47,6 +51,8 @@ SAMPLE_TO_DECISION_NS = 8.0
 # Each row is scaled until its slowest step uses between LOWEST_FILL and all of its time, aiming at FILL
 ROUNDS = 8
 FILL = 0.85
+# Largest growth of a row in one round, for a switch whose plates did not settle at all
+GROWTH_MAX = 3.0
 LOWEST_FILL = 0.7
 STEP_NS = 0.01
 CONTROL_NS = 1.0
@@ -55,9 +61,10 @@ EDGE_NS = 0.05
 # Charge-injection mismatch of the two switches, measured at tt
 MISMATCH_CORNER = "tt"
 MISMATCH_SEED = 1
-SAMPLE_FALL_NS = 2.0
+SAMPLE_RISE_NS = 2.0
+SAMPLE_FALL_NS = 12.0
 SAMPLE_EDGE_NS = 0.1
-MISMATCH_READ_NS = 6.0
+MISMATCH_READ_NS = 16.0
 
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -183,10 +190,11 @@ def header(library, process, corner):
 
 
 def resistance_deck(library, corner, drivers, switch, inverters):
-    """On-resistance of every driver's stacks near either rail, of the switch at VCM and of each
-    inverter's devices, from 10 mV across each at DC."""
+    """On-resistance of every driver's stacks near either rail, of the switch at VCM with its gate at the
+    least boost, and of each inverter's devices, from 10 mV across each at DC."""
     lines = [f"* On-resistance at {corner.name}", header(library, corner.process, corner).rstrip(), "Vdd vdd 0 {vdd}",
-             "Vlow low 0 0.01", "Vhigh high 0 {vdd - 0.01}", "Vcm cm 0 {vdd / 2}", "Vcm2 cm2 0 {vdd / 2 + 0.01}"]
+             "Vlow low 0 0.01", "Vhigh high 0 {vdd - 0.01}", "Vcm cm 0 {vdd / 2}", "Vcm2 cm2 0 {vdd / 2 + 0.01}",
+             f"Vboost boost 0 {{vdd / 2 + {core_bootstrap.BOOST_SHARE:g} * vdd}}"]
     measures = []
     for kind, pair in drivers.items():
         lines.append(core_netlist.device(f"Mpd_{kind}", "pfet_01v8", f"mp_{kind}", "0", "vdd", "vdd", pair["p"]))
@@ -196,8 +204,7 @@ def resistance_deck(library, corner, drivers, switch, inverters):
         lines.append(core_netlist.device(f"Mnd_{kind}", "nfet_01v8", f"mn_{kind}", "vdd", "0", "0", pair["n"]))
         lines.append(f"Vn_{kind} nl_{kind} low 0")
         measures += [f"let rp_{kind} = 0.01 / abs(i(vp_{kind}))", f"let rn_{kind} = 0.01 / abs(i(vn_{kind}))"]
-    lines.append(core_netlist.device("Msn", "nfet_01v8", "sw", "vdd", "cm", "0", switch["n"]))
-    lines.append(core_netlist.device("Msp", "pfet_01v8", "sw", "0", "cm", "vdd", switch["p"]))
+    lines.append(core_netlist.device("Msn", "nfet_01v8", "sw", "boost", "cm", "0", switch["n"]))
     lines.append("Vsw sw cm2 0")
     measures.append("let r_switch = 0.01 / abs(i(vsw))")
     for name, pair in inverters.items():
@@ -240,26 +247,6 @@ def step_deck(library, corner, drivers, cases, stop_ns):
     return "\n".join(lines) + "\n", measures
 
 
-def switch_deck(library, corner, switch, top_fF, kick_v, accuracy_v):
-    """The top plate starts one kick above and one below VCM with the switch closed; measures the last
-    time it crosses the accuracy band."""
-    middle = corner.vdd / 2
-    lines = [f"* Top-plate switch settling at {corner.name}", header(library, corner.process, corner).rstrip(),
-             "Vdd vdd 0 {vdd}", f"Vcm cm 0 {middle:g}"]
-    measures = []
-    for index, sign in enumerate((1, -1)):
-        node = f"top{index}"
-        lines.append(core_netlist.device(f"Mn{index}", "nfet_01v8", node, "vdd", "cm", "0", switch["n"]))
-        lines.append(core_netlist.device(f"Mp{index}", "pfet_01v8", node, "0", "cm", "vdd", switch["p"]))
-        lines.append(f"C{index} {node} 0 {top_fF:.6g}f")
-        lines.append(f".ic v({node}) = {middle + sign * kick_v:.6g}")
-        direction = "fall" if sign > 0 else "rise"
-        lines.append(f".meas tran settle{index} when v({node}) = {middle + sign * accuracy_v:.9g} {direction}=last")
-        measures.append(f"settle{index}")
-    lines += [f".tran {STEP_NS:g}n {2 * settle.PERIOD_NS:g}n uic", ".end"]
-    return "\n".join(lines) + "\n", measures
-
-
 def enables_deck(library, corner, inverters, gates):
     """SAMPLE falling once through the chain of inverters, each output on its load less the next
     inverter's input. Measures when SAMPLE, sample_b and both enables cross half the supply."""
@@ -293,51 +280,63 @@ def enable_order(times):
     return {"delays_ns": delays, "budget_ns": budget, "ok": ok}
 
 
-def opening(inverter, suffix=""):
-    """SAMPLE falling once, and the sample inverter that makes the switches' PMOS gate."""
-    return [core_netlist.device(f"Mi{suffix}n", "nfet_01v8", f"sb{suffix}", "s", "0", "0", inverter["n"]),
-            core_netlist.device(f"Mi{suffix}p", "pfet_01v8", f"sb{suffix}", "s", "vdd", "vdd", inverter["p"])]
+def opening(inverter, bootstrap, switch, top_fF, suffix=""):
+    """One bootstrap with its sample inverter and its two switches, each on a top plate held at VCM."""
+    nets = {"S": "s", "SB": f"sb{suffix}", "VCM": "cm", "G": f"g{suffix}", "VDD": "vdd", "VSS": "0"}
+    lines = [core_netlist.device(f"Mi{suffix}n", "nfet_01v8", f"sb{suffix}", "s", "0", "0", inverter["n"]),
+             core_netlist.device(f"Mi{suffix}p", "pfet_01v8", f"sb{suffix}", "s", "vdd", "vdd", inverter["p"]),
+             f"Cg{suffix} g{suffix} 0 {core_bootstrap.GATE_WIRE_FF:g}f"]
+    for name, terminals in core_netlist.BOOTSTRAP_NODES.items():
+        drain, gate, source, bulk = (nets.get(terminal, f"{terminal}{suffix}") for terminal in terminals)
+        lines.append(core_netlist.device(f"Mb{name}{suffix}", core_sizes.BOOTSTRAP[name], drain, gate, source, bulk,
+                                         bootstrap["devices"][name]))
+    cap = bootstrap["cap"]
+    lines.append(f"XCb{suffix} top{suffix} bottom{suffix} sky130_fd_pr__cap_mim_m3_1 w={cap['w']:g} l={cap['l']:g}")
+    for side in "pn":
+        node = f"t{side}{suffix}"
+        lines += [core_netlist.device(f"M{side}{suffix}n", "nfet_01v8", node, f"g{suffix}", "cm", "0", switch["n"]),
+                  f"C{side}{suffix} {node} 0 {top_fF:.6g}f"]
+    return lines
 
 
-def mismatch_deck(library, corner, switch, inverter, top_fF, samples):
-    """Pairs of switches, each pair on its own two top plates held at VCM, opened once by SAMPLE
-    through a sample inverter of its own. Every device draws its own mismatch."""
+def sample_pulse(corner):
+    """SAMPLE low while the bootstrap charges, high while it lifts the switches' gate, then falling."""
+    vdd = corner.vdd
+    return (f"Vs s 0 pwl(0 0 {SAMPLE_RISE_NS:g}n 0 {SAMPLE_RISE_NS + SAMPLE_EDGE_NS:g}n {vdd:g} {SAMPLE_FALL_NS:g}n {vdd:g} "
+            f"{SAMPLE_FALL_NS + SAMPLE_EDGE_NS:g}n 0)")
+
+
+def mismatch_deck(library, corner, switch, bootstrap, inverter, top_fF, samples):
+    """Pairs of switches, each pair with a bootstrap and sample inverter of its own, on two top plates that
+    start at VCM, closed and then opened once. Every device draws its own mismatch."""
     lines = [f"* Top-plate switch mismatch at {corner.name}, {samples} pairs; ideal sources and plates (a bench)",
              f".lib {library} {corner.process}_mm", f".option seed={MISMATCH_SEED}", f".temp {corner.temp:g}",
-             f".param vdd = {corner.vdd:g}", "Vdd vdd 0 {vdd}", f"Vcm cm 0 {corner.vdd / 2:g}",
-             f"Vs s 0 pwl(0 {corner.vdd:g} {SAMPLE_FALL_NS:g}n {corner.vdd:g} {SAMPLE_FALL_NS + SAMPLE_EDGE_NS:g}n 0)"]
+             f".param vdd = {corner.vdd:g}", "Vdd vdd 0 {vdd}", f"Vcm cm 0 {corner.vdd / 2:g}", sample_pulse(corner)]
     measures = []
     for index in range(samples):
-        lines += opening(inverter, str(index))
+        lines += opening(inverter, bootstrap, switch, top_fF, str(index))
         for side in "pn":
-            node = f"t{side}{index}"
-            lines.append(core_netlist.device(f"M{side}{index}n", "nfet_01v8", node, "s", "cm", "0", switch["n"]))
-            lines.append(core_netlist.device(f"M{side}{index}p", "pfet_01v8", node, f"sb{index}", "cm", "vdd", switch["p"]))
-            lines.append(f"C{side}{index} {node} 0 {top_fF:.6g}f")
-            lines.append(f".ic v({node}) = {corner.vdd / 2:g}")
-            lines.append(f".meas tran v{side}{index} find v({node}) at={MISMATCH_READ_NS:g}n")
+            lines.append(f".ic v(t{side}{index}) = {corner.vdd / 2:g}")
+            lines.append(f".meas tran v{side}{index} find v(t{side}{index}) at={MISMATCH_READ_NS:g}n")
             measures.append(f"v{side}{index}")
     lines += [f".tran {STEP_NS:g}n {MISMATCH_READ_NS:g}n", ".end"]
     return "\n".join(lines) + "\n", measures
 
 
-def nominal_deck(library, corner, switch, inverter, top_fF):
-    lines = [f"* Top-plate switch charge injection at {corner.name}, nominal devices; ideal sources and plate (a bench)",
+def nominal_deck(library, corner, switch, bootstrap, inverter, top_fF):
+    lines = [f"* Top-plate switch charge injection at {corner.name}, nominal devices; ideal sources and plates (a bench)",
              header(library, corner.process, corner).rstrip(), "Vdd vdd 0 {vdd}", f"Vcm cm 0 {corner.vdd / 2:g}",
-             f"Vs s 0 pwl(0 {corner.vdd:g} {SAMPLE_FALL_NS:g}n {corner.vdd:g} {SAMPLE_FALL_NS + SAMPLE_EDGE_NS:g}n 0)",
-             *opening(inverter),
-             core_netlist.device("Mn", "nfet_01v8", "top", "s", "cm", "0", switch["n"]),
-             core_netlist.device("Mp", "pfet_01v8", "top", "sb", "cm", "vdd", switch["p"]),
-             f"C1 top 0 {top_fF:.6g}f", f".ic v(top) = {corner.vdd / 2:g}",
-             f".meas tran top find v(top) at={MISMATCH_READ_NS:g}n",
+             sample_pulse(corner), *opening(inverter, bootstrap, switch, top_fF),
+             f".ic v(tp) = {corner.vdd / 2:g}", f".meas tran top find v(tp) at={MISMATCH_READ_NS:g}n",
              f".tran {STEP_NS:g}n {MISMATCH_READ_NS:g}n", ".end"]
     return "\n".join(lines) + "\n", ["top"]
 
 
 # Runs
 
-def run_decks(ngspice, work, decks, jobs):
-    """Run {name: (deck, measures)} in parallel, one thread each, and read the printed values."""
+def run_decks(ngspice, work, decks, jobs, optional=()):
+    """Run {name: (deck, measures)} in parallel, one thread each, and read the printed values. A measure
+    named in optional may be missing."""
     runs = [gmid.Job(name, Path(work) / name, deck, ()) for name, (deck, _measures) in decks.items()]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         codes = list(pool.map(lambda job: gmid.run_job(ngspice, job), runs))
@@ -351,7 +350,7 @@ def run_decks(ngspice, work, decks, jobs):
             match = VALUE.match(line)
             if match and match.group(1) in measures:
                 values[match.group(1)] = float(match.group(2))
-        missing = [measure for measure in measures if measure not in values]
+        missing = [measure for measure in measures if measure not in values and measure not in optional]
         if missing:
             raise InputError(f"ngspice gave no {missing[0]} in {name}; see {log}")
         results[name] = values
@@ -413,6 +412,10 @@ def size_command(args):
     corners, kit = gmid.read_corners(args.limits)
     corner = gmid.corner_named(corners, args.corner, args.limits)
     typical = gmid.corner_named(corners, MISMATCH_CORNER, args.limits)
+    # ss_cold is a corner of the project's sign-off file, not of the specification
+    known = corners + gmid.read_corners(args.config)[0]
+    switch_corners = [gmid.corner_named(known, name, args.config) for name in SWITCH_CORNERS + CHECK_CORNERS]
+    corner_of = {other.name: other for other in switch_corners}
     library = gmid.kit_library(kit or gmid.KIT, os.environ.get("PDK_ROOT"))
     ngspice = shutil.which("ngspice")
     if not ngspice:
@@ -434,7 +437,7 @@ def size_command(args):
 
     # Size from per-um resistances, then check the drawn sizes and grow any that miss
     unit = {kind: pair_for(1.0, 1.0, DRIVER_FINGER_MAX) for kind in kind_aims}
-    reference, names = resistance_deck(library, corner, unit, pair_for(1.0, 1.0, SWITCH_FINGER_MAX),
+    reference, names = resistance_deck(library, corner, unit, core_bootstrap.switch_for(1.0),
                                        {name: pair_for(1.0, 1.0, 1.0) for name in core_sizes.INVERTERS})
     per_um = run_decks(ngspice, work / "round0", {"resistance": (reference, names)}, jobs)["resistance"]
     drivers = {}
@@ -445,29 +448,46 @@ def size_command(args):
     # The switch: a new sample kicks a plate by up to VREF C_b / C_top, which must settle to 0.1 LSB
     _caps, _own, tops, bottoms = read_caps(args.caps, [])
     top_fF = max(tops.values())
-    kick_v = corner.vdd * max(bottoms.values()) / top_fF
+    bottom_fF = max(bottoms.values())
+    kick_v = corner.vdd * bottom_fF / top_fF
     lsb_top_v = kick_v / data["total_units"]
     accuracy_v = SWITCH_ACCURACY_LSB * lsb_top_v
     switch_tau_ns = settle.PERIOD_NS / math.log(kick_v / accuracy_v)
     switch_r = switch_tau_ns * 1e-9 / (top_fF * 1e-15)
-    switch = pair_for(per_um["r_switch"] / switch_r, per_um["r_switch"] / switch_r, SWITCH_FINGER_MAX)
+    switch = core_bootstrap.switch_for(per_um["r_switch"] / switch_r)
+    ca, dw_um = core_bootstrap.mim_parameters(library, corner.process)
+    gate_fF_per_um = gate_capacitance(tables["nfet_01v8"], corner.vdd, 1.0)
 
     inverter_tau = INVERTER_TAU_NS
+    cap_fF = 0.0
     for round_number in range(1, ROUNDS + 1):
-        inverters, gates = size_inverters(data, drivers, switch, tables, corner, per_um, inverter_tau)
+        cap = core_bootstrap.cap_for(core_bootstrap.gate_load_fF(switch, gate_fF_per_um), ca, dw_um)
+        if cap_fF:
+            cap = core_bootstrap.cap_for(max(cap_fF, cap["fF"]), ca, dw_um, 1.0)
+        bootstrap = core_bootstrap.sizes(cap)
+        inverters, gates = size_inverters(data, drivers, bootstrap, tables, corner, per_um, inverter_tau)
+        devices = bootstrap["devices"]
+        lumped = {"sb": inverters["sample"]["load_fF"] - sample_b_gates(bootstrap, tables, corner) - gates(inverters["delay"]),
+                  "sd": inverters["delay"]["load_fF"] - gates(inverters["enable_n"]),
+                  "en": inverters["enable_n"]["load_fF"] - gate_capacitance(tables["nfet_01v8"], corner.vdd, devices["reset_late"]["w"])}
         cases = step_cases(data, rule, start, kind_aims, port_loads)
         stop_ns = 2 * (settle.PERIOD_NS + 4)
         decks = {"resistance": resistance_deck(library, corner, drivers, switch, inverters),
-                 "steps": step_deck(library, corner, drivers, cases, stop_ns),
-                 "switch": switch_deck(library, corner, switch, top_fF, kick_v, accuracy_v),
-                 "enables": enables_deck(library, corner, inverters, gates)}
-        results = run_decks(ngspice, work / f"round{round_number}", decks, jobs)
+                 "steps": step_deck(library, corner, drivers, cases, stop_ns)}
+        decks["enables"] = enables_deck(library, corner, inverters, gates)
+        for other in switch_corners:
+            text, names, pairs = core_bootstrap.deck(header(library, other.process, other), other, switch, bootstrap,
+                                                     inverters, lumped, top_fF, bottom_fF, accuracy_v * other.vdd / corner.vdd)
+            decks[f"bootstrap_{other.name}"] = (text, names)
+        results = run_decks(ngspice, work / f"round{round_number}", decks, jobs, core_bootstrap.MAY_FAIL)
         report = judge(cases, results, port_loads, stop_ns)
-        switch_ns = max(results["switch"].values()) * 1e9
         order = enable_order(results["enables"])
+        switching = {other.name: core_bootstrap.judge(other, results[f"bootstrap_{other.name}"], pairs)
+                     for other in switch_corners}
+        switch_ns = max(switching[name]["settle_ns"] for name in SWITCH_CORNERS)
         print(f"  round {round_number}: " + ", ".join(f"{kind} p {pair['p']['w']:g}/n {pair['n']['w']:g} um x{pair['p']['nf']}"
                                                       for kind, pair in drivers.items())
-              + f"; switch {switch['n']['w']:g} um settles in {switch_ns:.2f} ns; enables "
+              + f"; switch {switch['n']['w']:g} um settles in {switch_ns:.2f} ns, capacitor {cap['w']:g} um; enables "
               + ", ".join(f"{name} {delay:.2f}" for name, delay in order["delays_ns"].items()) + " ns after SAMPLE")
 
         # Scale each row by how much of its time it uses, toward FILL of it
@@ -482,9 +502,15 @@ def size_command(args):
                 changed = changed or drivers[kind] != pair
         ratio = switch_ns / settle.PERIOD_NS
         if needs_change(ratio, switch["n"]):
-            resized = scaled(switch, ratio / FILL, SWITCH_FINGER_MAX)
+            resized = core_bootstrap.switch_for(switch["n"]["w"] * min(ratio / FILL, GROWTH_MAX))
             changed = changed or resized != switch
             switch = resized
+
+        # Resize the capacitor while G misses its aim, or passes it by more than BOOST_SLACK, at the worst corner
+        lowest = min(switching.values(), key=lambda figures: figures["boost_share"])
+        if not 0 <= lowest["boost_share"] - core_bootstrap.BOOST_AIM <= core_bootstrap.BOOST_SLACK:
+            cap_fF = core_bootstrap.grown_cap_fF(cap["fF"], corner_of[lowest["corner"]], lowest["gate_v"])
+            changed = True
 
         # Speed the inverters up while the later enable leaves the start step less than its time
         latest = max(order["delays_ns"]["enable_n"], order["delays_ns"]["enable_p"])
@@ -500,25 +526,39 @@ def size_command(args):
         raise InputError(f"the enables turn on out of order or late: sample_b {delays['sample_b']:.2f} ns, enable_n "
                          f"{delays['enable_n']:.2f} ns, enable_p {delays['enable_p']:.2f} ns after SAMPLE, against "
                          f"{order['budget_ns']:g} ns; see {work}")
+    for name, figures in switching.items():
+        if figures["problems"]:
+            raise InputError(f"the bootstrap at {name}: {figures['problems'][0]}; see {work / f'round{round_number}' / f'bootstrap_{name}'}")
+        if figures["settle_ns"] > settle.PERIOD_NS:
+            raise InputError(f"the top plates at {name} settle in {figures['settle_ns']:.2f} ns, more than the "
+                             f"{settle.PERIOD_NS:g} ns period; see {work}")
 
     # Charge injection of the chosen switch: nominal shift and the pair's mismatch
-    mismatch = {"mismatch": mismatch_deck(library, typical, switch, inverters["sample"], top_fF, args.samples),
-                "nominal": nominal_deck(library, typical, switch, inverters["sample"], top_fF)}
+    mismatch = {"mismatch": mismatch_deck(library, typical, switch, bootstrap, inverters["sample"], top_fF, args.samples),
+                "nominal": nominal_deck(library, typical, switch, bootstrap, inverters["sample"], top_fF)}
     injected = run_decks(ngspice, work / "mismatch", mismatch, jobs)
     differences = [injected["mismatch"][f"vp{index}"] - injected["mismatch"][f"vn{index}"] for index in range(args.samples)]
     spread, mean = sigma(differences)
-    hand = switch_error_hand(switch, top_fF, typical, args.tables)
+    hand = switch_error_hand(switch, top_fF, typical, args.tables, switching[typical.name]["gate_v"])
 
-    text = sizes_text(args, data, corner, typical, drivers, switch, inverters, kind_aims, port_loads, digest, rule, start,
-                      report, results, per_um, {"kick_v": kick_v, "accuracy_v": accuracy_v, "lsb_top_v": lsb_top_v,
-                                                "tau_aim_ns": switch_tau_ns, "settle_ns": switch_ns, "top_fF": top_fF},
+    text = sizes_text(args, data, corner, typical, drivers, switch, bootstrap, cap, inverters, kind_aims, port_loads, digest,
+                      rule, start, report, results, per_um,
+                      {"kick_v": kick_v, "accuracy_v": accuracy_v, "lsb_top_v": lsb_top_v, "tau_aim_ns": switch_tau_ns,
+                       "settle_ns": switch_ns, "top_fF": top_fF, "corners": switching,
+                       "gate_load_fF": core_bootstrap.gate_load_fF(switch, gate_fF_per_um)},
                       {"sigma_uv": spread * 1e6, "mean_uv": mean * 1e6, "samples": args.samples,
                        "nominal_shift_mv": (injected["nominal"]["top"] - typical.vdd / 2) * 1e3, "hand": hand},
                       order, inverter_tau)
     for row in report:
         print(f"  {row['case']:24s} tau {row['tau_ns']:5.2f} ns (R x C {row['tau_rc_ns']:5.2f} ns) against {row['tau_max_ns']:5.2f} ns, "
               f"settles in {row['settle_ns']:5.2f} ns of {row['available_ns']:g}")
+    for name, figures in switching.items():
+        print(f"  top-plate switch at {name}: G at VCM + {figures['boost_share']:.3f} VDD, R_on {figures['r_on_ohm']:.1f} ohm, "
+              f"settles in {figures['settle_ns']:.2f} ns, opens {figures['open_ns']:.3f} ns after SAMPLE and "
+              f"{figures['gap_ns']:.3f} ns before the NMOS enable, {figures['stress_v']:+.3f} V across "
+              f"{' to '.join(figures['stress_pair'])} beyond the supply")
     print(f"  top-plate switch: {switch['n']['w']:g} um each, {switch_ns:.2f} ns to {SWITCH_ACCURACY_LSB:g} LSB from a {kick_v:.2f} V kick; "
+          f"capacitor {cap['w']:g} um x {cap['l']:g} um ({cap['fF']:.0f} fF); "
           f"mismatch {spread * 1e6:.1f} uV rms over {args.samples} pairs (hand {hand['sigma_uv']:.1f} uV), "
           f"common-mode shift {(injected['nominal']['top'] - typical.vdd / 2) * 1e3:.2f} mV")
     write_atomic(args.out, text)
@@ -526,7 +566,14 @@ def size_command(args):
     return 0
 
 
-def size_inverters(data, drivers, switch, tables, corner, per_um, tau_ns):
+def sample_b_gates(bootstrap, tables, corner):
+    """Gates of the bootstrap on sample_b (fF)."""
+    devices = bootstrap["devices"]
+    return (gate_capacitance(tables["nfet_01v8"], corner.vdd, devices["reset"]["w"] + devices["discharge"]["w"])
+            + gate_capacitance(tables["pfet_01v8"], corner.vdd, devices["keep"]["w"]))
+
+
+def size_inverters(data, drivers, bootstrap, tables, corner, per_um, tau_ns):
     """Each inverter drives its load with a time constant of tau_ns at the corner. The loads are sized
     from the enables back to SAMPLE, because each takes the next inverter's input."""
     count = {kind: len(names) for kind, names in core_sizes.driver_kinds(data).items()}
@@ -543,9 +590,10 @@ def size_inverters(data, drivers, switch, tables, corner, per_um, tau_ns):
 
     enable_p = sum(count[kind] * gate_capacitance(p_table, corner.vdd, pair["p"]["w"]) for kind, pair in drivers.items())
     enable_n = sum(count[kind] * gate_capacitance(n_table, corner.vdd, pair["n"]["w"]) for kind, pair in drivers.items())
-    sample = 2 * gate_capacitance(p_table, corner.vdd, switch["p"]["w"])
+    sample = sample_b_gates(bootstrap, tables, corner)
     inverters = {"enable_p": sized(enable_p + ENABLE_WIRE_FF)}
-    inverters["enable_n"] = sized(enable_n + ENABLE_WIRE_FF + gates(inverters["enable_p"]))
+    late = gate_capacitance(n_table, corner.vdd, bootstrap["devices"]["reset_late"]["w"])
+    inverters["enable_n"] = sized(enable_n + ENABLE_WIRE_FF + late + gates(inverters["enable_p"]))
     inverters["delay"] = sized(DELAY_WIRE_FF + gates(inverters["enable_n"]))
     inverters["sample"] = sized(sample + SAMPLE_WIRE_FF + gates(inverters["delay"]))
     return {name: inverters[name] for name in core_sizes.INVERTERS}, gates
@@ -594,25 +642,22 @@ def judge(cases, results, port_loads, stop_ns):
     return report
 
 
-def switch_error_hand(switch, top_fF, corner, tables):
-    """Differential error that the two switches leave on the top plates when they open: each device's
-    channel charge moves with its threshold, half of it goes to the plate, and the four devices of the
-    two switches are independent."""
-    n_table = gmid.load_table("nfet_01v8", corner.name, tables)
-    p_table = gmid.load_table("pfet_01v8", corner.name, tables)
-    drive = corner.vdd / 2
-    parts = {}
-    for side, device, table in (("n", "nfet_01v8", n_table), ("p", "pfet_01v8", p_table)):
-        size = switch[side]
-        gate_fF = gate_capacitance(table, drive, size["w"], size["l"])
-        sigma_vt = kit_sigma_vt(device, size["w"], size["l"], tables)
-        parts[side] = {"gate_fF": gate_fF, "sigma_vt_mv": sigma_vt, "sigma_charge_fc": gate_fF * sigma_vt * 1e-3}
-    one = 0.5 * math.hypot(parts["n"]["sigma_charge_fc"], parts["p"]["sigma_charge_fc"]) / top_fF
-    return {"sigma_uv": math.sqrt(2) * one * 1e6, "devices": parts, "share_to_plate": 0.5}
+def switch_error_hand(switch, top_fF, corner, tables, gate_v):
+    """Differential error that the two switches leave on the top plates when they open: each switch's
+    channel charge moves with its threshold, half of it goes to the plate, and the two switches are
+    independent. The bootstrap is shared, so its own mismatch moves both plates alike."""
+    table = gmid.load_table("nfet_01v8", corner.name, tables)
+    size = switch["n"]
+    drive = gate_v - corner.vdd / 2
+    gate_fF = gate_capacitance(table, drive, size["w"], size["l"])
+    sigma_vt = kit_sigma_vt("nfet_01v8", size["w"], size["l"], tables)
+    part = {"gate_fF": gate_fF, "sigma_vt_mv": sigma_vt, "sigma_charge_fc": gate_fF * sigma_vt * 1e-3, "drive_v": drive}
+    one = 0.5 * part["sigma_charge_fc"] / top_fF
+    return {"sigma_uv": math.sqrt(2) * one * 1e6, "devices": {"n": part}, "share_to_plate": 0.5}
 
 
-def sizes_text(args, data, corner, typical, drivers, switch, inverters, kind_aims, port_loads, digest, rule, start,
-               report, results, per_um, switch_figures, mismatch, order, inverter_tau):
+def sizes_text(args, data, corner, typical, drivers, switch, bootstrap, cap, inverters, kind_aims, port_loads, digest,
+               rule, start, report, results, per_um, switch_figures, mismatch, order, inverter_tau):
     resistance = results["resistance"]
     kinds = {}
     for kind, aim in kind_aims.items():
@@ -631,7 +676,8 @@ def sizes_text(args, data, corner, typical, drivers, switch, inverters, kind_aim
         "generated": f"Written by `cadris size drivers` from {args.weights}, {args.caps} and {args.netlist}; rerun it rather than edit.",
         "unit": "um",
         "drivers": {kind: {"p": pair["p"], "n": pair["n"]} for kind, pair in drivers.items()},
-        "switch": {"p": switch["p"], "n": switch["n"]},
+        "switch": {"n": switch["n"]},
+        "bootstrap": bootstrap,
         "inverters": {name: {"p": pair["p"], "n": pair["n"]} for name, pair in inverters.items()},
         "derivation": {
             "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
@@ -658,15 +704,22 @@ def sizes_text(args, data, corner, typical, drivers, switch, inverters, kind_aim
             "enables": {"delays_after_sample_ns": {name: round(delay, 4) for name, delay in order["delays_ns"].items()},
                         "budget_ns": order["budget_ns"]},
             "switch": {
+                "corners": list(SWITCH_CORNERS),
                 "top_fF": round(switch_figures["top_fF"], 2),
                 "kick_v": round(switch_figures["kick_v"], 4),
                 "lsb_on_top_plate_mv": round(switch_figures["lsb_top_v"] * 1e3, 4),
                 "accuracy_lsb": SWITCH_ACCURACY_LSB,
                 "tau_aim_ns": round(switch_figures["tau_aim_ns"], 4),
-                "r_on_ohm": round(resistance["r_switch"], 1),
-                "tau_ns": round(resistance["r_switch"] * switch_figures["top_fF"] * 1e-6, 4),
+                "r_on_ohm": round(max(switch_figures["corners"][name]["r_on_ohm"] for name in SWITCH_CORNERS), 1),
                 "settle_ns": round(switch_figures["settle_ns"], 3),
                 "period_ns": settle.PERIOD_NS,
+                "gate_load_fF": round(switch_figures["gate_load_fF"], 2),
+                "gate_wire_fF": core_bootstrap.GATE_WIRE_FF,
+                "cap_ratio": core_bootstrap.CAP_RATIO,
+                "cap_fF": round(cap["fF"], 2),
+                "at": {name: {key: (round(value, 4) if isinstance(value, float) else value)
+                              for key, value in figures.items() if key not in ("corner", "problems")}
+                       for name, figures in switch_figures["corners"].items()},
             },
             "switch_error": {
                 "corner": typical.name,
@@ -682,10 +735,13 @@ def sizes_text(args, data, corner, typical, drivers, switch, inverters, kind_aim
         "notes": [
             "The drivers are tri-state inverters between VREF and VSS: the control devices sit at the rails and the "
             "enable devices at the output, both of the size listed (w is each device's total width).",
+            "Each top-plate switch is one NMOS. A bootstrap shared by both lifts their gate to VCM plus most of VDD while "
+            "SAMPLE is high: its capacitor is charged to VDD while SAMPLE is low and then stands on VCM, and sample_b "
+            "pulls the gate down through a cascode when SAMPLE falls.",
             "The NMOS enable comes from sample_b through two inverters on VREF, so the switches open before a driver "
             "turns on, and the PMOS enable from the NMOS enable through a third, so the pull-down stacks turn on first.",
-            f"The switch error by hand: half of each device's channel charge change (gate capacitance at VDD/2 "
-            f"drive times the kit's threshold sigma) goes to its plate, four independent devices, "
+            f"The switch error by hand: half of each switch's channel charge change (gate capacitance at the boosted "
+            f"drive times the kit's threshold sigma) goes to its plate, two independent switches, "
             f"{hand['sigma_uv']:.1f} uV rms differential; measured on {mismatch['samples']} mismatch pairs at "
             f"{typical.name}: {mismatch['sigma_uv']:.1f} uV rms, mean {mismatch['mean_uv']:.1f} uV.",
         ],

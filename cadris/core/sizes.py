@@ -14,6 +14,14 @@ MIN_L = 0.15
 OWN_SIZE_GROUPS = 4
 INVERTERS = ("sample", "delay", "enable_n", "enable_p")
 
+# Devices of the top-plate switches' bootstrap and the model of each; the PMOS sit in a well on the
+# boosted top node of the capacitor
+BOOTSTRAP = {"reset": "nfet_01v8", "reset_late": "nfet_01v8", "input": "nfet_01v8", "start": "nfet_01v8", "follow": "nfet_01v8",
+             "cascode": "nfet_01v8", "discharge": "nfet_01v8", "charge": "pfet_01v8", "shut": "pfet_01v8",
+             "transfer": "pfet_01v8", "keep": "pfet_01v8"}
+# Side of the bootstrap capacitor's square (um), the kit's MiM range
+CAP_SIDE = (2.0, 30.0)
+
 
 def driver_kinds(data):
     """{kind: [bottom-plate port, ...]} in port order, from the weights file."""
@@ -69,9 +77,42 @@ def _pair(table, name, where):
     return pair
 
 
+def _switch(sizes, path):
+    """The top-plate switch: one NMOS, its gate lifted by the bootstrap."""
+    entry = sizes.get("switch")
+    if not isinstance(entry, dict) or set(entry) != {"n"}:
+        raise InputError(f"{path}: key 'switch' must be a table with the NMOS 'n' alone")
+    return {"n": _device(entry["n"], f"{path}: switch.n")}
+
+
+def _bootstrap(sizes, path):
+    entry = sizes.get("bootstrap")
+    if not isinstance(entry, dict):
+        raise InputError(f"{path}: key 'bootstrap' is missing or not a table")
+    devices = entry.get("devices")
+    if not isinstance(devices, dict):
+        raise InputError(f"{path}: bootstrap.devices is missing or not a table")
+    unknown = sorted(set(devices) - set(BOOTSTRAP))
+    if unknown:
+        raise InputError(f"{path}: bootstrap.devices.{unknown[0]} is not a device of the bootstrap ({', '.join(BOOTSTRAP)})")
+    result = {"devices": {name: _device(devices.get(name), f"{path}: bootstrap.devices.{name}") for name in BOOTSTRAP}}
+    cap = entry.get("cap")
+    if not isinstance(cap, dict):
+        raise InputError(f"{path}: bootstrap.cap is missing or not a table of w and l")
+    for key in ("w", "l"):
+        value = cap.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not CAP_SIDE[0] <= value <= CAP_SIDE[1]:
+            raise InputError(f"{path}: bootstrap.cap.{key} = {value!r} is not a side from {CAP_SIDE[0]:g} to {CAP_SIDE[1]:g} um")
+        if abs(value * 100 - round(value * 100)) > 1e-6:
+            raise InputError(f"{path}: bootstrap.cap.{key} = {value:g} um is off the 10 nm grid")
+    result["cap"] = {"w": float(cap["w"]), "l": float(cap["l"])}
+    return result
+
+
 def load(path, data):
-    """The checked sizes file, for the weights file data: {"drivers": {kind: pair}, "switch": pair,
-    "inverters": {name: pair}, "ports": {port: kind}} with pair = {"p": device, "n": device}."""
+    """The checked sizes file, for the weights file data: {"drivers": {kind: pair}, "switch": {"n": device},
+    "bootstrap": {"devices": {name: device}, "cap": {"w", "l"}}, "inverters": {name: pair}, "ports": {port: kind}}
+    with pair = {"p": device, "n": device}."""
     sizes = read_json(path, "sizes file")
     if not isinstance(sizes, dict):
         raise InputError(f"{path}: not a table")
@@ -85,7 +126,8 @@ def load(path, data):
     if unknown:
         raise InputError(f"{path}: drivers.{unknown[0]} is not a driver kind of this weight set ({', '.join(kinds)})")
     result = {"drivers": {kind: _pair(drivers, kind, f"{path}: drivers") for kind in kinds}}
-    result["switch"] = _pair(sizes, "switch", f"{path}:")
+    result["switch"] = _switch(sizes, path)
+    result["bootstrap"] = _bootstrap(sizes, path)
     inverters = sizes.get("inverters")
     if not isinstance(inverters, dict):
         raise InputError(f"{path}: key 'inverters' is missing or not a table")

@@ -324,7 +324,7 @@ def port_rows(ports, data):
         "CLKB": ("input", "complement of CLK, switches the latch tail"),
         "OUTP": ("output", "comparator output, high in reset, low when TOPP is below TOPN after the decision"),
         "OUTN": ("output", "comparator output, high in reset, low when TOPP is above TOPN after the decision"),
-        "VDD": ("supply", "supply of the comparator, the top-plate switches and the sample inverter"),
+        "VDD": ("supply", "supply of the comparator, the top-plate switches' bootstrap and the sample inverter"),
         "VSS": ("supply", "ground, substrate, shields and dummies"),
     }
     monotonic = [str(group) for group in groups[split:]]
@@ -504,7 +504,8 @@ def read_floorplan(path):
 
 def kind_of(cell):
     for prefix, kind in (("cdac", "capacitor array"), ("comparator", "comparator"), ("sar_driver", "bottom-plate drivers"),
-                         ("sar_switch", "top-plate switches"), ("sar_inverter", "sample and enable inverters")):
+                         ("sar_switch", "top-plate switches"), ("sar_bootstrap", "top-plate switches' bootstrap"),
+                         ("sar_inverter", "sample and enable inverters")):
         if cell.startswith(prefix):
             return kind
     return "other cells"
@@ -611,7 +612,8 @@ def plot_floorplan(floorplan):
         from matplotlib.patches import Patch, Rectangle
 
         colours = {"capacitor array": "#aec7e8", "comparator": "#ff9896", "bottom-plate drivers": "#98df8a",
-                   "top-plate switches": "#ffbb78", "sample and enable inverters": "#c5b0d5", "other cells": "#d0d0d0"}
+                   "top-plate switches": "#ffbb78", "top-plate switches' bootstrap": "#f7b6d2",
+                   "sample and enable inverters": "#c5b0d5", "other cells": "#d0d0d0"}
         left, bottom, right, top = floorplan["box"]
         figure, axis = plt.subplots(figsize=(8.4, 6.4))
         used = []
