@@ -338,3 +338,66 @@ The same review checked two cases and found them sound: one MSB unit removed giv
 width. The linearity bench gives -0.80 LSB for the first (faults msb_unit_removed_dnl, the clean
 array's code 512 being 0.09 LSB wide already) and 1 LSB with codes 0 to 33 missing for the second
 (fault decoder_offset_dnl), in every ``signoff run``.
+
+Review of the second release
+----------------------------
+
+The second release's plan was reviewed in the same way, with the built first release for its figures.
+Most of its parts are not built yet, so their rows name the item of ``signoff/pending`` that stands for
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Held by
+   * - G1
+     - Top-plate transmission gates left a second sample 57 LSB off at ss_cold.
+     - high
+     - Bootstrapped NMOS switches.
+     - Row track at six corners, and fault bootstrap_cap_small held to it.
+   * - G2
+     - A sampler faster than the top-plate switches drove the top plates to 2.29 V and -0.39 V at tt
+       and drew 28 mA from VCM.
+     - high
+     - The samplers turn on more slowly than the top-plate switches settle; row stress covers every
+       device of sar_core; the datasheet states what VCM and VREF must deliver.
+     - Not built yet (second release): ``sar_core:spec:stress*`` in ``signoff/pending``.
+   * - F1
+     - The logic's falling edge both captures a decision and resets the comparator, whose outputs
+       return before a two-level clock tree reaches the registers at ss_hot.
+     - high
+     - CLKC leaves the logic from the registers' tree and the clock cell beside the comparator delays
+       its falling edge by about 1 ns.
+     - Not built yet (second release): ``sar_logic:*`` and ``sar_core:spec:convert*``.
+   * - F2
+     - The energy prediction counted node swings only and read 56 % low, missing the latch's crowbar
+       charge.
+     - high
+     - The prediction adds the latch tail's current for the integration time; the decision and reset
+       parts are proved apart.
+     - Not built yet: the energy proof of the re-sized comparator (``cadris:stretch:energy``).
+   * - F3
+     - The sampler bootstrap's discharge cascode saw 1.90 V while tracking and 2.70 V at turn-off.
+     - high
+     - The cascode's source is held at VDD while the gate is boosted, and the gate goes to VDD before
+       VSS at turn-off; the sizing refuses sizes that break the stress row.
+     - Not built yet for the samplers (``cadris:next:bootstrapped_switch``). The top-plate switches'
+       bootstrap follows the same rule, and ``cadris size drivers`` refuses sizes that put more than
+       0.1 V above the supply across any of its devices at six corners.
+   * - F4
+     - The CI lines reached 60 minutes before the faults step and before the new benches were timed.
+     - high
+     - thd samples 64 cycles of 40 ns; convert runs the logic as Verilog models; each bench is timed
+       before it is written.
+     - The README's CI table from one ``taskset -c 0,1 bash .ci/run``; thd and convert are not built
+       yet.
+   * - F5
+     - One tap for the samplers would close them 0.5 ns before the PMOS enables turn off at ss_hot.
+     - medium
+     - The samplers take the AND of an early and a late tap.
+     - Not built yet (second release): ``cadris:next:bootstrapped_switch``.
