@@ -25,7 +25,12 @@ SECOND_RISE = FIRST_FALL + PERIOD
 CLOSE_DELAY = 1.5e-9
 CONTROL_STEP = SECOND_RISE + HIGH
 SECOND_FALL = SECOND_RISE + 2 * PERIOD
-READ = SECOND_FALL + HIGH
+# The comparator runs on its 16 ns clock throughout, as the converter runs it, rising half a period after
+# each edge of SAMPLE; the plates are read just before the edge of decision 1
+FIRST_EDGE = FIRST_FALL + HIGH
+CLOCK_EDGE = 20e-12
+DECISION = SECOND_FALL + HIGH
+READ = DECISION - 50e-12
 CLOSE = SECOND_RISE + CLOSE_DELAY
 OPEN = SECOND_FALL - TRACK_LEAD
 SWITCH_EDGE = 20e-12
@@ -87,8 +92,8 @@ def deck(data, netlist, header, cases):
               "Vcm vcm_source 0 {vdd / 2}",
               f"Rvcm vcm_source vcm {VCM_OHM}",
               f"Vsample sample 0 {pwl(sample)}",
-              "Vclk clk 0 0",
-              "Vclkb clkb 0 {vdd}"]
+              f"Vclk clk 0 pulse(0 {{vdd}} {FIRST_EDGE:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {HIGH - CLOCK_EDGE:.4e} {PERIOD:.4e})",
+              f"Vclkb clkb 0 pulse({{vdd}} 0 {FIRST_EDGE:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {HIGH - CLOCK_EDGE:.4e} {PERIOD:.4e})"]
 
     # Input sources and sampling switches
     held = "{ac_mode > 0.5 ? 0 : 1}"
@@ -185,7 +190,7 @@ def read_run(folder, run_name, case):
             raise InputError(f"{path}: time points differ from those of {waveform_name(run_name, case, PROBES[0])}")
         if probe_time[0] > 0 or probe_time[-1] < READ:
             raise InputError(f"{path}: covers {probe_time[0] * 1e9:.2f} ns to {probe_time[-1] * 1e9:.2f} ns, "
-                             f"not 0 to decision 1 at {READ * 1e9:g} ns")
+                             f"not 0 to the read before decision 1 at {READ * 1e9:g} ns")
         waves[probe] = values
     return time, waves
 
@@ -267,7 +272,8 @@ def track_command(args):
     print(f"track: {args.netlist} with {args.header}; inputs at -{args.step:g} and +{args.step:g} of the window, "
           f"first SAMPLE fall at {FIRST_FALL * 1e9:g} ns, SAMPLE high from {SECOND_RISE * 1e9:g} ns to "
           f"{SECOND_FALL * 1e9:g} ns, input switches closed from {CLOSE * 1e9:g} ns to {OPEN * 1e9:g} ns, "
-          f"decision 1 read at {READ * 1e9:g} ns")
+          f"CLK rising at {FIRST_EDGE * 1e9:g} ns and every {PERIOD * 1e9:g} ns, decision 1 read {(DECISION - READ) * 1e12:g} ps "
+          f"before its edge at {DECISION * 1e9:g} ns")
     vref, lsb, transfers, results = measure(data, args.netlist, args.header, work, args.weights, args.step)
     print(f"track: VREF {vref:g} V, one LSB moves the top plates by {lsb * 1e3:.4f} mV")
 
