@@ -252,6 +252,12 @@ def measure(converter, transition, lsb, report=say):
 
 def check_deck(text, data, where):
     """The deck must instantiate sar_core with the ports of the weights file and run the logic of the set."""
+    check_circuit(text, data, where)
+    check_lines(text, {".param vin": r"\.param\s+vin\s*=.*"}, where)
+
+
+def check_circuit(text, data, where):
+    """Xdut connects sar_core's ports in the weights file's order, and Alogic has the logic's outputs."""
     joined = re.sub(r"\n\+", " ", text)
     instance = re.search(r"(?mi)^xdut\s+(.*)$", joined)
     expected = [port.lower() for port in dacsettle.expected_ports(data)]
@@ -262,11 +268,15 @@ def check_deck(text, data, where):
                + ["done"] + [f"flag{bit}" for bit in reversed(range(data["decisions"].bit_length()))])
     if not logic or logic.group(2).split() != [f"{name}_d" for name in outputs]:
         raise InputError(f"{where}: Alogic does not have the {len(outputs)} outputs of the logic for the weights file")
+
+
+def check_lines(text, lines, where):
+    """Exactly one of each line that a run replaces, beside the two includes, {name: pattern}."""
     lines = {".include header.spice": r"\.include\s+header\.spice", ".include cells.spice": r"\.include\s+cells\.spice",
-             ".param vin": r"\.param\s+vin\s*=.*"}
+             **lines}
     for name, pattern in lines.items():
         if len(re.findall(rf"(?mi)^{pattern}$", text)) != 1:
-            raise InputError(f"{where}: needs exactly one line {name}, which each conversion replaces")
+            raise InputError(f"{where}: needs exactly one line {name}, which each run replaces")
 
 
 def conversion_deck(template, header, netlist, vin):

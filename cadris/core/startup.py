@@ -14,7 +14,6 @@ import numpy as np
 
 from cadris.array import cdac
 from cadris.core import carry, dacsettle
-from cadris.core.logic import controls as logic_controls
 from cadris.files import InputError, read_text, write_atomic
 from cadris.study import convert, decoder
 from cadris.study.linearity import header_vdd
@@ -78,22 +77,10 @@ def middle_inputs(data, vref, codes):
 
 def check_deck(text, data, where):
     """sar_core with the ports of the weights file, the logic of the set, and the lines each run replaces."""
-    joined = re.sub(r"\n\+", " ", text)
-    instance = re.search(r"(?mi)^xdut\s+(.*)$", joined)
-    expected = [port.lower() for port in dacsettle.expected_ports(data)]
-    if not instance or instance.group(1).lower().split() != expected + ["sar_core"]:
-        raise InputError(f"{where}: Xdut does not connect sar_core's {len(expected)} ports in the order that the weights file gives")
-    logic = re.search(r"(?mi)^alogic\s+\[([^\]]*)\]\s*\[([^\]]*)\]", joined)
-    outputs = (["sample"] + [name.lower() for name in logic_controls(data)] + [f"d{k}" for k in range(1, data["decisions"] + 1)]
-               + ["done"] + [f"flag{bit}" for bit in reversed(range(data["decisions"].bit_length()))])
-    if not logic or logic.group(2).split() != [f"{name}_d" for name in outputs]:
-        raise InputError(f"{where}: Alogic does not have the {len(outputs)} outputs of the logic for the weights file")
-    lines = {".include header.spice": r"\.include\s+header\.spice", ".include cells.spice": r"\.include\s+cells\.spice",
-             ".param ramp": r"\.param\s+ramp\s*=.*"}
+    carry.check_circuit(text, data, where)
+    lines = {".param ramp": r"\.param\s+ramp\s*=.*"}
     lines |= {f".param vin{k}": rf"\.param\s+vin{k}\s*=.*" for k in range(1, CONVERSIONS + 1)}
-    for name, pattern in lines.items():
-        if len(re.findall(rf"(?mi)^{pattern}$", text)) != 1:
-            raise InputError(f"{where}: needs exactly one line {name}, which the run replaces")
+    carry.check_lines(text, lines, where)
 
 
 def startup_deck(template, header, netlist, inputs, ramp_ns):
