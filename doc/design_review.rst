@@ -342,8 +342,8 @@ array's code 512 being 0.09 LSB wide already) and 1 LSB with codes 0 to 33 missi
 Review of the second release
 ----------------------------
 
-The second release's plan was reviewed in the same way, with the built first release for its figures.
-Most of its parts are not built yet, so their rows name the item of ``signoff/pending`` that stands for
+The review of the second release's plan worked its cases with runs of the built first release. Most
+of its parts are not built yet, so their rows name the item of ``signoff/pending`` that stands for
 them.
 
 .. list-table::
