@@ -150,6 +150,7 @@ def main(argv=None):
     datasheet.add_argument("--schematic", default="cells/sar_core.spice", help="netlist with .subckt sar_core")
     datasheet.add_argument("--gds", default="build/gds/sar_core.gds", help="layout of sar_core, for the floorplan")
     datasheet.add_argument("--out", default="docs/datasheet.md", help="datasheet to write; the plots go beside it")
+    datasheet.add_argument("--commit", help="commit at which the run was made, where the checkout is at another")
 
     view = commands.add_parser("view", help="write a view of sar_core: its xschem symbol, its LEF or its Verilog-A model")
     view.add_argument("kind", choices=["symbol", "lef", "model"])

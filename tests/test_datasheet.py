@@ -62,7 +62,7 @@ def from_root(monkeypatch):
     monkeypatch.chdir(ROOT)
 
 
-def render(tmp_path, values=None, report=None, schematic=SCHEMATIC, separate=False):
+def render(tmp_path, values=None, report=None, schematic=SCHEMATIC, separate=False, commit=None):
     """Run the command, in this process unless separate asks for a process of its own."""
     if values is None:
         values, report = run_folder(tmp_path)
@@ -70,6 +70,8 @@ def render(tmp_path, values=None, report=None, schematic=SCHEMATIC, separate=Fal
     arguments = [str(part) for part in ("datasheet", "--values", values, "--report", report or REPORT,
                                         "--config", CONFIG.relative_to(ROOT), "--weights", WEIGHTS, "--swing", SWING,
                                         "--schematic", schematic, "--gds", floorplan(tmp_path), "--out", out)]
+    if commit is not None:
+        arguments += ["--commit", commit]
     if separate:
         done = subprocess.run([sys.executable, "-m", "cadris.cli", *arguments], cwd=ROOT, capture_output=True, text=True,
                               timeout=300)
@@ -157,6 +159,22 @@ def test_commit_of_the_report(tmp_path):
 
     assert done.returncode == 0, done.stderr
     assert f"at commit abcdef0 (from {report_path})" in out.read_text()
+
+
+def test_commit_on_the_command_line_wins(tmp_path):
+    report = json.loads(REPORT.read_text()) | {"commit": "abcdef0123456789"}
+    values, report_path = run_folder(tmp_path, report=report)
+    done, out = render(tmp_path, values, report_path, commit="566dbfc")
+
+    assert done.returncode == 0, done.stderr
+    assert "at commit 566dbfc (given with --commit)" in out.read_text()
+
+
+@pytest.mark.parametrize("commit", ["HEAD", "566dbf", "566dbfcz", ""])
+def test_garbled_commit_fails(tmp_path, commit):
+    values, report = run_folder(tmp_path)
+    done, out = render(tmp_path, values, report, commit=commit)
+    assert_failed(done, out, "--commit")
 
 
 # Bad input

@@ -251,8 +251,13 @@ def read_report(path):
     return data
 
 
-def run_commit(report, report_path):
-    """The run's commit and where it came from: the report's own, or the checkout's at render time."""
+def run_commit(report, report_path, given=None):
+    """The run's commit and where it came from: the one given on the command line, the report's own, or
+    the checkout's at render time."""
+    if given is not None:
+        if not re.fullmatch(r"[0-9a-f]{7,40}", given):
+            raise InputError(f"--commit {given!r} is not a commit's hexadecimal name")
+        return given[:7], "given with --commit"
     commit = report.get("commit")
     if isinstance(commit, str) and commit.strip():
         return commit.strip()[:7], f"from {report_path}"
@@ -702,7 +707,7 @@ def datasheet_command(args):
     values = read_values(args.values, config)
     report = read_report(args.report)
     rows = judge(config, values, report, args.values, args.report)
-    commit, commit_from = run_commit(report, args.report)
+    commit, commit_from = run_commit(report, args.report, args.commit)
     data, _ = cdac.read_weights(args.weights)
     swing = read_swing(args.swing)
     ports = read_ports(args.schematic, data, args.weights)

@@ -259,7 +259,7 @@ def model_command(args, output):
     tau_ns = sum(latch[end]["tau_ns"] for end in latch) / len(latch)
     g_in, t_int_low, t_int_high = calibrate(figures, tau_ns)
 
-    run_name = f"`signoff run signoff/sar_core.toml --only drc,lvs,pex,spec` at commit {args.commit}"
+    run_name = f"`signoff run signoff/sar_core.toml` at commit {args.commit}"
     lines = [
         f"offset mean {figures.vos_mv:+.4f} mV, sigma {figures.sigma_mv:.4f} mV (rows offset_mean and offset_sigma, {CORNER}, 40 samples)",
         f"noise {figures.vn_mv:.4f} mV rms over 1/(2 T_int), T_int {figures.tint_ns:.4f} ns, first-stage gain {figures.first_gain:.3f} (noise bench, {CORNER})",
