@@ -5,13 +5,13 @@ command rather than editing it.
 
 sar_core is the core of a 10-bit SAR ADC on SKY130 1.8 V devices. It contains a double-tail
 dynamic comparator, a non-binary capacitor DAC of 546 units a side, two top-plate switches
-and one tri-state driver for each of the array's 26 bottom-plate ports. You add the input
+whose gate a shared bootstrap lifts above the supply, and one tri-state driver for each of the array's 26 bottom-plate ports. You add the input
 sampling switches and the SAR logic around it. A conversion takes 11 decisions, whose
 68 LSB of redundancy absorb settling and comparator errors of the early steps, and the decoder
 subtracts 34 LSB. The full scale is +-1.6879 V differential at VREF = 1.8 V,
 0.937729 of VREF.
 
-The figures come from `signoff run signoff/sar_core.toml` at commit 5ef455e (the checkout at render time, because build/signoff/sar_core/report.json holds no commit). The run's verdict is OPEN.
+The figures come from `signoff run signoff/sar_core.toml` at commit 566dbfc (given with --commit). The run's verdict is OPEN.
 
 ## Ports
 
@@ -35,7 +35,7 @@ right. A driver control held low puts VREF on its plate, and held high puts VSS 
 | CLKB | input | complement of CLK, switches the latch tail |
 | OUTP | output | comparator output, high in reset, low when TOPP is below TOPN after the decision |
 | OUTN | output | comparator output, high in reset, low when TOPP is above TOPN after the decision |
-| VDD | supply | supply of the comparator, the top-plate switches and the sample inverter |
+| VDD | supply | supply of the comparator, the top-plate switches' bootstrap and the sample inverter |
 | VSS | supply | ground, substrate, shields and dummies |
 
 ## Timing
@@ -51,6 +51,10 @@ from the rising edge of SAMPLE.
 | 40 + 16 (k - 1), k = 1 to 11 | low | rises | decision k; the comparator decides within 4 ns |
 | about 45 + 16 (k - 1), k = 1 to 10 | low | high | the logic steps group k's drivers, which leaves about 11 ns before decision k + 1 |
 | 208 | rises | falls | the next conversion starts |
+
+The bootstrap charges its capacitor while SAMPLE is low, so SAMPLE must be low for a period after the
+supplies come up. When SAMPLE rises during the supply ramp instead, the switches stay open through the
+first sampling and the first conversion is not valid.
 
 The logic sets the start levels on the controls before SAMPLE falls: VREF for half A of a split group and
 for every monotonic group, VSS for half B and the termination. The move after decision k must settle to
@@ -75,7 +79,7 @@ above, which is tighter.
 
 ## Specification
 
-The run misses 1 binding row: cm_shift_ss_cold_long at ss_cold sample 30.
+The run misses 1 binding row: cm_shift_ss_cold_long at ss_cold sample 30. 3 binding rows are not measured: thd, stress, convert.
 A stretch row gates nothing, but it is listed as met or unmet all the same. The margin is the distance
 inside the limit, negative when the limit is missed. The worst figure of a mismatch row is that of its
 worst sample.
@@ -92,15 +96,25 @@ worst sample.
 | dnl | row 5: largest \|DNL\| at 10 bits after the redundant-to-binary decoder, extracted weights, behavioural loop | at most 0.5 LSB | 0.1115 | ff_cold | +0.3885 | met |
 | inl | row 6: largest \|INL\| at 10 bits, endpoint fit, extracted weights, behavioural loop | at most 1 LSB | 0.06573 | ff_cold | +0.9343 | met |
 | dnl_carry | row 5 at transistor level: largest \|DNL\| at the major-carry codes | at most 0.5 LSB | 0.125 | tt | +0.375 | met |
+| track | two conversions in a row, the first at one end of the window and the second at the other: the second's sampled differential value just before its decision 1, its error against a conversion from a settled start, in LSB (VREF/C_T) | at most 0.25 LSB | 0.00951 | ss_cold | +0.2405 | met |
+| thd | THD of 64 sampled values of a coherent sine of 6 cycles in 64 cycles of 40 ns (2.34 MHz, next to the converter's Nyquist frequency), 0.5 dB below the window, harmonics 2 to 5 | at most -70 dB | not measured | not measured | not measured | not measured, pending |
+| stress | two conversions in a row at opposite ends of the window: largest \|Vgs\|, \|Vgd\| or \|Vds\| of any device of sar_core, or forward bias of any drain or source junction, less the corner's supply for the former | at most 0.1 V | not measured | not measured | not measured | not measured, pending |
+| convert | conversions of sar_adc, the extracted sar_core with the logic block's final netlist and its delays, at the flip of decision 1: largest difference between DATA and the behavioural loop's code from the same run's capacitances | at most 1 codes | not measured | not measured | not measured | not measured, pending |
+
+Row thd is not measured: there is no [[bench]] named thd yet.
+Row stress is not measured: there is no [[bench]] named stress yet.
+Row convert is not measured: there is no [[bench]] named convert yet.
 
 ### Stretch rows
 
 | row | what it holds | limit | worst | where | margin | result |
 |---|---|---|---|---|---|---|
 | energy | energy per decision at 1 mV | at most 150 fJ | 1867 | fs | -1717 | unmet |
-| kickback | peak differential kickback on the top plates in one decision | at most 0.5 mV | 0.7871 | fs | -0.2871 | unmet |
-| area | area of the central block | at most 20000 um2 | 28468 | the bounding box of sar_core | -8468 | unmet |
-| sndr | SNDR of the behavioural loop with extracted weights and the comparator's noise | at least 60 dB | 59.48 | ss_hot | -0.518 | unmet |
+| kickback | peak differential kickback on the top plates in one decision | at most 0.5 mV | 0.8266 | fs | -0.3266 | unmet |
+| area | area of the central block | at most 20000 um2 | 28955 | the bounding box of sar_core | -8955 | unmet |
+| sndr | SNDR of the behavioural loop with the extracted sar_core's weights and its comparator's noise as measured at the corner | at least 60 dB | not measured | not measured | not measured | not measured |
+
+Row sndr is not measured: the run holds no value.
 
 ### Project rows
 
@@ -116,10 +130,10 @@ worst sample.
 | cdac_unshielded | largest length of one top-plate strap without VSS on both sides and beneath, its exit past the last unit excepted | at most 0 um | 0 | tt | 0 | met |
 | dnl_mismatch | row 5 with capacitor mismatch: largest \|DNL\| of the extracted array, every sample | at most 0.5 LSB | 0.2211 | tt sample 26 | +0.2789 | met |
 | inl_mismatch | row 6 with capacitor mismatch: largest \|INL\| of the extracted array, endpoint fit, every sample | at most 1 LSB | 0.1227 | tt sample 9 | +0.8773 | met |
-| dacsettle | settling of the top plates before every decision: least margin of the error against q(k)/2 - 0.5 LSB, at least 0.1 LSB (review E1) | at least 0 LSB | 0.0603 | ss_hot | +0.0603 | met |
+| dacsettle | settling of the top plates before every decision: least margin of the error against q(k)/2 - 0.5 LSB, at least 0.1 LSB (review E1) | at least 0 LSB | 0.05626 | ff_cold | +0.05626 | met |
 | carry_ss_cold | one conversion on the loop's edge where decision 1 flips ends with a readable code, one of the two codes around the edge | at most 0 codes | 0 | ss_cold | 0 | met |
-| carry_timing | least time from a change of a driver control to the next rising CLK edge, over one conversion | at least 1 ns | 11.94 | ss_hot | +10.94 | met |
-| carry_order | least time from a decision becoming valid, or its default at the falling CLK edge, to the change of the controls that it sets | at least 0 ns | 0.9501 | ss_hot | +0.9501 | met |
+| carry_timing | least time from a change of a driver control to the next rising CLK edge, over one conversion | at least 1 ns | 12.12 | ss_hot | +11.12 | met |
+| carry_order | least time from a decision becoming valid, or its default at the falling CLK edge, to the change of the controls that it sets | at least 0 ns | 0.9524 | ss_hot | +0.9524 | met |
 
 A row marked pending stands in `signoff/pending` with its reason.
 
@@ -144,9 +158,9 @@ plates in one decision.
 |---|---|---|---|---|---|---|---|
 | largest DNL (LSB) | at most 0.5 LSB | 0.09142 | 0.07588 | 0.1115 | 0.09142 | 0.09142 | 0.07588 |
 | largest INL (LSB) | at most 1 LSB | 0.05402 | 0.04479 | 0.06573 | 0.05402 | 0.05402 | 0.04479 |
-| SNDR (dB) | at least 60 dB | 59.77 (unmet) | 59.48 (unmet) | 59.98 (unmet) | 59.77 (unmet) | 59.77 (unmet) | 59.48 (unmet) |
-| settling margin (LSB) | at least 0 LSB | 0.0812 | 0.0603 | 0.07764 | 0.07999 | 0.08082 | 0.08304 |
-| kickback (mV) | at most 0.5 mV | 0.7208 (unmet) | 0.7046 (unmet) | 0.6145 (unmet) | 0.5078 (unmet) | 0.7871 (unmet) | 0.3635 |
+| SNDR (dB) |  | not measured | not measured | not measured | not measured | not measured | not measured |
+| settling margin (LSB) | at least 0 LSB | 0.06338 | 0.06997 | 0.05626 | 0.06195 | 0.06507 | 0.06919 |
+| kickback (mV) | at most 0.5 mV | 0.7244 (unmet) | 0.7338 (unmet) | 0.608 (unmet) | 0.4911 | 0.8266 (unmet) | 0.3377 |
 
 ## Offset
 
@@ -156,7 +170,7 @@ The offset histogram holds the offset of each of the 40 mismatch samples at tt, 
 testbench's logs of the run give it.
 The shift histogram holds each sample's shift of its trip point across the traced common-mode window
 (row cm_shift).
-Run: `signoff run signoff/sar_core.toml` at commit 5ef455e.
+Run: `signoff run signoff/sar_core.toml` at commit 566dbfc.
 
 ## Linearity
 
@@ -166,7 +180,7 @@ DNL and INL of every code at tt, endpoint fit. The datasheet computes them with 
 decoder from the capacitances that the run's linearity bench measured (`build/signoff/sar_core/spec/linearity/tt/caps.json`), and their largest
 values, 0.09142 LSB and 0.05402 LSB, equal the run's rows dnl and inl at tt.
 No code is missing.
-Run: `signoff run signoff/sar_core.toml` at commit 5ef455e.
+Run: `signoff run signoff/sar_core.toml` at commit 566dbfc.
 
 ## Output spectrum
 
@@ -176,7 +190,7 @@ The spectrum of the SNDR run at tt: a coherent sine of 4096 points and 1021 cycl
 -0.50 dBFS, with the specification's comparator noise at every decision from the bench's seed. The datasheet converts it
 again with the product's loop on the run's tt capacitances, and its SNDR, 59.766 dB, equals the run's row sndr at tt.
 The SFDR is 82.2 dB. Frequencies assume one conversion every 208 ns.
-Run: `signoff run signoff/sar_core.toml` at commit 5ef455e.
+Run: `signoff run signoff/sar_core.toml` at commit 566dbfc.
 
 ## Common-mode window
 
@@ -184,15 +198,15 @@ Run: `signoff run signoff/sar_core.toml` at commit 5ef455e.
 
 After sampling, the monotonic groups lift both top plates to 0.6261 of VDD, and each monotonic step
 lowers them again, to 0.4992 of VDD before the last decision. The comparator's offset, decision
-time and energy are held at both ends of that window. Run: `cadris swing build/w10.json` (`build/w10.swing.json`) at commit 5ef455e.
+time and energy are held at both ends of that window. Run: `cadris swing build/w10.json` (`build/w10.swing.json`) at commit 566dbfc.
 
 ## Floorplan
 
 ![Floorplan of sar_core](datasheet_floorplan.png)
 
-The block measures 176.36 um x 161.42 um, and the run's `sar_core.area_um2` is 28468 um2.
+The block measures 178.72 um x 162.02 um, and the run's `sar_core.area_um2` is 28955 um2.
 The drivers stand in a column left of the array, and the comparator with its top-plate switches right of
-it. The outlines are read from `build/gds/sar_core.gds`, built by `make layout` at commit 5ef455e.
+it. The outlines are read from `build/gds/sar_core.gds`, built by `make layout` at commit 566dbfc.
 
 ## Sign-off checks
 
@@ -200,12 +214,12 @@ The run's verdict is OPEN. An item that is open stands in `signoff/pending`.
 
 | check | status | items | items not passed |
 |---|---|---|---|
-| lock | pass | 3 | none |
+| lock | n/a | 0 | none |
 | drc | pass | 3 | none |
 | lvs | pass | 6 | none |
 | pex | pass | 3 | none |
 | lef | pass | 3 | none |
-| spec | open | 23 | cm_shift_ss_cold_long (open) |
+| spec | open | 27 | thd (open), stress (open), convert (open), cm_shift_ss_cold_long (open) |
 | rebuilt | pass | 8 | none |
 | goals | n/a | 0 | none |
-| faults | pass | 11 | none |
+| faults | pass | 12 | none |
