@@ -11,8 +11,8 @@ Magic layout script places the PDK's device generators (docs/comparator.md). `ca
 trace, and the decoder and the behavioural loop convert with it (docs/study.md). `cadris compile
 cdac` compiles the capacitor array from the weights file (docs/cdac.md), and the linearity bench runs
 the loop on each sign-off run's extracted array (docs/linearity.md). sar_core joins the comparator
-and the array with the top-plate switches and the bottom-plate drivers, drawn from a sizes file of
-their own and assembled in KLayout (docs/sar_core.md). The SAR logic is Verilog generated from the
+and the array with the top-plate switches, their bootstrap and the bottom-plate drivers, drawn from a
+sizes file of their own and assembled in KLayout (docs/sar_core.md). The SAR logic is Verilog generated from the
 weights file (docs/sar_logic.md), and the carry bench converts with it under ngspice's d_cosim. The
 symbol, the LEF and the Verilog-A model are described in docs/views.md, and docs/datasheet.md is
 rendered from a sign-off run. signoff/pending lists what is not met yet.
@@ -34,14 +34,14 @@ The tools that the project calls:
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction and every bench at every corner |
-| Magic | the comparator's layout (`layout/comparator.tcl`) and the LEF of sar_core |
+| Magic | the layouts of the comparator (`layout/comparator.tcl`) and of the top-plate switch and its bootstrap (`layout/bootstrap.tcl`), both on the procedures of `layout/devices.tcl`, and the LEF of sar_core |
 | KLayout (Python module, from PyPI) | the drivers' cells and the assembly of sar_core (`layout/drivers.py`, `layout/sar_core.py`) |
 | xschem | the comparator's schematic and the symbol's test |
 | ngspice with d_cosim, Icarus (iverilog, vvp) | the benches, and the SAR logic beside the extracted block in the carry bench |
 | Yosys | the synthesis check of the SAR logic |
 | OpenVAF | compiling the Verilog-A model |
 | netgen | run by `signoff` |
-| tcllib | the JSON reader that the Magic script uses |
+| tcllib | the JSON reader that the Magic scripts use |
 
 `signoff` is a tested sign-off command that comes with the machine, and the project does not wrap or
 change it. Its last line is the verdict. Only a last line of `SIGNOFF PASS` means signed off.
@@ -77,14 +77,14 @@ at commit 70ca13a:
 | `cadris/study/` | weights, settle, swing, the decoder, the behavioural loop and the linearity bench |
 | `cadris/comparator/` | gm/ID tables, sizing, predictions, proofs and the schematic writer |
 | `cadris/array/` | placement, tiler and netlister of the array, its layout check and its capacitances |
-| `cadris/core/` | the drivers' and switches' sizes, the sar_core netlist, the SAR logic's generator, the settling and carry benches |
+| `cadris/core/` | the drivers', switches' and bootstrap's sizes, the sar_core netlist, the SAR logic's generator, and the settling, carry, track, hold and start-up benches |
 | `cadris/views/` | the symbol, LEF and Verilog-A model generators and the datasheet |
 | `rtl/` | the SAR logic, written by `cadris logic` from the weights file |
 | `views/` | the symbol, LEF and Verilog-A model of sar_core |
 | `data/` | the gm/ID tables, the Pelgrom coefficients and the wiring estimate that the sizing tool reads, each written by the command it names |
 | `tools/` | the offset cross-check, the offset and linearity histograms, the wiring-capacitance reader, the latch time constant of the extracted comparator, the capacitance cross-check, the dynamic-offset level spread, the array's floorplan picture and compile benchmark |
 | `cells/` | the comparator's sizes file, its xschem schematic and SPICE netlist (both written by `make schematic` from the sizes file), the array's netlist (written by `make cdac-update`), and the drivers' sizes file and sar_core's netlist (written by `make size-drivers`) |
-| `layout/` | `comparator.tcl`, the Magic script that draws the comparator, and `drivers.py` and `sar_core.py`, the KLayout scripts of the drivers' cells and of the assembly (the array is drawn by `cadris compile cdac`) |
+| `layout/` | `comparator.tcl` and `bootstrap.tcl`, the Magic scripts that draw the comparator and the top-plate switch with its bootstrap, `devices.tcl`, their shared procedures, and `drivers.py` and `sar_core.py`, the KLayout scripts of the drivers' cells and of the assembly (the array is drawn by `cadris compile cdac`) |
 | `benches/` | ngspice testbenches that `signoff` runs on the extracted netlists |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
 | `tests/` | unit tests; `tests/cases/` holds the inputs that the project wrote, and `tests/faults/` the deliberate test bugs |
@@ -104,30 +104,34 @@ count from the affinity mask, so the budget is measured on two cores:
 
 | step of the log | budget on 2 cores | measured |
 |---|---|---|
-| install (Python packages) | 6 min, with the builds and the unit tests | 0.8 min |
+| install (Python packages) | 6 min, with the builds and the unit tests | 0.5 min |
 | netlists, layouts, window, logic and views | | 0.1 min |
-| unit tests (991) | | 6.8 min |
-| `signoff run` | 2 for DRC, LVS and extraction, 13 for the benches, 5 for linearity, 4 for kickback and dacsettle, 8 for the carry search, 10 for the faults: 42 min | 24.8 min |
+| unit tests (1084) | | 8.2 min |
+| `signoff run` | 2 for DRC, LVS and extraction, 13 for the benches, 5 for linearity, 4 for kickback, dacsettle and track, 8 for the carry search, 10 for the faults: 42 min | 29.4 min |
 | datasheet (`cadris datasheet`, after `signoff run`) | 2 min, with the cross-checks and the proofs | 0.1 min |
 | capacitance cross-check (`tools/caps_formula.py`) | | 0.0 min |
-| offset cross-check (`make cross-check`) | | 0.4 min |
+| offset cross-check (`make cross-check`) | | 0.5 min |
 | proofs of the sizing tool (`make prove`) | | 0.0 min |
-| whole of `.ci/run`, the sum of the lines above | 50 min | 32.9 min |
+| whole of `.ci/run`, the sum of the lines above | 50 min | 38.9 min |
 
-The install, build and unit-test lines take 7.7 min against their 6 min, because the unit tests now
-run the SAR logic in Icarus, the views' comparison in ngspice and the drivers' layout scripts.
+The install, build and unit-test lines take 8.8 min against their 6 min, because the unit tests run
+the SAR logic in Icarus, the views' comparison in ngspice, the drivers' layout scripts, the Magic
+script of the switch and its bootstrap, and the start-up bench's three conversions on a stub. The
+faults take 10.8 min against their 10 min, because the bootstrap fault rebuilds the switch's cells
+and the block and runs the track bench at six corners.
 `signoff run` prints the seconds of each of its checks, and runs some of them side by side:
 
 | check of `signoff run` | what it runs | measured |
 |---|---|---|
-| lock, rebuilt, lef | the locked limits, the committed netlists, window, logic, symbol and LEF | 0 s, 1 s and 1 s |
-| drc, lvs, pex | the comparator, the array and sar_core | 13 s, 18 s and 18 s |
-| spec | tdec, noise, energy, linearity, kickback and dacsettle at six corners, offset with 40 samples at tt and ss_cold and 8 at ss_hot and ff_cold, dynoffset with 8 samples at tt, linearity with 40 samples at tt, the array's layout check, the carry search at tt and one conversion at ss_cold and ss_hot | 1082 s |
-| faults | two half-width offset re-runs, the latch fault, five array faults held to LVS or the layout check, two faults held to row dnl and the weak-driver fault held to row dacsettle | 403 s |
+| lock, rebuilt, lef | the locked limits, the committed netlists, window, logic, symbol and LEF | not applicable, 1 s and 1 s |
+| drc, lvs, pex | the comparator, the array and sar_core | 15 s, 18 s and 18 s |
+| spec | tdec, noise, energy, linearity, kickback, dacsettle and track at six corners, offset with 40 samples at tt and ss_cold and 8 at ss_hot and ff_cold, dynoffset with 8 samples at tt, linearity with 40 samples at tt, the array's layout check, the carry search at tt and one conversion at ss_cold and ss_hot | 1117 s |
+| faults | two half-width offset re-runs, the latch fault, five array faults held to LVS or the layout check, two faults held to row dnl, the weak-driver fault held to row dacsettle and the bootstrap fault held to row track | 648 s |
 
-The times come from one run of `taskset -c 0,1 bash .ci/run` on a clean clone of commit 5ef455e,
-with an empty home folder, while the machine's other cores were idle. The log gives each step as
-`== step: NAME took M min`. The six corners are the five of the specification and ss_cold, the
+The times come from one run of `taskset -c 0,1 bash .ci/run` on a clean clone of commit 566dbfc,
+with an empty home folder, while other work ran on the machine's other cores. The clone had no
+locked specification beside it, so its lock check was not applicable, and `signoff lock` passes in
+the working copy. The log gives each step as `== step: NAME took M min`. The six corners are the five of the specification and ss_cold, the
 crossing of the ranges that the comparator's guide describes. The carry search and its two single
 conversions have no line of their own, because they run inside the spec check. Run by themselves on
 two cores they took 6.8 min (docs/sar_core.md).
