@@ -20,9 +20,8 @@ SYMBOL = ROOT / "views" / "sar_core.sym"
 LEF = ROOT / "views" / "sar_core.lef"
 MODEL = ROOT / "views" / "sar_core.va"
 
-# The carry bench's first edge at tt in the run that the model was written from
-# (signoff run signoff/sar_core.toml --only drc,lvs,pex,spec at commit 5829481)
-CARRY_EDGE = {"vin": -3.4512362637e-3, "code": 511}
+# The carry bench's first edge at tt in the run that the model was written from (the CI run of commit 566dbfc)
+CARRY_EDGE = {"vin": -3.1421703297e-3, "code": 511}
 
 
 def tool(name):

@@ -48,7 +48,7 @@ the inner nets TOPP and TOPN are left as labels, so they give no pin. Everything
 one obstruction for each layer. The command refuses a layout without a label for every port, and a
 LEF whose pins differ from the ports.
 
-The macro is CLASS BLOCK, 176.36 um by 161.42 um. The layout's origin lies 17.40 um right of and
+The macro is CLASS BLOCK, 178.72 um by 162.02 um. The layout's origin lies 17.40 um right of and
 13.70 um above the macro's lower left corner (its ORIGIN). Each pin is the labelled metal shape.
 
 | pins | layer | place | use |
@@ -57,7 +57,7 @@ The macro is CLASS BLOCK, 176.36 um by 161.42 um. The layout's origin lies 17.40
 | BNA1 to BNT | met2 | lines from the driver column into the block, y = 132.0 um to 142.0 um | analog |
 | DPA1 to DNT | met2 | the left edge, x = -17.32 um | signal |
 | VREF | met3 | under the driver column | analog |
-| SAMPLE, VCM | met5 | top edge, over the comparator | signal, analog |
+| SAMPLE, VCM | met3 | top edge, lines of the channel right of the bootstrap | signal, analog |
 | CLK, CLKB, OUTP, OUTN | met3 | right edge | clock, signal |
 | VDD, VSS | met4 | right edge | power, ground |
 
@@ -70,7 +70,8 @@ under a pin or an obstruction. The `rebuilt` check compares `views/sar_core.lef`
 | lef | size, pins on their nets' metal, all metal covered (3 items) |
 | rebuilt | the LEF and the symbol equal the built ones |
 
-Run: `signoff run signoff/sar_core.toml --only lef,rebuilt --out build/views/check` at commit 562ecff.
+Run: the CI run of commit 566dbfc (`taskset -c 0,1 bash .ci/run` on a clean clone), whose sign-off
+passed both checks.
 
 ## Verilog-A model
 
@@ -131,8 +132,9 @@ through its on-resistance to VREF (control low) or VSS (control high). The on-re
 sizing's figures at ss_hot, each stack's resistance near its rail at DC. The circuit's stacks start a
 step in saturation, so its steps take up to about 1.5 times R_on C (see the central block's guide).
 
-The model leaves out the switches' charge injection (about -3.9 mV of common mode and 0.005 LSB of
-differential error, see the central block's guide), the comparator's kickback onto the top plates,
+The model leaves out the switches' charge injection (about -1.86 mV of common mode and 0.002 LSB of
+differential error, see the central block's guide) and their bootstrap, whose gate rises within about
+0.3 ns of SAMPLE, the comparator's kickback onto the top plates,
 the wiring of the block outside the array, and the change of the time constant and offset with the
 corner. Its figures are those of tt.
 
@@ -149,8 +151,8 @@ corner. Its figures are those of tt.
 | t_int_high | 0.9264 ns | the noise bench's T_int, measured at the upper end of the window |
 | t_int_low | 1.4497 ns | fitted to the decision time at +1 mV at the lower end |
 | g_in | 1.369 mS | fitted to the decision time at +1 mV at the upper end |
-| r_switch | 272.7 ohm | top-plate switch at VCM, ss_hot, `cells/drivers.sizes.json` |
-| t_enable_n, t_enable_p | 0.663 ns, 0.955 ns | enables after SAMPLE falls, ss_hot, `cells/drivers.sizes.json` |
+| r_switch | 165.1 ohm | top-plate switch at VCM with its boosted gate, ss_hot, `cells/drivers.sizes.json` |
+| t_enable_n, t_enable_p | 0.677 ns, 0.969 ns | enables after SAMPLE falls, ss_hot, `cells/drivers.sizes.json` |
 | array | per port | `data/cdac_caps.json` |
 | driver resistances | per driver | R_on of each stack at ss_hot, `cells/drivers.sizes.json` |
 
@@ -166,19 +168,18 @@ at the lower end.
 
 ### How it is written
 
-    cadris view model --run build/signoff/views --commit 5829481
+    cadris view model --run build/signoff/sar_core --commit 566dbfc
 
 The command reads the run's `spec/values.csv`, the logs of the tdec and noise benches at tt and the
 run's extracted comparator (`netlists/comparator.spice`), on which it measures the latch in one
 ngspice run of about a minute. It refuses a run folder without those figures, a figure that is not
 a number and decision times that leave no time to regenerate, and writes nothing then. The first
-lines of the model name the command and the run. The committed model comes from
-`signoff run signoff/sar_core.toml --only drc,lvs,pex,spec --out build/signoff/views` at commit
-5829481.
+lines of the model name the command and the run. The committed model comes from the sign-off run
+of the CI run of commit 566dbfc (`taskset -c 0,1 bash .ci/run` on a clean clone).
 
 ### Comparison with the transistor level
 
-    cadris view model --compare --run build/signoff/views
+    cadris view model --compare --run build/signoff/sar_core
 
 The comparison compiles the model and runs it beside the run's extracted comparator on one input at
 tt, with a 10 fF load on each output: +1 mV from a reset state, reversed to -10 mV at 5 ns while CLK
@@ -194,7 +195,7 @@ below and 511 just above.
 | OUTN low, OUTP high at 7.9 ns after the input reversed to -10 mV, both ends | held | held | held | met |
 | both outputs high at 15.9 ns with CLK low, both ends | high | high | high | met |
 | input-referred noise in `.noise`, static case | 0.3064 mV (vn) | 0.3064 mV | 2 % | 0.0 % |
-| code at T(511) = -3.4512 mV | 510 or 511 | 510 | 1 code | met |
+| code at T(511) = -3.1422 mV | 510 or 511 | 511 | 1 code | met |
 
 The decision time against input is printed beside the checks and not judged:
 
@@ -211,8 +212,8 @@ The decision time against input is printed beside the checks and not judged:
 
 Below 1 mV the model is up to 0.085 ns slower, mostly because its offset is the samples' mean
 (-0.058 mV) while the nominal extracted cell trips at about -0.11 mV, so the same input is a smaller
-overdrive for the model. Run: the comparison command above at commit 562ecff, on the run of commit
-5829481.
+overdrive for the model. Run: the comparison command above at commit dc8898e, on the CI run of
+commit 566dbfc.
 
 ### In CI
 
@@ -220,5 +221,5 @@ overdrive for the model. Run: the comparison command above at commit 562ecff, on
 `tests/cases/sar_core_model.sp`. It extracts the comparator of the checkout's own layout with
 `signoff extract signoff/sar_core.toml comparator` into the test's folder and runs the three checks
 of the comparator and the noise check above, then converts once at the carry bench's first edge of
-the named run (-3.4512 mV, codes 510 and 511). A model that doesn't compile or load, a missing
+the named run (-3.1422 mV, codes 510 and 511). A model that doesn't compile or load, a missing
 openvaf, xschem or Magic, or a missed check fails the test. It takes about a minute.
