@@ -151,16 +151,15 @@ def test_garbled_netlist_gives_no_figure(bench):
     assert result.figure("kick_mv") is None, result.output[-2000:]
 
 
-# Hand figure of the common-mode kick at tt. The levels are the sign-off run's (signoff sim
-# signoff/sar_core.toml kickback --corner tt, commit 28abc8d): the plates' common mode at the clock
-# edge, the first-stage tail before the edge and after its first drop, which comes before the drains
-# fall. The top plate's capacitance is the settling bench's at tt, the array's switched capacitance over
-# the sum of its transfers.
-GATE_V = 1.125
-TAIL_RESET_V = 0.786
-TAIL_DROP_V = 0.34
-PLATE_FF = 5786.0
-MEASURED_CM_MV = 14.254
+# Hand figure of the common-mode kick at tt. The levels are the sign-off run's (the CI run of commit
+# 566dbfc, kickback at tt): the plates' common mode at the clock edge, the first-stage tail before the
+# edge and after its first drop, which comes before the drains fall. The top plate's capacitance is the
+# settling bench's at tt, the array's switched capacitance over the sum of its transfers.
+GATE_V = 1.130
+TAIL_RESET_V = 0.782
+TAIL_DROP_V = 0.35
+PLATE_FF = 5716.0
+MEASURED_CM_MV = 14.516
 PAIR = ROOT / "cells" / "comparator.sizes.json"
 
 

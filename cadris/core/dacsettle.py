@@ -30,6 +30,10 @@ SAMPLE_FALL = FIRST_EDGE - HIGH
 CLOCK_EDGE = 20e-12
 CONTROL_EDGE = 100e-12
 TRACK_LEAD = 100e-12
+# SAMPLE starts low, so the top-plate switches' bootstrap charges its capacitor as in a conversion, and
+# the input switches close once SAMPLE is high and the drivers are off
+SAMPLE_RISE = 1e-9
+TRACK_CLOSE = SAMPLE_RISE + 1.5e-9
 
 # Inputs as fractions of the nominal window: near its ends, so the start step is near its largest, and
 # mirrored, so every driver steps both ways
@@ -151,15 +155,16 @@ def deck(data, netlist, header, cases):
               "Vss vss 0 0",
               "Vref vref 0 {vdd}",
               "Vcm vcm 0 {vdd / 2}",
-              f"Vsample sample 0 pwl(0 {{ac_mode > 0.5 ? 0 : vdd}} {SAMPLE_FALL:.4e} {{ac_mode > 0.5 ? 0 : vdd}} "
-              f"{SAMPLE_FALL + CONTROL_EDGE:.4e} 0)",
+              f"Vsample sample 0 pwl(0 0 {SAMPLE_RISE:.4e} 0 {SAMPLE_RISE + CONTROL_EDGE:.4e} {{ac_mode > 0.5 ? 0 : vdd}} "
+              f"{SAMPLE_FALL:.4e} {{ac_mode > 0.5 ? 0 : vdd}} {SAMPLE_FALL + CONTROL_EDGE:.4e} 0)",
               f"Vclk clk 0 pulse(0 {{vdd}} {FIRST_EDGE:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {HIGH:.4e} {PERIOD:.4e})",
               f"Vclkb clkb 0 pulse({{vdd}} 0 {FIRST_EDGE:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {HIGH:.4e} {PERIOD:.4e})",
               "",
               "* Ideal input sampling switches of the bench, standing in for the converter's own; they open",
               "* before SAMPLE falls. ngspice's switch reads open in .ac whatever its state, so for .ac an",
               "* ideal resistor of the bench holds each bottom plate at its start level instead.",
-              f"Vtrack track 0 pwl(0 1 {SAMPLE_FALL - TRACK_LEAD:.4e} 1 {SAMPLE_FALL:.4e} 0)",
+              f"Vtrack track 0 pwl(0 0 {TRACK_CLOSE:.4e} 0 {TRACK_CLOSE + CONTROL_EDGE:.4e} 1 {SAMPLE_FALL - TRACK_LEAD:.4e} 1 "
+              f"{SAMPLE_FALL:.4e} 0)",
               ".model track_switch sw vt=0.5 vh=0 ron=1m roff=1e12"]
     for port in bottoms:
         name = port.lower()
