@@ -139,6 +139,29 @@ def allowances(data):
 
 # Deck
 
+def transfer_lines(names):
+    """Control lines of the .ac transfers from each bottom plate's source to the floating top plates.
+
+    SAMPLE and CLK are low. One reset serves every source, because a reset re-reads the netlist, which
+    takes a second or two.
+    """
+    return ["* Transfer from each bottom plate to the floating top plates, SAMPLE low, CLK low",
+            "alterparam ac_mode = 1",
+            "reset",
+            f"foreach source {' '.join(f'vin_{name}' for name in names)}",
+            "  alter $source acmag = 1",
+            f"  ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+            f"  let p = real(v(xdut.{TOPS[0]}))",
+            f"  let n = real(v(xdut.{TOPS[1]}))",
+            '  echo "transfer $source"',
+            "  print p",
+            "  print n",
+            "  alter $source acmag = 0",
+            "  destroy all",
+            "end",
+            "alterparam ac_mode = 0"]
+
+
 def deck(data, netlist, header, cases):
     bottoms, controls = core_ports(data)
     start = start_levels(data)
@@ -203,23 +226,7 @@ def deck(data, netlist, header, cases):
               "set wr_singlescale",
               "set wr_vecnames",
               "option numdgt=12",
-              "",
-              "* Transfer from each bottom plate to the floating top plates, SAMPLE low, CLK low. One reset",
-              "* serves every source, because a reset re-reads the netlist, which takes a second or two.",
-              "alterparam ac_mode = 1",
-              "reset",
-              f"foreach source {' '.join(f'vin_{port.lower()}' for port in bottoms)}",
-              "  alter $source acmag = 1",
-              f"  ac lin 1 {AC_HZ:g} {AC_HZ:g}",
-              f"  let p = real(v(xdut.{TOPS[0]}))",
-              f"  let n = real(v(xdut.{TOPS[1]}))",
-              '  echo "transfer $source"',
-              "  print p",
-              "  print n",
-              "  alter $source acmag = 0",
-              "  destroy all",
-              "end",
-              "alterparam ac_mode = 0"]
+              ""] + transfer_lines([port.lower() for port in bottoms])
     for index, (vin, steps) in enumerate(cases, 1):
         moved = {port for changed in steps for port in changed}
         lines += ["",
@@ -456,23 +463,33 @@ def dacsettle_command(args):
     return 0
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="dacsettle", description="settling of sar_core's top plates after each driver step")
+def bench_parser(prog, description):
+    """Command line of a bench on the extracted sar_core: the run's netlist, header and folder, and the weights."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
     parser.add_argument("--netlist", required=True, help="netlist with .subckt sar_core ($SIGNOFF_NETLIST)")
     parser.add_argument("--header", required=True, help="models, temperature and .param vdd of the run ($SIGNOFF_HEADER)")
     parser.add_argument("--work", required=True, help="folder for the deck, its log and waveforms ($SIGNOFF_DIR)")
     parser.add_argument("--weights", required=True, help="weights file")
-    parser.add_argument("--inputs", type=float, nargs="+", default=list(INPUTS),
-                        help=f"inputs as fractions of the nominal window, each a conversion (default: {' '.join(map(str, INPUTS))})")
-    args = parser.parse_args(argv)
+    return parser
+
+
+def run_bench(prog, command, args):
+    """Run a bench's command; a bad input or file stops it with one line and status 2."""
     try:
-        return dacsettle_command(args)
+        return command(args)
     except InputError as error:
-        print(f"dacsettle: {error}", file=sys.stderr)
+        print(f"{prog}: {error}", file=sys.stderr)
         return 2
     except OSError as error:
-        print(f"dacsettle: {error.filename or ''}: {error.strerror}", file=sys.stderr)
+        print(f"{prog}: {error.filename or ''}: {error.strerror}", file=sys.stderr)
         return 2
+
+
+def main(argv=None):
+    parser = bench_parser("dacsettle", "settling of sar_core's top plates after each driver step")
+    parser.add_argument("--inputs", type=float, nargs="+", default=list(INPUTS),
+                        help=f"inputs as fractions of the nominal window, each a conversion (default: {' '.join(map(str, INPUTS))})")
+    return run_bench("dacsettle", dacsettle_command, parser.parse_args(argv))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 """Hold bench"""
 
-import argparse
 import json
 import math
 import sys
@@ -63,22 +62,10 @@ def hold_command(args):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="hold", description="drift of sar_core's floating top plates while every driver holds its start level")
-    parser.add_argument("--netlist", required=True, help="netlist with .subckt sar_core ($SIGNOFF_NETLIST)")
-    parser.add_argument("--header", required=True, help="models, temperature and .param vdd of the run ($SIGNOFF_HEADER)")
-    parser.add_argument("--work", required=True, help="folder for the deck, its log and waveforms ($SIGNOFF_DIR)")
-    parser.add_argument("--weights", required=True, help="weights file")
+    parser = dacsettle.bench_parser("hold", "drift of sar_core's floating top plates while every driver holds its start level")
     parser.add_argument("--inputs", type=float, nargs="+", default=list(INPUTS),
                         help=f"inputs as fractions of the nominal window (default: {' '.join(map(str, INPUTS))})")
-    args = parser.parse_args(argv)
-    try:
-        return hold_command(args)
-    except InputError as error:
-        print(f"hold: {error}", file=sys.stderr)
-        return 2
-    except OSError as error:
-        print(f"hold: {error.filename or ''}: {error.strerror}", file=sys.stderr)
-        return 2
+    return dacsettle.run_bench("hold", hold_command, parser.parse_args(argv))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 """Track bench"""
 
-import argparse
 import json
 import math
 import sys
@@ -9,9 +8,9 @@ from pathlib import Path
 import numpy as np
 
 from cadris.array import cdac
-from cadris.core.dacsettle import (CELL, CONTROL_EDGE, HIGH, MAX_STEP, PERIOD, TIME_STEP, TOPS, TRACK_LEAD, check_ports,
-                                   core_ports, expected, lsb_volts, parse_transfers, plan, read_waveform, run, side_of,
-                                   start_levels)
+from cadris.core.dacsettle import (CELL, CONTROL_EDGE, HIGH, MAX_STEP, PERIOD, TIME_STEP, TOPS, TRACK_LEAD, bench_parser,
+                                   check_ports, core_ports, expected, lsb_volts, parse_transfers, plan, read_waveform,
+                                   run, run_bench, side_of, start_levels, transfer_lines)
 from cadris.files import InputError, write_atomic
 from cadris.study.linearity import header_vdd
 
@@ -41,7 +40,6 @@ GRID = 10e-12
 SOURCE_OHM = 50
 VCM_OHM = 50
 SWITCH_OHM = 20
-AC_HZ = 1e6
 BIAS_OHM = 1e9
 
 SETTLED_LSB = 0.1
@@ -141,23 +139,7 @@ def deck(data, netlist, header, cases):
               "set wr_singlescale",
               "set wr_vecnames",
               "option numdgt=12",
-              "",
-              "* Transfers from each bottom plate, SAMPLE low, CLK low. One reset serves every source, because",
-              "* a reset re-reads the netlist.",
-              "alterparam ac_mode = 1",
-              "reset",
-              f"foreach source {' '.join(f'vin_{name}' for name in names)}",
-              "  alter $source acmag = 1",
-              f"  ac lin 1 {AC_HZ:g} {AC_HZ:g}",
-              f"  let p = real(v(xdut.{TOPS[0]}))",
-              f"  let n = real(v(xdut.{TOPS[1]}))",
-              '  echo "transfer $source"',
-              "  print p",
-              "  print n",
-              "  alter $source acmag = 0",
-              "  destroy all",
-              "end",
-              "alterparam ac_mode = 0"]
+              ""] + transfer_lines(names)
     for case, (first, second, ends) in enumerate(cases, 1):
         lines += ["",
                   f"* Case {case}",
@@ -304,22 +286,10 @@ def track_command(args):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="track", description="top plates of sar_core after a full-scale input step between two conversions")
-    parser.add_argument("--netlist", required=True, help="netlist with .subckt sar_core ($SIGNOFF_NETLIST)")
-    parser.add_argument("--header", required=True, help="models, temperature and .param vdd of the run ($SIGNOFF_HEADER)")
-    parser.add_argument("--work", required=True, help="folder for the deck, its log and waveforms ($SIGNOFF_DIR)")
-    parser.add_argument("--weights", required=True, help="weights file")
+    parser = bench_parser("track", "top plates of sar_core after a full-scale input step between two conversions")
     parser.add_argument("--step", type=float, default=STEP,
                         help=f"each input as a fraction of the nominal window, between 0 and 1 (default {STEP:g})")
-    args = parser.parse_args(argv)
-    try:
-        return track_command(args)
-    except InputError as error:
-        print(f"track: {error}", file=sys.stderr)
-        return 2
-    except OSError as error:
-        print(f"track: {error.filename or ''}: {error.strerror}", file=sys.stderr)
-        return 2
+    return run_bench("track", track_command, parser.parse_args(argv))
 
 
 if __name__ == "__main__":
