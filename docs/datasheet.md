@@ -11,7 +11,7 @@ sampling switches and the SAR logic around it. A conversion takes 11 decisions, 
 subtracts 34 LSB. The full scale is +-1.6879 V differential at VREF = 1.8 V,
 0.937729 of VREF.
 
-The figures come from `signoff run signoff/sar_core.toml` at commit 566dbfc (given with --commit). The run's verdict is OPEN.
+The figures come from `signoff run signoff/sar_core.toml` at commit edfbfab (given with --commit). The run's verdict is OPEN.
 
 ## Ports
 
@@ -130,7 +130,7 @@ Row sndr is not measured: the run holds no value.
 | cdac_unshielded | largest length of one top-plate strap without VSS on both sides and beneath, its exit past the last unit excepted | at most 0 um | 0 | tt | 0 | met |
 | dnl_mismatch | row 5 with capacitor mismatch: largest \|DNL\| of the extracted array, every sample | at most 0.5 LSB | 0.2211 | tt sample 26 | +0.2789 | met |
 | inl_mismatch | row 6 with capacitor mismatch: largest \|INL\| of the extracted array, endpoint fit, every sample | at most 1 LSB | 0.1227 | tt sample 9 | +0.8773 | met |
-| dacsettle | settling of the top plates before every decision: least margin of the error against q(k)/2 - 0.5 LSB, at least 0.1 LSB (review E1) | at least 0 LSB | 0.05626 | ff_cold | +0.05626 | met |
+| dacsettle | settling of the top plates before every decision: least margin of the error against q(k)/2 - 0.5 LSB, at least 0.1 LSB (review E1) | at least 0 LSB | 0.03852 | ff_cold | +0.03852 | met |
 | carry_ss_cold | one conversion on the loop's edge where decision 1 flips ends with a readable code, one of the two codes around the edge | at most 0 codes | 0 | ss_cold | 0 | met |
 | carry_timing | least time from a change of a driver control to the next rising CLK edge, over one conversion | at least 1 ns | 12.12 | ss_hot | +11.12 | met |
 | carry_order | least time from a decision becoming valid, or its default at the falling CLK edge, to the change of the controls that it sets | at least 0 ns | 0.9524 | ss_hot | +0.9524 | met |
@@ -159,7 +159,7 @@ plates in one decision.
 | largest DNL (LSB) | at most 0.5 LSB | 0.09142 | 0.07588 | 0.1115 | 0.09142 | 0.09142 | 0.07588 |
 | largest INL (LSB) | at most 1 LSB | 0.05402 | 0.04479 | 0.06573 | 0.05402 | 0.05402 | 0.04479 |
 | SNDR (dB) |  | not measured | not measured | not measured | not measured | not measured | not measured |
-| settling margin (LSB) | at least 0 LSB | 0.06338 | 0.06997 | 0.05626 | 0.06195 | 0.06507 | 0.06919 |
+| settling margin (LSB) | at least 0 LSB | 0.04838 | 0.0591 | 0.03852 | 0.0467 | 0.04999 | 0.05274 |
 | kickback (mV) | at most 0.5 mV | 0.7244 (unmet) | 0.7338 (unmet) | 0.608 (unmet) | 0.4911 | 0.8266 (unmet) | 0.3377 |
 
 ## Offset
@@ -170,7 +170,7 @@ The offset histogram holds the offset of each of the 40 mismatch samples at tt, 
 testbench's logs of the run give it.
 The shift histogram holds each sample's shift of its trip point across the traced common-mode window
 (row cm_shift).
-Run: `signoff run signoff/sar_core.toml` at commit 566dbfc.
+Run: `signoff run signoff/sar_core.toml` at commit edfbfab.
 
 ## Linearity
 
@@ -180,7 +180,7 @@ DNL and INL of every code at tt, endpoint fit. The datasheet computes them with 
 decoder from the capacitances that the run's linearity bench measured (`build/signoff/sar_core/spec/linearity/tt/caps.json`), and their largest
 values, 0.09142 LSB and 0.05402 LSB, equal the run's rows dnl and inl at tt.
 No code is missing.
-Run: `signoff run signoff/sar_core.toml` at commit 566dbfc.
+Run: `signoff run signoff/sar_core.toml` at commit edfbfab.
 
 ## Output spectrum
 
@@ -190,7 +190,7 @@ The spectrum of the SNDR run at tt: a coherent sine of 4096 points and 1021 cycl
 -0.50 dBFS, with the specification's comparator noise at every decision from the bench's seed. The datasheet converts it
 again with the product's loop on the run's tt capacitances, and its SNDR, 59.766 dB, equals the run's row sndr at tt.
 The SFDR is 82.2 dB. Frequencies assume one conversion every 208 ns.
-Run: `signoff run signoff/sar_core.toml` at commit 566dbfc.
+Run: `signoff run signoff/sar_core.toml` at commit edfbfab.
 
 ## Common-mode window
 
@@ -198,7 +198,7 @@ Run: `signoff run signoff/sar_core.toml` at commit 566dbfc.
 
 After sampling, the monotonic groups lift both top plates to 0.6261 of VDD, and each monotonic step
 lowers them again, to 0.4992 of VDD before the last decision. The comparator's offset, decision
-time and energy are held at both ends of that window. Run: `cadris swing build/w10.json` (`build/w10.swing.json`) at commit 566dbfc.
+time and energy are held at both ends of that window. Run: `cadris swing build/w10.json` (`build/w10.swing.json`) at commit edfbfab.
 
 ## Floorplan
 
@@ -206,7 +206,7 @@ time and energy are held at both ends of that window. Run: `cadris swing build/w
 
 The block measures 178.72 um x 162.02 um, and the run's `sar_core.area_um2` is 28955 um2.
 The drivers stand in a column left of the array, and the comparator with its top-plate switches right of
-it. The outlines are read from `build/gds/sar_core.gds`, built by `make layout` at commit 566dbfc.
+it. The outlines are read from `build/gds/sar_core.gds`, built by `make layout` at commit edfbfab.
 
 ## Sign-off checks
 
