@@ -176,10 +176,8 @@ its `header.spice` and `cells.spice`), cut to the +0.9 conversion up to decision
 with ngspice on one thread. In the copy, SAMPLE is low for the first nanosecond, so the bootstrap
 is charged before sampling as in a converter, and G stands at VCM + 0.85 VDD when SAMPLE falls. Each
 time runs from SAMPLE's fall through VDD/2 to the signal's crossing of VDD/2. The switches are taken
-as open once G falls below VCM + 0.6 V, 0.39 ns before enable_n rises. At commit 566dbfc the
-bench's own deck held SAMPLE high from its start, so G stood at 1.61 V and the switches opened at
-0.20 ns, and the other three rows were the same in both decks. Since commit edfbfab the bench starts
-with SAMPLE low for the first nanosecond, as the copy does.
+as open once G falls below VCM + 0.6 V, 0.39 ns before enable_n rises. The bench itself starts
+with SAMPLE low for the first nanosecond as well, from commit edfbfab on.
 
 ### Top-plate switch
 
@@ -215,8 +213,8 @@ input moves by its full range between two samples. The plate must come back to V
 (0.28 mV on the top plate) within one 16 ns period, which leaves the second period of sampling to the
 input's own tracking. A transient of both switches, the bootstrap and the enables' inverters, with
 the kick on both plates, measures that time at ss_hot and ss_cold, and the slower of the two sets the
-switch's width. The boosted NMOS is slower at ss_hot (125 C lowers its mobility) than at ss_cold,
-where the transmission gates were slowest. The capacitor starts at four times the capacitance
+switch's width. The boosted NMOS is slower at ss_hot (125 C lowers its mobility) than at ss_cold.
+The capacitor starts at four times the capacitance
 estimated on G and grows until G reaches VCM + 0.82 VDD at the worst corner. The sizing also runs the
 transient at tt, ff_cold, sf and fs, and it refuses sizes whose G falls below VCM + 0.8 VDD, whose
 switches open (G below VCM plus the switch's threshold, less 0.1 V) less than 0.2 ns before the NMOS
@@ -236,7 +234,6 @@ These are the figures of `cadris size drivers --jobs 6`, whose output was commit
 sizing runs the kit's models by process, supply and temperature, without the corner's resistor and
 capacitor variant. The least margins are at ff_cold: the switches open 0.210 ns before the NMOS
 enable against the sizing's 0.2 ns, and the cascode's source rises 0.082 V above VDD against 0.1 V.
-The first release's transmission gates measured 3.1 kOhm at VCM + 20 mV at ss_cold.
 
 When the switches open, each one's channel charge follows its threshold, and about half of it goes to
 the plate. By hand, the kit's threshold sigma of the switch (3.94 mV) times its gate capacitance at
@@ -283,9 +280,7 @@ after the input switches close at which the two runs differ by more than 0.1 LSB
 are still settling at its decision 8 ns earlier. The switches' own settling after the kick is the
 sizing's figure above, 13.22 ns at ss_hot and 10.70 ns at ss_cold.
 
-The first release's transmission gates read 62.06 LSB at ss_cold on this bench (TOPP 161 mV from VCM
-when the input switches opened) and 0.003 LSB at tt (`signoff sim signoff/sar_core.toml track` at
-5dbd210 with the bench of 26ebbf8). The fault bootstrap_cap_small shrinks the capacitor to 2 um x 2 um
+The fault bootstrap_cap_small shrinks the capacitor to 2 um x 2 um
 so the gate sees little more than VDD, and row track must fail, which every `signoff run` checks.
 
 Note that the comparator's clock matters. With CLK held low through both conversions, as the second
@@ -302,8 +297,8 @@ The hold testbench, `cadris/core/hold.py`, samples +-0.98 of the window, lets ev
 start level and holds the floating plates until the last decision. A full-scale residue then sits
 above VDD on one plate. At ff, 1.98 V and 125 C (`signoff sim signoff/crossings.toml hold --corner
 ff_hot`) the differential value drifts by 0.0023 LSB at f6f7119, below the 0.014 LSB that the
-bench's own 1 GOhm bias resistors draw, against 18.2 LSB with the transmission gates (5dbd210 with the
-bench of 9d957a4), whose PMOS drain junctions conducted into their well.
+bench's own 1 GOhm bias resistors draw. The switches are NMOS only, so no drain junction
+conducts into a well when a plate sits above VDD.
 
 The start-up testbench, `cadris/core/startup.py` with `benches/startup.sp`, ramps VDD, VREF and VCM
 from 0 in 400 ns, releases the logic's reset, and converts three inputs in the middle of codes 700,
@@ -312,9 +307,7 @@ ss_cold` at f6f7119, 8 minutes on one core). It gives 512, 300 and 700. The seco
 conversions are exact. The first is not valid, because the logic holds SAMPLE high from its reset
 during the ramp, so the bootstrap never charged its capacitor before the first sample, and the
 switches stayed open through it. At tt the same case gives 673, 300 and 700 (`--corner tt`, same
-commit). The transmission gates gave 694, 357 and 643 at ss_cold (the same command at 5dbd210 with
-the bench of 73e8c28): a first conversion 6 codes low, and then the previous sample left in the next.
-SAMPLE must therefore be low for a period after the supplies come up, which the logic can do in its
+commit). SAMPLE must therefore be low for a period after the supplies come up, which the logic can do in its
 reset, and until it does the first conversion after power-up is not valid.
 
 ## Layout
@@ -466,8 +459,7 @@ of the same run). The N side gives 5714 fF.
 The gate-drain capacitance alone gives about half of the measured peak. With the tail's part the hand
 figure is 5 % below the measurement. The test `test_hand_common_mode_kick` in
 `tests/test_kickback_bench.py` works the figure out the same way and holds it within 15 % of the
-measurement. It still takes the levels, the plate and the peak of commit 28abc8d, on the design
-before the bootstrapped switches (1.125 V, 0.786 V, 0.34 V, 5786 fF and 14.25 mV).
+measurement, with the same levels, plate and peak as the table.
 
 ## Settling
 
@@ -552,26 +544,22 @@ step is slow there. At every corner the error at decisions 7 to 11 lies between 
 TOPP - TOPN and not the rest of a step. Where the allowance is the 0.1 LSB floor, from decision 9
 on, this offset sets the margin. It comes with the opening of the switches and the start step. In
 copies of the CI run of commit 566dbfc's settling decks with the input at zero and SAMPLE low for
-the first nanosecond, cut to decision 1 as under Enables, the zero input lies 0.050 LSB above the
-level that the transfers give at decision 1 at tt. With SAMPLE high from the start, as that commit's
-bench had it, the bootstrap was never charged, G fell from near VDD (1.77 V at tt) rather than from
-VCM + 0.84 VDD, and the offset was 0.036 LSB at tt, 0.037 LSB at ff_cold and 0.028 LSB at ss_hot.
-The bench of commit 566dbfc gave least margins 0.011 LSB to 0.018 LSB above the ones in the table
-(+0.056 LSB at ff_cold, +0.063 LSB at tt, +0.070 LSB at ss_hot).
+the first nanosecond, as the bench now has it, cut to decision 1 as under Enables, the zero input
+lies 0.050 LSB above the level that the transfers give at decision 1 at tt.
 
 The PMOS enable follows the NMOS enable, and the pull-down stacks lead by 0.13 ns to 0.29 ns. The
 table gives both top plates of the +0.9 conversion up to decision 1 (the -0.9 conversion mirrors
-it), from copies of the bench's decks at tt, ss_hot and ff_cold in the CI run of commit 566dbfc,
-cut as under Enables but with SAMPLE high from the start, as that commit's bench had it.
+it), from copies of the bench's decks at tt, ss_hot and ff_cold in the CI run of commit edfbfab,
+cut to decision 1 at 48 ns and run with ngspice on one thread.
 
 | corner | VDD (V) | enable_n, enable_p after SAMPLE (ns) | high plate, peak and level before decision 1 (V) | low plate, lowest and level before decision 1 (V) |
 |---|---|---|---|---|
-| tt | 1.80 | 0.47, 0.66 | 1.833, 1.833 | 0.404, 0.430 |
-| ss_hot | 1.62 | 0.66, 0.95 | 1.666, 1.660 | 0.380, 0.380 |
-| ff_cold | 1.98 | 0.36, 0.49 | 2.000, 2.000 | 0.421, 0.481 |
+| tt | 1.80 | 0.47, 0.66 | 1.832, 1.832 | 0.404, 0.429 |
+| ss_hot | 1.62 | 0.66, 0.95 | 1.665, 1.659 | 0.379, 0.380 |
+| ff_cold | 1.98 | 0.36, 0.49 | 1.999, 1.999 | 0.420, 0.480 |
 
 At this input the high plate's level lies above VDD at every corner of the table, by 20 mV to 40 mV,
-and at ss_hot TOPN peaks 6 mV above its level and 46 mV above VDD. That forward-biases no junction,
+and at ss_hot TOPN peaks 6 mV above its level and 45 mV above VDD. That forward-biases no junction,
 because the top plates meet only the switches' NMOS drains, the comparator's input gates and the
 capacitors. At tt and ff_cold the low plate passes 25 mV and 60 mV below its level on the way down,
 well inside the rails.
