@@ -270,9 +270,11 @@ differences, in the LSB that the run's own `.ac` transfers give.
 | ff_hot_low (crossing) | 0.0008 | +0.249 | -0.191, -0.190 | 14.95 |
 | ss_hot_rc_low (crossing) | 0.0063 | +0.244 | -0.464, -0.460 | 15.01 |
 | ff_cold_rc_high (crossing) | 0.0012 | +0.249 | -0.026, -0.026 | 7.89 |
+| ff_hot (crossing) | 0.0015 | +0.249 | -0.076, -0.076 | 14.88 |
 
 The six corners are from the CI run of commit 566dbfc (`taskset -c 0,1 bash .ci/run` on a clean
-clone), the crossings from `signoff sim signoff/crossings.toml track --corner NAME` at 566dbfc. The
+clone), the crossings from `signoff sim signoff/crossings.toml track --corner NAME` at 566dbfc, and
+ff_hot at 4b713c4. The
 plates' distance from VCM, the same on both plates, is the common-mode kick of the comparator's last
 decision before SAMPLE falls, which the switches are still taking out. settle_ns is the last time
 after the input switches close at which the two runs differ by more than 0.1 LSB. Where it is near
