@@ -106,30 +106,28 @@ count from the affinity mask, so the budget is measured on two cores:
 |---|---|---|
 | install (Python packages) | 6 min, with the builds and the unit tests | 0.5 min |
 | netlists, layouts, window, logic and views | | 0.1 min |
-| unit tests (1084) | | 8.2 min |
-| `signoff run` | 2 for DRC, LVS and extraction, 13 for the benches, 5 for linearity, 4 for kickback, dacsettle and track, 8 for the carry search, 10 for the faults: 42 min | 29.4 min |
+| unit tests (1089) | | 5.7 min |
+| `signoff run` | 2 for DRC, LVS and extraction, 13 for the benches, 5 for linearity, 4 for kickback, dacsettle and track, 8 for the carry search, 10 for the faults: 42 min | 20.8 min |
 | datasheet (`cadris datasheet`, after `signoff run`) | 2 min, with the cross-checks and the proofs | 0.1 min |
 | capacitance cross-check (`tools/caps_formula.py`) | | 0.0 min |
-| offset cross-check (`make cross-check`) | | 0.5 min |
+| offset cross-check (`make cross-check`) | | 0.4 min |
 | proofs of the sizing tool (`make prove`) | | 0.0 min |
-| whole of `.ci/run`, the sum of the lines above | 50 min | 38.9 min |
+| whole of `.ci/run`, the sum of the lines above | 50 min | 27.6 min |
 
-The install, build and unit-test lines take 8.8 min against their 6 min, because the unit tests run
+The install, build and unit-test lines take 6.3 min against their 6 min, because the unit tests run
 the SAR logic in Icarus, the views' comparison in ngspice, the drivers' layout scripts, the Magic
-script of the switch and its bootstrap, and the start-up bench's three conversions on a stub. The
-faults take 10.8 min against their 10 min, because the bootstrap fault rebuilds the switch's cells
-and the block and runs the track bench at six corners.
+script of the switch and its bootstrap, and the start-up bench's three conversions on a stub.
 `signoff run` prints the seconds of each of its checks, and runs some of them side by side:
 
 | check of `signoff run` | what it runs | measured |
 |---|---|---|
-| lock, rebuilt, lef | the locked limits, the committed netlists, window, logic, symbol and LEF | not applicable, 1 s and 1 s |
-| drc, lvs, pex | the comparator, the array and sar_core | 15 s, 18 s and 18 s |
-| spec | tdec, noise, energy, linearity, kickback, dacsettle and track at six corners, offset with 40 samples at tt and ss_cold and 8 at ss_hot and ff_cold, dynoffset with 8 samples at tt, linearity with 40 samples at tt, the array's layout check, the carry search at tt and one conversion at ss_cold and ss_hot | 1117 s |
-| faults | two half-width offset re-runs, the latch fault, five array faults held to LVS or the layout check, two faults held to row dnl, the weak-driver fault held to row dacsettle and the bootstrap fault held to row track | 648 s |
+| lock, rebuilt, lef | the locked limits, the committed netlists, window, logic, symbol and LEF | not applicable, 0 s and 1 s |
+| drc, lvs, pex | the comparator, the array and sar_core | 10 s, 8 s and 8 s |
+| spec | tdec, noise, energy, linearity, kickback, dacsettle and track at six corners, offset with 40 samples at tt and ss_cold and 8 at ss_hot and ff_cold, dynoffset with 8 samples at tt, linearity with 40 samples at tt, the array's layout check, the carry search at tt and one conversion at ss_cold and ss_hot | 861 s |
+| faults | two half-width offset re-runs, the latch fault, five array faults held to LVS or the layout check, two faults held to row dnl, the weak-driver fault held to row dacsettle and the bootstrap fault held to row track | 385 s |
 
-The times come from one run of `taskset -c 0,1 bash .ci/run` on a clean clone of commit 566dbfc,
-with an empty home folder, while other work ran on the machine's other cores. The clone had no
+The times come from one run of `taskset -c 0,1 bash .ci/run` on a clean clone of commit f26ef4c,
+with an empty home folder, while short ngspice runs went on at times on the machine's other cores. The clone had no
 locked specification beside it, so its lock check was not applicable, and `signoff lock` passes in
 the working copy. The log gives each step as `== step: NAME took M min`. The six corners are the five of the specification and ss_cold, the
 crossing of the ranges that the comparator's guide describes. The carry search and its two single
