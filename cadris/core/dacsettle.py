@@ -162,6 +162,35 @@ def transfer_lines(names):
             "alterparam ac_mode = 0"]
 
 
+def dut_lines(names, controls):
+    """sar_core with its bottom plates on names, the output loads, the floating plates' DC level for .ac,
+    and the control section up to the transfers."""
+    nodes = names + ["vcm", "vref", "sample"] + [control.lower() for control in controls]
+    nodes += ["clk", "clkb", "outp", "outn", "vdd", "vss"]
+    return [f"Xdut {' '.join(nodes)} {CELL}",
+            "",
+            "* Load of a logic gate and its wire on each output",
+            "Cloadp outp vss 10f",
+            "Cloadn outn vss 10f",
+            "",
+            "* Ideal resistors of the bench give the floating top plates a DC level for .ac",
+            f"Rbiasp xdut.{TOPS[0]} vcm {BIAS_OHM:g}",
+            f"Rbiasn xdut.{TOPS[1]} vcm {BIAS_OHM:g}",
+            "",
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=12",
+            ""] + transfer_lines(names)
+
+
+def check_inputs(inputs):
+    """Each input a fraction of the window strictly inside it."""
+    for fraction in inputs:
+        if not math.isfinite(fraction) or not -1 < fraction < 1:
+            raise InputError(f"--inputs {fraction:g}: an input must lie inside the window, between -1 and 1")
+
+
 def deck(data, netlist, header, cases):
     bottoms, controls = core_ports(data)
     start = start_levels(data)
@@ -209,24 +238,7 @@ def deck(data, netlist, header, cases):
                          f"{{m_{port.lower()} > 0.5 ? {start[port]} * vdd : {1 - start[port]} * vdd}})")
         else:
             lines.append(f"V{control.lower()} {control.lower()} 0 {level}")
-    nodes = [port.lower() for port in bottoms] + ["vcm", "vref", "sample"] + [control.lower() for control in controls]
-    nodes += ["clk", "clkb", "outp", "outn", "vdd", "vss"]
-    lines += ["",
-              f"Xdut {' '.join(nodes)} {CELL}",
-              "",
-              "* Load of a logic gate and its wire on each output",
-              "Cloadp outp vss 10f",
-              "Cloadn outn vss 10f",
-              "",
-              "* Ideal resistors of the bench give the floating top plates a DC level for .ac",
-              f"Rbiasp xdut.{TOPS[0]} vcm {BIAS_OHM:g}",
-              f"Rbiasn xdut.{TOPS[1]} vcm {BIAS_OHM:g}",
-              "",
-              ".control",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "option numdgt=12",
-              ""] + transfer_lines([port.lower() for port in bottoms])
+    lines += [""] + dut_lines([port.lower() for port in bottoms], controls)
     for index, (vin, steps) in enumerate(cases, 1):
         moved = {port for changed in steps for port in changed}
         lines += ["",
@@ -404,9 +416,7 @@ def group_taus(data, results):
 def dacsettle_command(args):
     work = Path(args.work)
     (work / RECORD).unlink(missing_ok=True)
-    for fraction in args.inputs:
-        if not math.isfinite(fraction) or not -1 < fraction < 1:
-            raise InputError(f"--inputs {fraction:g}: an input must lie inside the window, between -1 and 1")
+    check_inputs(args.inputs)
     data, _ = cdac.read_weights(args.weights)
     print(f"dacsettle: {args.netlist} with {args.header}; SAMPLE falls at {SAMPLE_FALL * 1e9:g} ns, decisions every "
           f"{settle.PERIOD_NS:g} ns from {FIRST_EDGE * 1e9:g} ns, drivers step {STEP_DELAY * 1e9:g} ns after each")

@@ -1,7 +1,6 @@
 """Hold bench"""
 
 import json
-import math
 import sys
 from pathlib import Path
 
@@ -43,9 +42,7 @@ def measure(data, netlist, header, work, weights, inputs):
 def hold_command(args):
     work = Path(args.work)
     (work / RECORD).unlink(missing_ok=True)
-    for fraction in args.inputs:
-        if not math.isfinite(fraction) or not -1 < fraction < 1:
-            raise InputError(f"--inputs {fraction:g}: an input must lie inside the window, between -1 and 1")
+    dacsettle.check_inputs(args.inputs)
     data, _ = cdac.read_weights(args.weights)
     vref, lsb, results, (first, last) = measure(data, args.netlist, args.header, work, args.weights, args.inputs)
     print(f"hold: VREF {vref:g} V, one LSB moves the top plates by {lsb * 1e3:.4f} mV; every driver holds its start "

@@ -230,7 +230,8 @@ def main(argv=None):
     parser.add_argument("--ramp-ns", default=f"{RAMP_NS:g}", help=f"time of the supply ramp from 0 V (default {RAMP_NS:g})")
     parser.add_argument("--rtl", default=carry.RTL, help="SAR logic, compiled by iverilog into the work folder")
     parser.add_argument("--deck", default=DECK, help="deck of the three conversions")
-    try:
+
+    def command(argv):
         # Remove a stale record first, even when the rest of the command line is bad
         early = Parser(add_help=False)
         early.add_argument("--work")
@@ -238,13 +239,8 @@ def main(argv=None):
         if known.work:
             (Path(known.work) / RECORD).unlink(missing_ok=True)
         return startup_command(parser.parse_args(argv))
-    except InputError as error:
-        print(f"startup: {error}", file=sys.stderr)
-        return 2
-    except OSError as error:
-        print(f"startup: {error.filename or ''}: {error.strerror}", file=sys.stderr)
-        return 2
 
+    return dacsettle.run_bench("startup", command, argv)
 
 if __name__ == "__main__":
     sys.exit(main())

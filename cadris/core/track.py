@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 
 from cadris.array import cdac
-from cadris.core.dacsettle import (CELL, CONTROL_EDGE, HIGH, MAX_STEP, PERIOD, TIME_STEP, TOPS, TRACK_LEAD, bench_parser,
-                                   check_ports, core_ports, expected, lsb_volts, parse_transfers, plan, read_waveform,
-                                   run, run_bench, side_of, start_levels, transfer_lines)
+from cadris.core.dacsettle import (CONTROL_EDGE, HIGH, MAX_STEP, PERIOD, TIME_STEP, TOPS, TRACK_LEAD, bench_parser,
+                                   check_ports, core_ports, dut_lines, expected, lsb_volts, parse_transfers, plan,
+                                   read_waveform, run, run_bench, side_of, start_levels)
 from cadris.files import InputError, write_atomic
 from cadris.study.linearity import header_vdd
 
@@ -40,7 +40,6 @@ GRID = 10e-12
 SOURCE_OHM = 50
 VCM_OHM = 50
 SWITCH_OHM = 20
-BIAS_OHM = 1e9
 
 SETTLED_LSB = 0.1
 REFERENCE_LSB = 2.0
@@ -122,24 +121,7 @@ def deck(data, netlist, header, cases):
         points = [(0, initial), (CONTROL_STEP, initial), (CONTROL_STEP + CONTROL_EDGE, final)]
         lines.append(f"V{control.lower()} {control.lower()} 0 {pwl(points)}")
 
-    nodes = names + ["vcm", "vref", "sample"] + [control.lower() for control in controls]
-    nodes += ["clk", "clkb", "outp", "outn", "vdd", "vss"]
-    lines += ["",
-              f"Xdut {' '.join(nodes)} {CELL}",
-              "",
-              "* Output loads",
-              "Cloadp outp vss 10f",
-              "Cloadn outn vss 10f",
-              "",
-              "* DC level of the floating top plates for .ac",
-              f"Rbiasp xdut.{TOPS[0]} vcm {BIAS_OHM:g}",
-              f"Rbiasn xdut.{TOPS[1]} vcm {BIAS_OHM:g}",
-              "",
-              ".control",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "option numdgt=12",
-              ""] + transfer_lines(names)
+    lines += [""] + dut_lines(names, controls)
     for case, (first, second, ends) in enumerate(cases, 1):
         lines += ["",
                   f"* Case {case}",
