@@ -129,13 +129,10 @@ def deck(header, corner, switch, bootstrap, inverters, loads_fF, top_fF, bottom_
                   core_netlist.device(f"M{name}_p", "pfet_01v8", node, source, "vdd", "vdd", pair["p"]),
                   f"C{name} {node} 0 {loads_fF[node]:.6g}f"]
     pairs = {("g", "vcm")}
-    for name, terminals in core_netlist.BOOTSTRAP_NODES.items():
-        drain, gate, source, bulk = (nets.get(terminal, terminal) for terminal in terminals)
-        lines.append(core_netlist.device(f"M{name}", core_sizes.BOOTSTRAP[name], drain, gate, source, bulk,
-                                         bootstrap["devices"][name]))
+    lines += core_netlist.bootstrap_devices(bootstrap, lambda terminal: nets.get(terminal, terminal))
+    for terminals in core_netlist.BOOTSTRAP_NODES.values():
+        drain, gate, source, _bulk = (nets.get(terminal, terminal) for terminal in terminals)
         pairs |= {tuple(sorted(pair)) for pair in ((gate, source), (gate, drain), (drain, source)) if pair[0] != pair[1]}
-    cap = bootstrap["cap"]
-    lines.append(f"XCboot top bottom sky130_fd_pr__cap_mim_m3_1 w={cap['w']:g} l={cap['l']:g}")
     for side, sign in (("p", 1), ("n", -1)):
         lines += [core_netlist.device(f"Mswitch_{side}", "nfet_01v8", f"top{side}", "g", "vcm", "0", switch["n"]),
                   f"Ckick_{side} kick{side} top{side} {bottom_fF:.6g}f",

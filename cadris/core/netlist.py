@@ -71,14 +71,21 @@ BOOTSTRAP_NODES = {
 }
 
 
-def bootstrap(entry):
-    lines = [".subckt sar_bootstrap S SB EN VCM G VDD VSS"]
-    for name, (drain, gate, source, bulk) in BOOTSTRAP_NODES.items():
-        lines.append(device(f"M{name}", core_sizes.BOOTSTRAP[name], drain, gate, source, bulk, entry["devices"][name]))
+def bootstrap_devices(entry, node=str, suffix=""):
+    """The bootstrap's devices and capacitor, each terminal of BOOTSTRAP_NODES on node(terminal) and each
+    instance name ending in suffix, for the cell or for a deck that draws it flat."""
+    lines = []
+    for name, terminals in BOOTSTRAP_NODES.items():
+        drain, gate, source, bulk = (node(terminal) for terminal in terminals)
+        lines.append(device(f"M{name}{suffix}", core_sizes.BOOTSTRAP[name], drain, gate, source, bulk, entry["devices"][name]))
     cap = entry["cap"]
-    lines.append(f"XCboot top bottom sky130_fd_pr__cap_mim_m3_1 w={_number(cap['w'])} l={_number(cap['l'])}")
-    lines.append(".ends")
-    return "\n".join(lines)
+    lines.append(f"XCboot{suffix} {node('top')} {node('bottom')} sky130_fd_pr__cap_mim_m3_1 w={_number(cap['w'])} "
+                 f"l={_number(cap['l'])}")
+    return lines
+
+
+def bootstrap(entry):
+    return "\n".join([".subckt sar_bootstrap S SB EN VCM G VDD VSS", *bootstrap_devices(entry), ".ends"])
 
 
 def inverter(name, pair):

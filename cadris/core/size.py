@@ -286,12 +286,7 @@ def opening(inverter, bootstrap, switch, top_fF, suffix=""):
     lines = [core_netlist.device(f"Mi{suffix}n", "nfet_01v8", f"sb{suffix}", "s", "0", "0", inverter["n"]),
              core_netlist.device(f"Mi{suffix}p", "pfet_01v8", f"sb{suffix}", "s", "vdd", "vdd", inverter["p"]),
              f"Cg{suffix} g{suffix} 0 {core_bootstrap.GATE_WIRE_FF:g}f"]
-    for name, terminals in core_netlist.BOOTSTRAP_NODES.items():
-        drain, gate, source, bulk = (nets.get(terminal, f"{terminal}{suffix}") for terminal in terminals)
-        lines.append(core_netlist.device(f"Mb{name}{suffix}", core_sizes.BOOTSTRAP[name], drain, gate, source, bulk,
-                                         bootstrap["devices"][name]))
-    cap = bootstrap["cap"]
-    lines.append(f"XCb{suffix} top{suffix} bottom{suffix} sky130_fd_pr__cap_mim_m3_1 w={cap['w']:g} l={cap['l']:g}")
+    lines += core_netlist.bootstrap_devices(bootstrap, lambda terminal: nets.get(terminal, f"{terminal}{suffix}"), suffix)
     for side in "pn":
         node = f"t{side}{suffix}"
         lines += [core_netlist.device(f"M{side}{suffix}n", "nfet_01v8", node, f"g{suffix}", "cm", "0", switch["n"]),
