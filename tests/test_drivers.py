@@ -572,3 +572,20 @@ def test_plates_that_never_settle_give_no_time():
     figures = core_bootstrap.judge(corner(), values, [("g", "vcm")])
     print(f"  settle {figures['settle_ns']}")
     assert math.isinf(figures["settle_ns"])
+
+
+def test_opening_leaves_no_gate_floating(sizes):
+    lines = core_size.opening(sizes["inverters"]["sample"], sizes["bootstrap"], sizes["switch"], 5650.0, "0")
+    driven = {"s", "cm", "vdd", "0"}
+    gates, others = set(), set()
+    for line in lines:
+        words = line.split()
+        if words[0].startswith("XM"):
+            drain, gate, source, bulk = words[1:5]
+            gates.add(gate)
+            others |= {drain, source, bulk}
+        else:
+            others |= set(words[1:3])
+    floating = sorted(gates - others - driven)
+    print(f"  gates {sorted(gates)}, floating {floating}")
+    assert not floating

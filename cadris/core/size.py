@@ -281,8 +281,9 @@ def enable_order(times):
 
 
 def opening(inverter, bootstrap, switch, top_fF, suffix=""):
-    """One bootstrap with its sample inverter and its two switches, each on a top plate held at VCM."""
-    nets = {"S": "s", "SB": f"sb{suffix}", "VCM": "cm", "G": f"g{suffix}", "VDD": "vdd", "VSS": "0"}
+    """One bootstrap with its sample inverter and its two switches, each on a top plate held at VCM. The
+    NMOS enable rises only after the switches have opened, so it stays at VSS here."""
+    nets = {"S": "s", "SB": f"sb{suffix}", "EN": "0", "VCM": "cm", "G": f"g{suffix}", "VDD": "vdd", "VSS": "0"}
     lines = [core_netlist.device(f"Mi{suffix}n", "nfet_01v8", f"sb{suffix}", "s", "0", "0", inverter["n"]),
              core_netlist.device(f"Mi{suffix}p", "pfet_01v8", f"sb{suffix}", "s", "vdd", "vdd", inverter["p"]),
              f"Cg{suffix} g{suffix} 0 {core_bootstrap.GATE_WIRE_FF:g}f"]
