@@ -240,8 +240,10 @@ the plate. By hand, the kit's threshold sigma of the switch (3.94 mV) times its 
 its boosted drive of 1.51 V at tt (10.3 fF), halved, over 5653 fF, with two independent switches,
 gives 5.08 uV rms of differential error between TOPP and TOPN. The bootstrap is shared, so its own
 mismatch moves both plates alike. A transient of 40 pairs of switches with the kit's mismatch (tt,
-seed 1), each pair with a bootstrap of its own, measured 5.08 uV rms with a mean of 0.7 uV, about
-0.002 LSB. The common mode of both plates moves by -1.86 mV when they open (nominal devices, tt).
+seed 1), each pair with a bootstrap of its own, measured 5.12 uV rms with a mean of 0.69 uV, about
+0.002 LSB. The common mode of both plates moves by -1.85 mV when they open (nominal devices, tt).
+These two figures are from `cadris size drivers --jobs 6` as committed in 96c6ca2; the sizes are
+those of d3b1f7c.
 
 ### Two conversions in a row
 
