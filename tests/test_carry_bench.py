@@ -17,6 +17,8 @@ from cadris.core.logic import controls as logic_controls
 from cadris.files import InputError
 from cadris.study import weights as weightset
 
+from benchlib import stub_latched
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 STUB_CORE = CASES / "stub_sar_core.spice"
@@ -388,28 +390,11 @@ def test_compare_bad_record(data, tmp_path):
 
 # Whole conversions under ngspice and Icarus, on the behavioural stand-in for sar_core
 
-def latched(text):
-    """The stand-in with a comparator that holds the plates' difference from the rising CLK edge. Its own
-    comparator follows the plates while CLK is high, so it flips back when the group it decided moves
-    them, and ngspice's steps then shrink until it stops."""
-    follows = ("Bfallp fallp VSS V = {stub_decides} > 1.5 ? 1 : ({stub_decides} > 0.5 ? (v(topp) < v(topn) ? 1 : 0) : 0)\n"
-               "Bfalln falln VSS V = {stub_decides} > 1.5 ? 1 : ({stub_decides} > 0.5 ? (v(topp) < v(topn) ? 0 : 1) : 0)\n")
-    holds = ("Etrack difference VSS topn topp 1\n"
-             "Btrack tracking VSS V = 1 - v(on)\n"
-             "Strack difference held tracking VSS stub_track\n"
-             ".model stub_track sw vt=0.5 vh=0 ron=1 roff=1e15\n"
-             "Chold held VSS 1p\n"
-             "Bfallp fallp VSS V = {stub_decides} > 1.5 ? 1 : ({stub_decides} > 0.5 ? 0.5 * (1 + tanh(v(held) / 1u)) : 0)\n"
-             "Bfalln falln VSS V = {stub_decides} > 1.5 ? 1 : ({stub_decides} > 0.5 ? 0.5 * (1 - tanh(v(held) / 1u)) : 0)\n")
-    assert follows in text
-    return text.replace(follows, holds)
-
-
 def stub_run(tmp_path, *options, core=STUB_CORE, rtl=ROOT / carry.RTL, extra=""):
     header = tmp_path / "header.spice"
     header.write_text("* stub\n.temp 27\n.param vdd=1.8\n")
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(latched(core.read_text()) + extra)
+    netlist.write_text(stub_latched(core.read_text()) + extra)
     command = [sys.executable, "-m", "cadris.cli", "carry", "--netlist", str(netlist), "--header", str(header),
                "--work", str(tmp_path / "work"), "--weights", str(tmp_path / "w10.json"), "--rtl", str(rtl), *options]
     weightset.save(weightset.weight_set(10, 2), tmp_path / "w10.json")

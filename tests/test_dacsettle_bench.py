@@ -3,25 +3,21 @@
 import json
 import math
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from cadris.array import cdac
 from cadris.core import dacsettle
 from cadris.study import convert, weights as weightset
 
+from benchlib import (STUB_UNIT_F, STUB_VREF, assert_refused, port_units, run_bench, stub_header, stub_lsb_v, stub_params,
+                      stub_plate_f)
+
 ROOT = Path(__file__).resolve().parent.parent
-STUB = Path(__file__).resolve().parent / "cases" / "stub_sar_core.spice"
-FIGURE = re.compile(r"(?m)^(\w+) = (\S+)$")
 LEAST = re.compile(r"least margin at decision (\d+) of input (\S+) mV")
-VREF = 1.8
-UNIT_F = 10e-15
-PARASITIC_F = 370e-15
-KICK_F = 2e-15
+VREF = STUB_VREF
+UNIT_F = STUB_UNIT_F
 TOLERANCE_LSB = 0.02
 
 # The stub's drivers turn on three quarters into SAMPLE's fall and follow their control's ramp
@@ -32,23 +28,6 @@ STEP_LAG = dacsettle.CONTROL_EDGE / 2
 @pytest.fixture(scope="module")
 def data():
     return weightset.weight_set(10, 2)
-
-
-def units(data):
-    """Units of each bottom-plate port."""
-    found = {}
-    for side in "PN":
-        for role, count in cdac.entities(data, side):
-            found[role.bottom] = count
-    return found
-
-
-def plate_f(data):
-    return data["total_units"] * UNIT_F + PARASITIC_F + KICK_F
-
-
-def lsb_v(data):
-    return VREF * data["total_units"] * UNIT_F / plate_f(data) / data["total_lsb"]
 
 
 def transitions(data, fraction):
@@ -72,7 +51,7 @@ def predicted_lsb(data, taus, fraction, decision):
     C dV / (C_plate - C_own) into x, because the floating top plate carries the slow plate along. The top
     plate is off by C_own x / C_plate."""
     assert len({port[1] for port in taus}) == len(taus), f"two slow ports on one side: {sorted(taus)}"
-    count = units(data)
+    count = port_units(data)
     at = dacsettle.read_time(decision)
     error = 0.0
     for port, tau in taus.items():
@@ -81,16 +60,16 @@ def predicted_lsb(data, taus, fraction, decision):
         for time, other, volts in transitions(data, fraction):
             if other[1] != port[1] or time >= at:
                 continue
-            jump = -volts if other == port else count[other] * UNIT_F * volts / (plate_f(data) - own)
+            jump = -volts if other == port else count[other] * UNIT_F * volts / (stub_plate_f(data) - own)
             lag += jump * math.exp(-(at - time) / tau)
-        error += own * lag / plate_f(data) * (1 if port[1] == "P" else -1)
-    return error / lsb_v(data)
+        error += own * lag / stub_plate_f(data) * (1 if port[1] == "P" else -1)
+    return error / stub_lsb_v(data)
 
 
 def resistance(data, port, tau):
     """Stub driver resistance that gives the port time constant tau with the rest of its plate held."""
-    own = units(data)[port] * UNIT_F
-    return tau / (own * (plate_f(data) - own) / plate_f(data))
+    own = port_units(data)[port] * UNIT_F
+    return tau / (own * (stub_plate_f(data) - own) / stub_plate_f(data))
 
 
 def predicted_margins(data, taus):
@@ -120,23 +99,8 @@ def least_predicted(data, taus):
     return where, margins[where]
 
 
-def stub_text(parameters=None):
-    text = STUB.read_text()
-    for name, value in (parameters or {}).items():
-        text, count = re.subn(rf"(?m)^\.param {name} = .*$", f".param {name} = {value}", text)
-        assert count == 1, f"{STUB}: no single .param {name}"
-    return text
-
-
 def slow(data, taus):
     return {f"stub_r_{port[1:].lower()}": f"{resistance(data, port, tau):.6g}" for port, tau in taus.items()}
-
-
-def header(folder, vdd="1.8"):
-    """The run's header without models, because the stub holds no devices."""
-    path = folder / "header.spice"
-    path.write_text("* No models\n.option seed=1\n.temp 27\n" + (f".param vdd={vdd}\n" if vdd else ""))
-    return path
 
 
 @pytest.fixture
@@ -147,17 +111,13 @@ def bench(tmp_path, data):
     def run(parameters=None, text=None, netlist=None, head=None, weights_path=None, inputs=()):
         if netlist is None:
             netlist = tmp_path / "sar_core.spice"
-            netlist.write_text(text if text is not None else stub_text(parameters))
+            netlist.write_text(text if text is not None else stub_params(parameters))
         work = tmp_path / "run"
-        command = [sys.executable, "-m", "cadris.core.dacsettle", "--netlist", str(netlist),
-                   "--header", str(head or header(tmp_path)), "--work", str(work), "--weights", str(weights_path or weights)]
+        options = ["--netlist", str(netlist),
+                   "--header", str(head or stub_header(tmp_path)), "--work", str(work), "--weights", str(weights_path or weights)]
         if inputs:
-            command += ["--inputs", *map(str, inputs)]
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
-        figures = {name: float(value) for name, value in FIGURE.findall(done.stdout)}
-        print(done.stdout + done.stderr)
-        print(f"dacsettle: exit {done.returncode}, figures {figures}")
-        return done, figures, work / dacsettle.RECORD
+            options += ["--inputs", *map(str, inputs)]
+        return run_bench("dacsettle", options, work / dacsettle.RECORD, ROOT)
     return run
 
 
@@ -177,7 +137,7 @@ def test_allowances_follow_the_rule(data):
 def test_levels_agree_with_the_loop(data, fraction):
     """With ideal capacitances, the plates before each decision lean the way the loop decided."""
     transfers = {port: ((count / data["total_units"], 0.0) if port[1] == "P" else (0.0, count / data["total_units"]))
-                 for port, count in units(data).items()}
+                 for port, count in port_units(data).items()}
     vin, decided, states, _ = dacsettle.plan(data, VREF, fraction)
     leaning = [int(dacsettle.expected(transfers, state, VREF, vin) < 0) for state in states]
     print(f"input {fraction:+} of the window: loop {decided}, plates {leaning}")
@@ -201,7 +161,7 @@ def test_fast_drivers_leave_the_floor(bench):
     assert done.returncode == 0, done.stderr
     assert figures["settle_margin_lsb"] == pytest.approx(0.1, abs=0.002)
     assert figures["settle_lsb"] == pytest.approx(-figures["settle_margin_lsb"])
-    assert json.loads(record.read_text())["lsb_mv"] == pytest.approx(lsb_v(weightset.weight_set(10, 2)) * 1e3, rel=1e-4)
+    assert json.loads(record.read_text())["lsb_mv"] == pytest.approx(stub_lsb_v(weightset.weight_set(10, 2)) * 1e3, rel=1e-4)
 
 
 def window_mv(data, fraction):
@@ -255,7 +215,7 @@ def test_wrong_level_is_caught(bench, data):
     """A driver that settles fast to 0.9 VREF: its plate's own late value would show no error at all."""
     done, figures, record = bench({"stub_high_n6": 0.9})
 
-    offset = 0.1 * VREF * units(data)["BN6"] * UNIT_F / plate_f(data) / lsb_v(data)
+    offset = 0.1 * VREF * port_units(data)["BN6"] * UNIT_F / stub_plate_f(data) / stub_lsb_v(data)
     assert done.returncode == 0, done.stderr
     assert figures["settle_margin_lsb"] == pytest.approx(0.1 - offset, abs=0.01)
     assert figures["settle_margin_lsb"] < 0
@@ -270,26 +230,16 @@ def test_wrong_level_is_caught(bench, data):
 
 # Bad input
 
-def assert_refused(done, figures, record, *words):
-    assert done.returncode != 0
-    assert not figures, f"figures {figures} from a refused run"
-    assert not record.exists()
-    lines = done.stderr.strip().splitlines()
-    assert len(lines) == 1, done.stderr
-    for word in words:
-        assert word in lines[0], lines[0]
-
-
 def test_missing_netlist_is_refused(bench, tmp_path):
     assert_refused(*bench(netlist=tmp_path / "nothing.spice"), "nothing.spice")
 
 
 def test_netlist_without_the_cell_is_refused(bench):
-    assert_refused(*bench(text=stub_text().replace(".subckt sar_core", ".subckt core")), "no .subckt sar_core")
+    assert_refused(*bench(text=stub_params().replace(".subckt sar_core", ".subckt core")), "no .subckt sar_core")
 
 
 def test_ports_out_of_order_are_refused(bench):
-    text = stub_text().replace(".subckt sar_core BPA1 BPB1", ".subckt sar_core BPB1 BPA1", 1)
+    text = stub_params().replace(".subckt sar_core BPA1 BPB1", ".subckt sar_core BPB1 BPA1", 1)
     assert_refused(*bench(text=text), "port 1", "BPA1")
 
 
@@ -300,11 +250,11 @@ def test_garbled_weights_are_refused(bench, tmp_path):
 
 
 def test_header_without_supply_is_refused(bench, tmp_path):
-    assert_refused(*bench(head=header(tmp_path, vdd=None)), ".param vdd")
+    assert_refused(*bench(head=stub_header(tmp_path, vdd=None)), ".param vdd")
 
 
 def test_failed_simulation_is_refused(bench):
-    text = stub_text().replace(".ends", "Xbroken topp topn nosuchcell\n.ends")
+    text = stub_params().replace(".ends", "Xbroken topp topn nosuchcell\n.ends")
     assert_refused(*bench(text=text), "ngspice failed")
 
 

@@ -1,8 +1,6 @@
 """Hold testbench against a stub sar_core"""
 
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -10,14 +8,10 @@ import pytest
 from cadris.core import dacsettle, hold
 from cadris.study import weights as weightset
 
+from benchlib import STUB, assert_refused, run_bench, stub_lsb_v, stub_params, stub_plate_f
+
 ROOT = Path(__file__).resolve().parent.parent
-STUB = Path(__file__).resolve().parent / "cases" / "stub_sar_core.spice"
-FIGURE = re.compile(r"(?m)^(\w+) = (\S+)$")
 DRIFTS = re.compile(r"(?m)^hold: input .* drift ([-+]\d+\.\d+) LSB$")
-VREF = 1.8
-UNIT_F = 10e-15
-PARASITIC_F = 370e-15
-KICK_F = 2e-15
 ARRAY_LINE = "Cparp topp VSS {stub_cpar}"
 
 
@@ -26,16 +20,8 @@ def data():
     return weightset.weight_set(10, 2)
 
 
-def plate_f(data):
-    return data["total_units"] * UNIT_F + PARASITIC_F + KICK_F
-
-
-def lsb_v(data):
-    return VREF * data["total_units"] * UNIT_F / plate_f(data) / data["total_lsb"]
-
-
 def stub_text(extra=""):
-    text = STUB.read_text()
+    text = stub_params()
     if extra:
         text, count = re.subn(rf"(?m)^{re.escape(ARRAY_LINE)}$", ARRAY_LINE + "\n" + extra, text)
         assert count == 1, f"{STUB}: no single {ARRAY_LINE}"
@@ -54,15 +40,10 @@ def bench(tmp_path, data):
             netlist = tmp_path / "sar_core.spice"
             netlist.write_text(text if text is not None else stub_text())
         work = tmp_path / "run"
-        command = [sys.executable, "-m", "cadris.core.hold", "--netlist", str(netlist), "--header", str(head or header),
-                   "--work", str(work), "--weights", str(weights)]
+        options = ["--netlist", str(netlist), "--header", str(head or header), "--work", str(work), "--weights", str(weights)]
         if inputs:
-            command += ["--inputs", *map(str, inputs)]
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
-        figures = {name: float(value) for name, value in FIGURE.findall(done.stdout)}
-        print(done.stdout + done.stderr)
-        print(f"hold: exit {done.returncode}, figures {figures}")
-        return done, figures, work / hold.RECORD
+            options += ["--inputs", *map(str, inputs)]
+        return run_bench("hold", options, work / hold.RECORD, ROOT)
     return run
 
 
@@ -72,7 +53,7 @@ def test_ideal_plates_drift_by_the_bias_resistors(bench, data):
     done, figures, record = bench()
     diff = abs(float(re.search(r"top plates ([-+]\d+\.\d+) mV", done.stdout)[1])) * 1e-3
     span = dacsettle.read_time(data["decisions"]) - dacsettle.read_time(1)
-    floor = diff / dacsettle.BIAS_OHM * span / plate_f(data) / lsb_v(data)
+    floor = diff / dacsettle.BIAS_OHM * span / stub_plate_f(data) / stub_lsb_v(data)
     print(f"  floor by hand {floor:.5f} LSB")
     assert done.returncode == 0 and record.exists()
     assert figures["drift_lsb"] == pytest.approx(floor, rel=0.05)
@@ -81,7 +62,7 @@ def test_ideal_plates_drift_by_the_bias_resistors(bench, data):
 def test_leak_current_by_hand(bench, data):
     # A constant 100 nA into TOPP adds I t / C to it between decision 1 and the last decision
     span = dacsettle.read_time(data["decisions"]) - dacsettle.read_time(1)
-    predicted = 100e-9 * span / plate_f(data) / lsb_v(data)
+    predicted = 100e-9 * span / stub_plate_f(data) / stub_lsb_v(data)
     done, figures, _ = bench(stub_text("Ileak VSS topp 100n"))
     drifts = [float(value) for value in DRIFTS.findall(done.stdout)]
     print(f"  predicted {predicted:.4f} LSB beside the floor of test_ideal_plates_drift_by_the_bias_resistors")
@@ -101,26 +82,19 @@ def test_worst_of_two_inputs_in_either_order(bench, inputs):
 
 
 def test_missing_netlist_fails(bench, tmp_path):
-    done, figures, record = bench(netlist=tmp_path / "none.spice")
-    assert done.returncode == 2 and not figures and not record.exists()
-    assert "none.spice" in done.stderr and len(done.stderr.strip().splitlines()) == 1
+    assert_refused(*bench(netlist=tmp_path / "none.spice"), "none.spice")
 
 
 def test_header_without_supply_fails(bench, tmp_path):
     head = tmp_path / "bare.spice"
     head.write_text("* No models\n.temp 27\n")
-    done, figures, record = bench(head=head)
-    assert done.returncode == 2 and not figures and not record.exists()
+    assert_refused(*bench(head=head), ".param vdd")
 
 
 def test_failed_simulation_fails(bench):
-    done, figures, record = bench(stub_text("Xbroken topp no_such_cell"))
-    assert done.returncode == 2 and not figures and not record.exists()
-    assert "ngspice failed" in done.stderr
+    assert_refused(*bench(stub_text("Xbroken topp no_such_cell")), "ngspice failed")
 
 
 @pytest.mark.parametrize("inputs", [(1.0,), (-1.2,), (float("nan"),)])
 def test_input_outside_the_window_fails(bench, inputs):
-    done, figures, record = bench(inputs=inputs)
-    assert done.returncode == 2 and not figures and not record.exists()
-    assert "--inputs" in done.stderr
+    assert_refused(*bench(inputs=inputs), "--inputs")

@@ -15,6 +15,8 @@ from cadris.files import InputError
 from cadris.study import convert
 from cadris.study import weights as weightset
 
+from benchlib import stub_latched
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 STUB_CORE = CASES / "stub_sar_core.spice"
@@ -42,24 +44,6 @@ def offset_volts(data, codes):
     return codes * lsb(data) * plate / (plate + PARASITIC_F + KICK_F)
 
 
-def latched(text):
-    """The stand-in with a comparator that holds the plates' difference, plus stub_offset, from the rising
-    CLK edge. Its own comparator follows the plates while CLK is high and flips back when the group it
-    decided moves them, as the carry bench's tests explain."""
-    follows = ("Bfallp fallp VSS V = {stub_decides} > 1.5 ? 1 : ({stub_decides} > 0.5 ? (v(topp) < v(topn) ? 1 : 0) : 0)\n"
-               "Bfalln falln VSS V = {stub_decides} > 1.5 ? 1 : ({stub_decides} > 0.5 ? (v(topp) < v(topn) ? 0 : 1) : 0)\n")
-    holds = ("Voffset offset VSS {stub_offset}\n"
-             "Etrack difference offset topn topp 1\n"
-             "Btrack tracking VSS V = 1 - v(on)\n"
-             "Strack difference held tracking VSS stub_track\n"
-             ".model stub_track sw vt=0.5 vh=0 ron=1 roff=1e15\n"
-             "Chold held VSS 1p\n"
-             "Bfallp fallp VSS V = {stub_decides} > 1.5 ? 1 : ({stub_decides} > 0.5 ? 0.5 * (1 + tanh(v(held) / 1u)) : 0)\n"
-             "Bfalln falln VSS V = {stub_decides} > 1.5 ? 1 : ({stub_decides} > 0.5 ? 0.5 * (1 - tanh(v(held) / 1u)) : 0)\n")
-    assert follows in text
-    return text.replace(follows, holds)
-
-
 def header(folder, text="* stub\n.option seed=1\n.temp 27\n.param vdd=1.8\n", name="header.spice"):
     path = folder / name
     path.write_text(text)
@@ -73,7 +57,7 @@ def stub_run(tmp_path, *options, offset=0.0, rtl=None, netlist=None, head=None, 
         weightset.save(weightset.weight_set(10, 2), weights)
     if netlist is None:
         netlist = tmp_path / "cells.spice"
-        netlist.write_text(f".param stub_offset = {offset:.9e}\n" + latched(STUB_CORE.read_text()))
+        netlist.write_text(stub_latched(STUB_CORE.read_text(), offset))
     work = tmp_path / "work"
     work.mkdir(exist_ok=True)
     (work / startup.RECORD).write_text("{\"stale\": true}\n")

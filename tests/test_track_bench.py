@@ -3,27 +3,23 @@
 import json
 import math
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
-from cadris.array import cdac
 from cadris.core import dacsettle, track
 from cadris.study import weights as weightset
 
+from benchlib import (STUB, STUB_UNIT_F, STUB_VREF, assert_refused, port_units, run_bench, stub_header, stub_lsb_v,
+                      stub_params, stub_plate_f)
+
 ROOT = Path(__file__).resolve().parent.parent
-STUB = Path(__file__).resolve().parent / "cases" / "stub_sar_core.spice"
-FIGURE = re.compile(r"(?m)^(\w+) = (\S+)$")
 CASE_ERROR = re.compile(r"error ([-+]\d+\.\d+) LSB$", re.MULTILINE)
 READS = re.compile(r"reference ([-+]\d+\.\d+) mV \(transfers ([-+]\d+\.\d+) mV\)")
 PLATES = re.compile(r"TOPP ([-+]\d+\.\d+) mV, TOPN ([-+]\d+\.\d+) mV")
 WORST = re.compile(r"(?m)^track: worst is case (\d)")
-VREF = 1.8
-UNIT_F = 10e-15
-PARASITIC_F = 370e-15
-KICK_F = 2e-15
+VREF = STUB_VREF
+UNIT_F = STUB_UNIT_F
 TOP_SWITCH = ".model stub_top sw vt=0.5 vh=0 ron=100 roff=1e13"
 
 
@@ -32,38 +28,12 @@ def data():
     return weightset.weight_set(10, 2)
 
 
-def units(data):
-    found = {}
-    for side in "PN":
-        for role, count in cdac.entities(data, side):
-            found[role.bottom] = count
-    return found
-
-
-def plate_f(data):
-    return data["total_units"] * UNIT_F + PARASITIC_F + KICK_F
-
-
-def lsb_v(data):
-    return VREF * data["total_units"] * UNIT_F / plate_f(data) / data["total_lsb"]
-
-
 def stub_text(parameters=None, top_ohm=None):
-    text = STUB.read_text()
-    for name, value in (parameters or {}).items():
-        text, count = re.subn(rf"(?m)^\.param {name} = .*$", f".param {name} = {value}", text)
-        assert count == 1, f"{STUB}: no single .param {name}"
+    text = stub_params(parameters)
     if top_ohm is not None:
         text, count = re.subn(rf"(?m)^{re.escape(TOP_SWITCH)}$", TOP_SWITCH.replace("ron=100", f"ron={top_ohm}"), text)
         assert count == 1, f"{STUB}: no single stub_top model"
     return text
-
-
-def header(folder, vdd="1.8"):
-    """The run's header without models, because the stub holds no devices."""
-    path = folder / "header.spice"
-    path.write_text("* No models\n.option seed=1\n.temp 27\n" + (f".param vdd={vdd}\n" if vdd else ""))
-    return path
 
 
 @pytest.fixture
@@ -76,15 +46,11 @@ def bench(tmp_path, data):
             netlist = tmp_path / "sar_core.spice"
             netlist.write_text(text if text is not None else stub_text(parameters, top_ohm))
         work = tmp_path / "run"
-        command = [sys.executable, "-m", "cadris.core.track", "--netlist", str(netlist),
-                   "--header", str(head or header(tmp_path)), "--work", str(work), "--weights", str(weights_path or weights)]
+        options = ["--netlist", str(netlist),
+                   "--header", str(head or stub_header(tmp_path)), "--work", str(work), "--weights", str(weights_path or weights)]
         if step is not None:
-            command += ["--step", str(step)]
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
-        figures = {name: float(value) for name, value in FIGURE.findall(done.stdout)}
-        print(done.stdout + done.stderr)
-        print(f"track: exit {done.returncode}, figures {figures}")
-        return done, figures, work / track.RECORD
+            options += ["--step", str(step)]
+        return run_bench("track", options, work / track.RECORD, ROOT)
     return run
 
 
@@ -100,7 +66,7 @@ def kick_charge(data, fraction):
     """Charge (C) that each side's bottom plates take when the input switches close, {side: charge}.
     The top plate floats from the first conversion's end until SAMPLE rises, and then returns to VCM with
     its bottom plates floating, so they start from their end state shifted by the plate's residue."""
-    count = units(data)
+    count = port_units(data)
     first, _, states, _ = dacsettle.plan(data, VREF, fraction)
     end = states[-1]
     charge = {}
@@ -108,7 +74,7 @@ def kick_charge(data, fraction):
         ports = [port for port in count if port[1] == side]
         before = VREF / 2 + sign * first / 2
         after = VREF / 2 - sign * first / 2
-        residue = sum(count[port] * UNIT_F * (end[port] * VREF - before) for port in ports) / plate_f(data)
+        residue = sum(count[port] * UNIT_F * (end[port] * VREF - before) for port in ports) / stub_plate_f(data)
         charge[side] = sum(count[port] * UNIT_F * (after - end[port] * VREF + residue) for port in ports)
     return charge
 
@@ -117,9 +83,9 @@ def slow_tau(data, top_ohm):
     """Slow time constant (s) of one side. The top switch drains the plate's charge through C_total, and
     the charge also passes the input's 50 ohm and each port's 20 ohm, which in that mode add
     R C^2 / C_total for each capacitance C that they charge."""
-    squares = sum((count * UNIT_F) ** 2 for port, count in units(data).items() if port[1] == "P")
+    squares = sum((count * UNIT_F) ** 2 for port, count in port_units(data).items() if port[1] == "P")
     array = data["total_units"] * UNIT_F
-    return top_ohm * plate_f(data) + (track.SOURCE_OHM * array ** 2 + track.SWITCH_OHM * squares) / plate_f(data)
+    return top_ohm * stub_plate_f(data) + (track.SOURCE_OHM * array ** 2 + track.SWITCH_OHM * squares) / stub_plate_f(data)
 
 
 def predicted(data, top_ohm, fraction):
@@ -127,7 +93,7 @@ def predicted(data, top_ohm, fraction):
     charge = kick_charge(data, fraction)
     tau = slow_tau(data, top_ohm)
     left = math.exp(-(track.OPEN - track.CLOSE) / tau)
-    error = (charge["P"] - charge["N"]) / plate_f(data) * left / lsb_v(data)
+    error = (charge["P"] - charge["N"]) / stub_plate_f(data) * left / stub_lsb_v(data)
     plates = [top_ohm * charge[side] / tau * left for side in "PN"]
     print(f"top switch {top_ohm} ohm, step {fraction:+} first: tau {tau * 1e9:.4f} ns, predicted error {error:+.4f} LSB, "
           f"plates {plates[0] * 1e3:+.4f} mV and {plates[1] * 1e3:+.4f} mV")
@@ -147,10 +113,10 @@ def test_fast_switch_settles(bench, data):
     charge = kick_charge(data, -track.STEP)
     tau = slow_tau(data, 100)
     start = 100 * abs(charge["P"] - charge["N"]) / tau
-    expected = tau * math.log(start / (track.SETTLED_LSB * lsb_v(data)))
+    expected = tau * math.log(start / (track.SETTLED_LSB * stub_lsb_v(data)))
     print(f"settling predicted {expected * 1e9:.3f} ns")
     assert figures["settle_ns"] == pytest.approx(expected * 1e9, rel=0.05)
-    assert json.loads(record.read_text())["lsb_mv"] == pytest.approx(lsb_v(data) * 1e3, rel=1e-4)
+    assert json.loads(record.read_text())["lsb_mv"] == pytest.approx(stub_lsb_v(data) * 1e3, rel=1e-4)
 
 
 def test_slow_switch_matches_the_hand_model(bench, data):
@@ -200,7 +166,7 @@ def test_worst_of_two_cases(bench, up_ohm, down_ohm, worst):
 
 def level_offset(data, level):
     """Move (LSB) of the differential value when BN5, which starts at VREF, is driven to level x VREF."""
-    return (1 - level) * VREF * units(data)["BN5"] * UNIT_F / plate_f(data) / lsb_v(data)
+    return (1 - level) * VREF * port_units(data)["BN5"] * UNIT_F / stub_plate_f(data) / stub_lsb_v(data)
 
 
 @pytest.mark.parametrize("level", [0.925, 0.875], ids=["just inside", "just past"])
@@ -215,23 +181,13 @@ def test_reference_against_the_transfers(bench, data, level):
         reads = READS.findall(done.stdout)
         assert len(reads) == 2
         for reference, transfers in reads:
-            assert (float(reference) - float(transfers)) * 1e-3 / lsb_v(data) == pytest.approx(offset, abs=0.05)
+            assert (float(reference) - float(transfers)) * 1e-3 / stub_lsb_v(data) == pytest.approx(offset, abs=0.05)
         assert figures["error_lsb"] < 0.05
     else:
         assert_refused(done, figures, record, "reference run of case 1")
 
 
 # Bad input
-
-def assert_refused(done, figures, record, *words):
-    assert done.returncode == 2
-    assert not figures, f"figures {figures} from a refused run"
-    assert not record.exists()
-    lines = done.stderr.strip().splitlines()
-    assert len(lines) == 1, done.stderr
-    for word in words:
-        assert word in lines[0], lines[0]
-
 
 def test_missing_netlist_is_refused(bench, tmp_path):
     assert_refused(*bench(netlist=tmp_path / "nothing.spice"), "nothing.spice")
@@ -253,7 +209,7 @@ def test_garbled_weights_are_refused(bench, tmp_path):
 
 
 def test_header_without_supply_is_refused(bench, tmp_path):
-    assert_refused(*bench(head=header(tmp_path, vdd=None)), ".param vdd")
+    assert_refused(*bench(head=stub_header(tmp_path, vdd=None)), ".param vdd")
 
 
 def test_failed_simulation_is_refused(bench):
