@@ -359,7 +359,8 @@ them.
      - Top-plate transmission gates left a second sample 57 LSB off at ss_cold.
      - high
      - Bootstrapped NMOS switches.
-     - Row track at six corners, and fault bootstrap_cap_small held to it.
+     - Row track at six corners; fault bootstrap_cap_small held to it. The gates read 62.06 LSB at
+       ss_cold (26ebbf8); no test case keeps them.
    * - G2
      - A sampler faster than the top-plate switches drove the top plates to 2.29 V and -0.39 V at tt
        and drew 28 mA from VCM.
