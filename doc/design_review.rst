@@ -368,6 +368,12 @@ them.
      - The samplers turn on more slowly than the top-plate switches settle; row stress covers every
        device of sar_core; the datasheet states what VCM and VREF must deliver.
      - Not built yet (second release): ``sar_core:spec:stress*`` in ``signoff/pending``.
+   * - G3
+     - The built sar_core misses row stress with input switches closing 0.2 ns or 1.5 ns after SAMPLE
+       rises, at the top-plate switches, comparator latch and bootstrap wells.
+     - high
+     - Not mended; the guide and datasheet state it.
+     - ``sar_core:spec:stress*``, unmet.
    * - F1
      - The logic's falling edge both captures a decision and resets the comparator, whose outputs
        return before a two-level clock tree reaches the registers at ss_hot.

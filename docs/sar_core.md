@@ -8,6 +8,16 @@ each top plate at VCM and every driver is off, so the input can be sampled onto 
 When SAMPLE falls, the switches open first, then every driver puts its plate on the level that its
 control asks for.
 
+The top-plate switches hold the plates only once the bootstrap has lifted their gate, some time after
+SAMPLE rises; no run of the project gives that time. Input switches that close earlier move the
+bottom plates while the top plates float, and after a conversion at the other end of the window that
+kick takes a top plate beyond the rails. The track and settling benches close their input switches
+1.5 ns after SAMPLE rises. Even at that delay, a new sample at the other end of the window moves the
+bottom plates faster than the switches hold the top plates, and the boosted gate then stands across a
+switch to a plate kicked below VSS. The block misses row stress for this reason, and at the
+comparator's latch and the bootstrap's wells as well (`signoff/pending`); no bench of the project
+measures that row yet.
+
 Each driver is an inverter between VREF and VSS with an enable. Its control devices sit at the rails
 and its enable devices at the output. A control held low puts VREF on the plate, and a control held
 high puts VSS on it. The NMOS enable (enable_n) follows sample_b, which opens the switches through
