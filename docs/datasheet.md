@@ -11,7 +11,14 @@ sampling switches and the SAR logic around it. A conversion takes 11 decisions, 
 subtracts 34 LSB. The full scale is +-1.6879 V differential at VREF = 1.8 V,
 0.937729 of VREF.
 
-The figures come from `signoff run signoff/sar_core.toml` at commit edfbfab (given with --commit). The run's verdict is OPEN.
+The top-plate switches hold the plates only once the bootstrap has lifted their gate, some time after
+SAMPLE rises. Input switches that close earlier move the bottom plates while the top plates float, and
+after a conversion at the other end of the window that kick takes a top plate beyond the rails. The
+project's track and settling benches close their input switches 1.5 ns after SAMPLE rises. Even then
+the block misses row stress, at the top-plate switches, the comparator's latch and the bootstrap's
+wells; that row has no bench yet.
+
+The figures come from `signoff run signoff/sar_core.toml` at commit 623a6e2 (given with --commit). The run's verdict is OPEN.
 
 ## Ports
 
@@ -170,7 +177,7 @@ The offset histogram holds the offset of each of the 40 mismatch samples at tt, 
 testbench's logs of the run give it.
 The shift histogram holds each sample's shift of its trip point across the traced common-mode window
 (row cm_shift).
-Run: `signoff run signoff/sar_core.toml` at commit edfbfab.
+Run: `signoff run signoff/sar_core.toml` at commit 623a6e2.
 
 ## Linearity
 
@@ -180,7 +187,7 @@ DNL and INL of every code at tt, endpoint fit. The datasheet computes them with 
 decoder from the capacitances that the run's linearity bench measured (`build/signoff/sar_core/spec/linearity/tt/caps.json`), and their largest
 values, 0.09142 LSB and 0.05402 LSB, equal the run's rows dnl and inl at tt.
 No code is missing.
-Run: `signoff run signoff/sar_core.toml` at commit edfbfab.
+Run: `signoff run signoff/sar_core.toml` at commit 623a6e2.
 
 ## Output spectrum
 
@@ -190,7 +197,7 @@ The spectrum of the SNDR run at tt: a coherent sine of 4096 points and 1021 cycl
 -0.50 dBFS, with the specification's comparator noise at every decision from the bench's seed. The datasheet converts it
 again with the product's loop on the run's tt capacitances, and its SNDR, 59.766 dB, equals the run's row sndr at tt.
 The SFDR is 82.2 dB. Frequencies assume one conversion every 208 ns.
-Run: `signoff run signoff/sar_core.toml` at commit edfbfab.
+Run: `signoff run signoff/sar_core.toml` at commit 623a6e2.
 
 ## Common-mode window
 
@@ -198,7 +205,7 @@ Run: `signoff run signoff/sar_core.toml` at commit edfbfab.
 
 After sampling, the monotonic groups lift both top plates to 0.6261 of VDD, and each monotonic step
 lowers them again, to 0.4992 of VDD before the last decision. The comparator's offset, decision
-time and energy are held at both ends of that window. Run: `cadris swing build/w10.json` (`build/w10.swing.json`) at commit edfbfab.
+time and energy are held at both ends of that window. Run: `cadris swing build/w10.json` (`build/w10.swing.json`) at commit 623a6e2.
 
 ## Floorplan
 
@@ -206,7 +213,7 @@ time and energy are held at both ends of that window. Run: `cadris swing build/w
 
 The block measures 178.72 um x 162.02 um, and the run's `sar_core.area_um2` is 28955 um2.
 The drivers stand in a column left of the array, and the comparator with its top-plate switches right of
-it. The outlines are read from `build/gds/sar_core.gds`, built by `make layout` at commit edfbfab.
+it. The outlines are read from `build/gds/sar_core.gds`, built by `make layout` at commit 623a6e2.
 
 ## Sign-off checks
 
