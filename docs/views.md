@@ -132,8 +132,9 @@ through its on-resistance to VREF (control low) or VSS (control high). The on-re
 sizing's figures at ss_hot, each stack's resistance near its rail at DC. The circuit's stacks start a
 step in saturation, so its steps take up to about 1.5 times R_on C (see the central block's guide).
 
-The model leaves out the switches' charge injection (about -1.86 mV of common mode and 0.002 LSB of
-differential error, see the central block's guide) and their bootstrap. The bootstrap's gate opens
+The model leaves out the switches' charge injection (-1.85 mV of common mode and 0.002 LSB of
+differential error at tt from `cadris size drivers --jobs 6` as committed in 96c6ca2, see the central
+block's guide) and their bootstrap. The bootstrap's gate opens
 the switches within 0.31 ns of SAMPLE's fall at the sizing's six corners (`cadris size drivers --jobs
 6`, committed in d3b1f7c); its rise after SAMPLE rises, before which the circuit's switches do not
 hold the plates as the model's conductance does, was not measured. The model also leaves out the
