@@ -242,5 +242,6 @@ def main(argv=None):
 
     return dacsettle.run_bench("startup", command, argv)
 
+
 if __name__ == "__main__":
     sys.exit(main())
