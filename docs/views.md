@@ -134,12 +134,12 @@ step in saturation, so its steps take up to about 1.5 times R_on C (see the cent
 
 The model leaves out the switches' charge injection (-1.85 mV of common mode and 0.002 LSB of
 differential error at tt from `cadris size drivers --jobs 6` as committed in 96c6ca2, see the central
-block's guide) and their bootstrap. The bootstrap's gate opens
-the switches within 0.31 ns of SAMPLE's fall at the sizing's six corners (`cadris size drivers --jobs
-6`, committed in d3b1f7c); its rise after SAMPLE rises, before which the circuit's switches do not
-hold the plates as the model's conductance does, was not measured. The model also leaves out the
-comparator's kickback onto the top plates, the wiring of the block outside the array, and the change
-of the time constant and offset with the corner. Its figures are those of tt.
+block's guide) and their bootstrap. The bootstrap's gate opens the switches within 0.31 ns of SAMPLE's
+fall at the sizing's six corners (`cadris size drivers --jobs 6`, committed in d3b1f7c); its rise after
+SAMPLE rises, before which the circuit's switches do not hold the plates as the model's conductance
+does, was not measured. The model also leaves out the comparator's kickback onto the top plates, the
+wiring of the block outside the array, and the change of the time constant and offset with the corner.
+Its figures are those of tt.
 
 ### Parameters
 
